@@ -1,0 +1,31 @@
+# sram64x4 build: leaf netlists from xschem, generated array netlist
+
+SHELL := /bin/bash
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists clean
+all: netlists spice/array.sp benches/march.sp
+
+# generated netlists and decks, committed beside their scripts
+spice/array.sp benches/array_column.sp: spice/array.tcl
+	tclsh spice/array.tcl
+
+benches/march.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl
+	tclsh benches/decks.tcl
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable HOME with .xschem, so it gets its own under build/
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; cat build/xschem/$*.log; exit 1; }
+
+clean:
+	rm -rf build
+
+.PHONY: test
+test:
+	tclsh tests/run.tcl

@@ -1,0 +1,244 @@
+# Control sections of the whole-macro decks, typed out by benches/decks.tcl.
+
+# Judges one read, cycle INDEX against WORD, and leaves its count in misses. A read
+# misses when SAE never fires in its cycle or a Q bit disagrees at the end of the cycle.
+proc judge_read {bits} {
+    set text "let window_start = index*tcycle
+let window_end = (index+1)*tcycle
+let sample_time = (index+0.98)*tcycle
+let misses = 0
+meas tran sense_peak max v(xdut.sae) from=\$&window_start to=\$&window_end
+if sense_peak lt half
+  let misses = misses + 1
+end
+"
+    foreach bit $bits {
+        set weight [expr {1 << $bit}]
+        append text "meas tran level find v(q$bit) at=\$&sample_time
+let expected = floor(word/$weight) - 2*floor(word/[expr {2 * $weight}])
+let seen = level gt half
+if seen ne expected
+  let misses = misses + 1
+end
+"
+    }
+    return $text
+}
+
+# Judges the reads listed in PREFIX_cycle and PREFIX_word and leaves PREFIX_errors.
+# With PER_CODE, reads go in pairs, one pair a trim code, and first_pass is the
+# first code whose pair had no miss (8 for none).
+proc judge_reads {prefix {per_code 0} {bits {0 1 2 3}}} {
+    set text "let ${prefix}_errors = 0
+let first_pass = 8
+let code_misses = 0
+let read = 0
+while read lt length(${prefix}_cycle)
+let index = ${prefix}_cycle\[read\]
+let word = ${prefix}_word\[read\]
+[judge_read $bits]let ${prefix}_errors = ${prefix}_errors + misses
+"
+    if {$per_code} {
+        append text "let code_misses = code_misses + misses
+if read - 2*floor(read/2) eq 1
+  if code_misses eq 0
+    if first_pass eq 8
+      let first_pass = floor(read/2)
+    end
+  end
+  let code_misses = 0
+end
+"
+    }
+    append text "let read = read + 1
+end"
+    return $text
+}
+
+proc set_trim {code_vector} {
+    set text ""
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set weight [expr {1 << $bit}]
+        append text "let trim_level = supply*(floor($code_vector/$weight) - 2*floor($code_vector/[expr {2 * $weight}]))
+alter vtrim${bit}_code dc = \$&trim_level
+"
+    }
+    return $text
+}
+
+proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles} {
+    set separation_cycle [expr {$probe_count + $pattern_count}]
+    return "let half = supply/2
+let time_step = tcycle/100
+let longest_step = tcycle/50
+let settle = 20u
+let standby_window = 10u
+let stop_time = ($total_cycles)*tcycle + settle + standby_window
+let probes_end = $probe_count*tcycle
+let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
+stop when time = \$&probes_end
+stop when time = \$&mid_code_start
+save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
+tran \$&time_step \$&stop_time 0 \$&longest_step
+
+* trim probes: first passing code plus one step of guard
+$probe_reads
+[judge_reads probe 1]
+let trim_code = first_pass
+let used_code = first_pass + 1
+if first_pass ge 7
+  let used_code = 7
+end
+[set_trim used_code]
+resume
+
+* mid-code for the second separation read
+let mid_code = 4
+[set_trim mid_code]
+resume
+
+* pattern
+$pattern_reads
+[judge_reads pattern]
+let index = $separation_cycle
+let word = 10
+[judge_read {0 1 2 3}]let errors = pattern_errors + misses
+
+* bit-line separation at SAE: bit 0 reads 0 on BL0, bit 1 reads 1 on BL4
+let separation_mv = 0
+let separation_mid_mv = 0
+let read_cycle = 0
+while read_cycle lt 2
+  let window_start = ($separation_cycle + read_cycle)*tcycle
+  let window_end = window_start + tcycle
+  meas tran sense_peak max v(xdut.sae) from=\$&window_start to=\$&window_end
+  if sense_peak ge half
+    meas tran sense_time when v(xdut.sae)=\$&half rise=1 from=\$&window_start to=\$&window_end
+    meas tran bitline_zero find v(xdut.bl0) at=\$&sense_time
+    meas tran bitline_one find v(xdut.bl4) at=\$&sense_time
+    if read_cycle eq 0
+      let separation_mv = 1000*(bitline_zero - bitline_one)
+    else
+      let separation_mid_mv = 1000*(bitline_zero - bitline_one)
+    end
+  end
+  let read_cycle = read_cycle + 1
+end
+
+* energy of the pattern, 32 write-and-read pairs
+let pattern_start = $probe_count*tcycle
+let pattern_end = [expr {$probe_count + $pattern_count}]*tcycle
+meas tran pattern_charge integ i(vsupply) from=\$&pattern_start to=\$&pattern_end
+let energy_pair_pj = -1e12*pattern_charge*supply/[expr {$pattern_count / 2}]
+
+* standby: clock stopped, settled
+let standby_start = stop_time - standby_window
+meas tran standby_current avg i(vsupply) from=\$&standby_start to=\$&stop_time
+let idd_na = -1e9*standby_current
+
+echo \"errors = \$&errors\"
+echo \"trim_code = \$&trim_code\"
+echo \"probe_errors = \$&probe_errors\"
+echo \"separation_mv = \$&separation_mv\"
+echo \"separation_mid_mv = \$&separation_mid_mv\"
+echo \"energy_pair_pj = \$&energy_pair_pj\"
+echo \"idd_na = \$&idd_na\""
+}
+
+proc retention_control {reads total_cycles} {
+    return "let half = supply/2
+let time_step = tcycle/100
+let longest_step = tcycle/50
+let stop_time = ($total_cycles)*tcycle
+save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(vdd)
+tran \$&time_step \$&stop_time 0 \$&longest_step
+
+$reads
+[judge_reads read]
+let errors = read_errors
+meas tran lowest_supply min v(vdd)
+let hold_supply_mv = 1000*lowest_supply
+echo \"errors = \$&errors\"
+echo \"hold_supply_mv = \$&hold_supply_mv\""
+}
+
+proc write_control {probe_reads probe_count steps} {
+    set stops "let probes_end = $probe_count*tcycle\nstop when time = \$&probes_end\n"
+    for {set sweep 0} {$sweep < 2} {incr sweep} {
+        for {set step 0} {$step < $steps} {incr step} {
+            set base [expr {$probe_count + 3 * ($sweep * $steps + $step)}]
+            foreach offset {1 2 3} {
+                append stops "let stop_at = [expr {$base + $offset}]*tcycle\nstop when time = \$&stop_at\n"
+            }
+        }
+    }
+    set sweep_cycles [expr {3 * $steps}]
+    return "let half = supply/2
+let time_step = tcycle/100
+let longest_step = tcycle/50
+let stop_time = [expr {$probe_count + 2 * $sweep_cycles + 1}]*tcycle
+$stops
+save v(q0) v(xdut.sae) v(xdut.vddw)
+tran \$&time_step \$&stop_time 0 \$&longest_step
+
+* trim probes on bit 0, the one data column: first passing code plus one step
+$probe_reads
+[judge_reads probe 1 0]
+let trim_code = first_pass
+let used_code = first_pass + 1
+if first_pass ge 7
+  let used_code = 7
+end
+[set_trim used_code]
+resume
+
+* Margin search by bisection: a write of 0, a write of 1 with the WWL drivers'
+* supply lowered by the drop, and a read. The first step tries no drop; 320 mV is
+* taken to fail.
+let sweep = 0
+while sweep lt 2
+  let passing = -10
+  let failing = 320
+  let step = 0
+  while step lt $steps
+    let drop = floor((passing + failing)/20)*10
+    if step eq 0
+      let drop = 0
+    end
+    if drop lt 0
+      let drop = 0
+    end
+    let lowered = supply - drop/1000
+    alter vwordline dc = \$&lowered
+    resume
+    alter vwordline dc = \$&supply
+    resume
+    let index = $probe_count + sweep*$sweep_cycles + 3*step + 2
+    let word = 1
+[judge_read 0]
+    if misses eq 0
+      let passing = drop
+    else
+      let failing = drop
+    end
+    let step = step + 1
+    if step lt $steps
+      resume
+    end
+  end
+  if sweep eq 0
+    let margin_mv = passing
+    let mid_code = 4
+[set_trim mid_code]
+  else
+    let margin_mid_mv = passing
+  end
+  resume
+  let sweep = sweep + 1
+end
+
+echo \"margin_mv = \$&margin_mv\"
+echo \"margin_mid_mv = \$&margin_mid_mv\"
+echo \"trim_code = \$&trim_code\"
+echo \"probe_errors = \$&probe_errors\""
+}
