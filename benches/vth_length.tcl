@@ -166,11 +166,11 @@ foreach model {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} {
     foreach {corner temp} $corners {
         set color [dict get $colors $corner]
         foreach width {0.42 1.00} dash {1 2} {
-            lappend plots "'$work/vth_length.dat' using (\$1 eq '$corner' && \$2 == 0 && \$3 eq '$model' && \$4 == $width ? \$5 : 1/0):6 with lines lc rgb '$color' dt $dash title '$corner W=$width'"
+            lappend plots "'$work/vth_length.dat' using (strcol(1) eq '$corner' && \$2 == 0 && strcol(3) eq '$model' && \$4 == $width ? \$5 : 1/0):6 with lines lc rgb '$color' dt $dash title '$corner W=$width'"
         }
-        lappend plots "'$work/vth_length.dat' using (\$1 eq '$corner' && \$2 > 0 && \$3 eq '$model' ? \$5 : 1/0):6 with points pt 7 ps 0.3 lc rgb '$color' notitle"
+        lappend plots "'$work/vth_length.dat' using (strcol(1) eq '$corner' && \$2 > 0 && strcol(3) eq '$model' ? \$5 : 1/0):6 with points pt 7 ps 0.3 lc rgb '$color' notitle"
     }
-    puts $script "set title '$model'"
+    puts $script "set title '$model' noenhanced"
     puts $script "plot [join $plots ", \\\n  "]"
 }
 puts $script "unset multiplot"

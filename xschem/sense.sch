@@ -17,7 +17,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=OA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
@@ -30,14 +30,14 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {reference at VDD, narrow side of the ratio} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MNT
 L=0.5
-W=1.68
+W=2.52
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {tail, off while SAE is low} 640 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MNA
 L=0.5
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -58,12 +58,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=OA}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=OB}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {cross-coupled pull-down} 940 50 0 0 0.2 0.2 {}
+T {cross-coupled pull-down, small to keep the ratio} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MNB
 L=0.5
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -71,9 +71,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 220 0 0 {name=l17 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l18 sig_type=std_logic lab=OA}
-C {devices/lab_pin.sym} 20 280 0 0 {name=l19 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l19 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {cross-coupled pull-down} 40 300 0 0 0.2 0.2 {}
+T {cross-coupled pull-down, small to keep the ratio} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MPA
 L=0.5
 W=0.42

@@ -1,0 +1,209 @@
+Design review
+=============
+
+The plan of sram64x4 was reviewed against the specification before design work, and a
+second set of cases came later from reading the plan again. Each row below is a failing
+case that held for the plan, with its severity, the fix, and the run that covers it. The
+last column says what that run showed on the schematic. Runs named ``signoff sim`` use
+``signoff/sram64x4.toml``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - Write of 1: Q rises only through the MAW source follower, so it reaches
+       inverter A's threshold too slowly at ss and fs 0 C, and a WWL drop of
+       50 mV plus 3 sigma makes it far worse. Rows 2 and 3 cannot both be met
+       by sizing alone.
+     - blocks rows 1 and 3
+     - VDDA droop on the written position, wider access devices, long write
+       pulse at the slow corners. The cell window was found empty (table below),
+       so WL and WWL are now boosted above VDD during a write.
+     - Cell window runs at tt, fs 0 C and sf 70 C (table below); ``write`` bench
+       at every corner.
+   * - The kit's sf section is fast nMOS and slow pMOS, against its header comment.
+     - blocks rows 1 to 4 at the wrong corner
+     - fs is taken cold, sf hot; sf 0 C and fs 70 C go to the crossing runs.
+     - Locked corners; device survey in ``benches/vth_length.sp``.
+   * - The kit scales corner shift and nfet mismatch by a size factor, so small
+       storage devices lose most of their margin.
+     - blocks rows 2 and 3
+     - Storage devices 1 um wide, nfet L of 0.5 um, chosen from ``vth_length``.
+     - ``make vth`` draws ``doc/vth_length.png``; ``snm`` and ``write`` rows at
+       every corner.
+   * - RP and WP start from the capture flops while the static decoder still selects
+       the old address.
+     - blocks rows 1 and 4
+     - A dummy decode path with matched load gives a decode-done edge that alone
+       starts the pulses, releases precharge and enables mux and drivers.
+     - ``march`` changes row and position on every cycle, and each read of its
+       middle pass checks a word that the previous access did not address.
+   * - End of write: WWL falling closes the loop while WWLB rises at the same
+       time, so a marginal write of 1 is undone.
+     - blocks row 3
+     - Two-phase end of write: WP falls first (WL, WWL), then WE (WWLB, VDDA,
+       precharge, drivers).
+     - ``write`` judges each write by reading it back.
+   * - Write of 0 at sf: QB must rise through a small pfet before the loop closes.
+     - blocks row 1 at sf
+     - MPA and MPB are 1 um wide at L = 0.15 um. Write pulse ends on write replica
+       cells that flip through their own pMOS.
+     - ``march`` at sf 70 C; crossing run at sf 0 C.
+   * - pfet_01v8_lvt moves 209 mV at sf, so rising edges at sf 0 C overrun the cycle.
+     - blocks row 1 at sf 0 C
+     - Line drivers and pre-drivers sized at sf 0 C.
+     - ``benches/decoder.sp`` at sf 0 C: WL rise 151 ns, decode-done 625 ns
+       (over the 0.4 us budget, open).
+   * - Standby at ff 70 C: pfet_01v8_lvt leakage grows 400 to 800 times from tt.
+     - blocks standby_ff
+     - Shared pulse lines with tgate muxes, so only a few line drivers can leak;
+       long or stacked pull-ups off the timed path.
+     - ``march`` idd at ff; ``benches/decoder.sp`` at ff 70 C gave 878 nA for the
+       decoder alone (open).
+   * - One guard step of trim buys little WWL margin, and two steps above a long
+       pulse overrun the cycle.
+     - blocks row 3
+     - WP has a code-independent floor and ends on the write replicas.
+     - ``write`` prints the margin at the trimmed code and at mid-code.
+   * - CI time and memory of whole-macro decks.
+     - blocks every macro row
+     - One macro load per condition, trim probes inside one transient, then
+       ``alter`` and the pattern; ``-j`` from the measured peak memory.
+     - README table of run time and peak memory.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - The VDDA droop also weakens column-half-selected cells storing 0, so rows 2
+       and 3 still pull against each other, worst at the skewed corners.
+     - blocks rows 2 and 3
+     - A second assist that only the selected row and position receive: WL and
+       WWL are boosted above VDD during the write, so the droop can stay shallow.
+     - Cell window: a 77 mV droop cut the column half-select SNM from 125.8 to
+       76.5 mV at fs 0 C. ``snm`` at every corner.
+   * - Benches search the trim code at their own temperature, while a shipped die
+       keeps one code found at the test temperature.
+     - blocks rows 1, 3 and 4 across temperature
+     - Trim temperature stated (25 C, 0.55 V); the production trim procedure
+       searches once per die there and holds the code at other temperatures.
+     - Not built yet; listed in ``signoff/pending``.
+   * - One write replica cannot time writes of both 0 and 1.
+     - blocks row 1 at sf 0 C and fs 0 C
+     - Two write replica cells, one written 0 to 1 and one 1 to 0, preset between
+       writes; the delay line starts when both have switched.
+     - ``benches/timing.sp``; ``march`` at every corner.
+   * - Rows 2 and 3 can pass with different VDDA droops, neither of them the
+       macro's.
+     - blocks rows 2 and 3
+     - ``snm`` takes the lowest VDDA that the real driver reaches with a 64-cell
+       load; the ``write`` bench loads the real VDDA and WWL drivers with the
+       equivalent of 64 cells.
+     - ``signoff sim ... snm --corner tt --at vdd=0.55``: VDDA low 472 to 474 mV
+       over 50 samples.
+
+Cell window
+-----------
+
+Cell bench at 0.55 V with the real VDDA driver and 64-cell load, schematic. Write
+margin is the largest WWL drop at which a write of 1 completes in a 3 us pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - VDDA droop
+     - Corner
+     - VDDA low (mV)
+     - snm_half_mv
+     - snm_hold_mv
+     - margin_mv
+   * - S1
+     - none
+     - tt 25 C
+     - 550
+     - 120.3
+     - 198.2
+     - write of 1 fails
+   * - S1
+     - none
+     - fs 0 C
+     - 550
+     - 125.8
+     - 153.4
+     - write of 1 fails
+   * - S1
+     - none
+     - sf 70 C
+     - 550
+     - 200.6
+     - 219.3
+     - 110
+   * - S1
+     - 6 x 6 um MIM
+     - tt 25 C
+     - 473
+     - 124.8
+     - 198.2
+     - write of 1 fails
+   * - S1
+     - 6 x 6 um MIM
+     - fs 0 C
+     - 471
+     - 76.5
+     - 153.4
+     - write of 1 fails
+   * - S1
+     - 6 x 6 um MIM
+     - sf 70 C
+     - 476
+     - 154.9
+     - 219.3
+     - 159
+   * - S1
+     - 9 x 9 um MIM
+     - tt 25 C
+     - 403
+     - 56.3
+     - 198.2
+     - write of 1 fails
+   * - S2
+     - 9 x 9 um MIM
+     - tt 25 C
+     - 429
+     - 93.6
+     - 208.3
+     - write of 1 fails
+   * - S2
+     - 9 x 9 um MIM
+     - fs 0 C
+     - 426
+     - 45.5
+     - 165.5
+     - write of 1 fails
+   * - S2
+     - 9 x 9 um MIM
+     - sf 70 C
+     - 431
+     - 124.2
+     - 221.7
+     - 209
+
+S1 is the cell as drawn in ``xschem/bitcell.sch`` before the boost. S2 widens MNA and
+MNB to 2/0.35, MAW to 2/0.5 and MAR to 2.5/0.5. With S1 and the 6 x 6 um droop, 12
+mismatch samples at tt gave snm_half_mv with a mean of 124.1 mV and a sigma of 7.3 mV.
+No droop depth or sizing gave both rows, so the window without a boost is empty.
