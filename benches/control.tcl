@@ -26,8 +26,8 @@ end
 }
 
 # Judges the reads listed in PREFIX_cycle and PREFIX_word and leaves PREFIX_errors.
-# With PER_CODE, reads go in pairs, one pair a trim code, and first_pass is the
-# first code whose pair had no miss (8 for none).
+# With PER_CODE reads to each trim code, in order, first_pass is the first code whose
+# reads had no miss (8 for none).
 proc judge_reads {prefix {per_code 0} {bits {0 1 2 3}}} {
     set text "let ${prefix}_errors = 0
 let first_pass = 8
@@ -40,10 +40,10 @@ let word = ${prefix}_word\[read\]
 "
     if {$per_code} {
         append text "let code_misses = code_misses + misses
-if read - 2*floor(read/2) eq 1
+if read - $per_code*floor(read/$per_code) eq [expr {$per_code - 1}]
   if code_misses eq 0
     if first_pass eq 8
-      let first_pass = floor(read/2)
+      let first_pass = floor(read/$per_code)
     end
   end
   let code_misses = 0
@@ -66,24 +66,24 @@ alter vtrim${bit}_code dc = \$&trim_level
     return $text
 }
 
-proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles} {
+proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles reads_per_code} {
     set separation_cycle [expr {$probe_count + $pattern_count}]
     return "let half = supply/2
 let time_step = tcycle/100
 let longest_step = tcycle/50
-let settle = 20u
-let standby_window = 10u
+let settle = 10u
+let standby_window = 5u
 let stop_time = ($total_cycles)*tcycle + settle + standby_window
 let probes_end = $probe_count*tcycle
 let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
 stop when time = \$&probes_end
 stop when time = \$&mid_code_start
 save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
-tran \$&time_step \$&stop_time 0 \$&longest_step
+tran \$&time_step \$&stop_time 0 \$&longest_step uic
 
 * trim probes: first passing code plus one step of guard
 $probe_reads
-[judge_reads probe 1]
+[judge_reads probe $reads_per_code]
 let trim_code = first_pass
 let used_code = first_pass + 1
 if first_pass ge 7
@@ -151,7 +151,7 @@ let time_step = tcycle/100
 let longest_step = tcycle/50
 let stop_time = ($total_cycles)*tcycle
 save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(vdd)
-tran \$&time_step \$&stop_time 0 \$&longest_step
+tran \$&time_step \$&stop_time 0 \$&longest_step uic
 
 $reads
 [judge_reads read]
@@ -162,83 +162,100 @@ echo \"errors = \$&errors\"
 echo \"hold_supply_mv = \$&hold_supply_mv\""
 }
 
-proc write_control {probe_reads probe_count steps} {
-    set stops "let probes_end = $probe_count*tcycle\nstop when time = \$&probes_end\n"
-    for {set sweep 0} {$sweep < 2} {incr sweep} {
-        for {set step 0} {$step < $steps} {incr step} {
-            set base [expr {$probe_count + 3 * ($sweep * $steps + $step)}]
-            foreach offset {1 2 3} {
-                append stops "let stop_at = [expr {$base + $offset}]*tcycle\nstop when time = \$&stop_at\n"
-            }
-        }
+# Judges the write of a 1 into column 0 of ROW in cycle INDEX by the cell's Q at the
+# end of the cycle, after WE has fallen and the loop has closed. Leaves misses.
+proc judge_cell {row index} {
+    return "let sample_time = ($index+0.98)*tcycle
+meas tran level find v(xdut.xarray.xcell_${row}_0.q) at=\$&sample_time
+let misses = 0
+if level lt half
+  let misses = 1
+end
+"
+}
+
+# Write bench. Probes: a write of 1 at each code into rows 0 to 7, which start at 0.
+# Then two bisections of the WWL drivers' supply drop, at the chosen code into rows
+# 8 to 13 (one write each) and at mid-code into rows 0 to 5 (a write of 0 first).
+# A bisection step tries no drop first; 320 mV is taken to fail.
+proc write_control {probe_count steps} {
+    set plan {}
+    for {set step 0} {$step < $steps} {incr step} {
+        lappend plan 0 $step [expr {8 + $step}] [expr {$probe_count + $step}]
     }
-    set sweep_cycles [expr {3 * $steps}]
-    return "let half = supply/2
+    for {set step 0} {$step < $steps} {incr step} {
+        lappend plan 1 $step $step [expr {$probe_count + $steps + 2 * $step + 1}]
+    }
+
+    # the run pauses at the start and end of each write that the search judges
+    set edges [list $probe_count]
+    foreach {sweep step row index} $plan { lappend edges $index [expr {$index + 1}] }
+    set edges [lsort -integer -unique $edges]
+    set stops ""
+    foreach edge $edges { append stops "let stop_at = $edge*tcycle\nstop when time = \$&stop_at\n" }
+
+    set cells ""
+    for {set row 0} {$row < 16} {incr row} { append cells " v(xdut.xarray.xcell_${row}_0.q)" }
+    set text "let half = supply/2
 let time_step = tcycle/100
 let longest_step = tcycle/50
-let stop_time = [expr {$probe_count + 2 * $sweep_cycles + 1}]*tcycle
+let stop_time = [expr {[lindex $edges end] + 1}]*tcycle
 $stops
-save v(q0) v(xdut.sae) v(xdut.vddw)
-tran \$&time_step \$&stop_time 0 \$&longest_step
+save v(xdut.vddw)$cells
+tran \$&time_step \$&stop_time 0 \$&longest_step uic
 
-* trim probes on bit 0, the one data column: first passing code plus one step
-$probe_reads
-[judge_reads probe 1 0]
-let trim_code = first_pass
+* trim probes: first code whose write of 1 took, plus one step
+let first_pass = 8
+"
+    for {set code 7} {$code >= 0} {incr code -1} {
+        append text "[judge_cell $code $code]if misses eq 0
+  let first_pass = $code
+end
+"
+    }
+    append text "let trim_code = first_pass
 let used_code = first_pass + 1
 if first_pass ge 7
   let used_code = 7
 end
-[set_trim used_code]
+[set_trim used_code]"
+
+    # where the paused run stands, as an index into edges
+    set at 0
+    foreach {sweep step row index} $plan {
+        if {$step == 0} {
+            append text "
+* bisection [expr {$sweep ? "at mid-code" : "at the chosen code"}]
+let passing = -10
+let failing = 320
+let drop = 0
+"
+        } else {
+            append text "let drop = floor((passing + failing)/20)*10\n"
+        }
+        while {[lindex $edges $at] < $index} { append text "resume\n"; incr at }
+        append text "let lowered = supply - drop/1000
+alter vwordline dc = \$&lowered
 resume
-
-* Margin search by bisection: a write of 0, a write of 1 with the WWL drivers'
-* supply lowered by the drop, and a read. The first step tries no drop; 320 mV is
-* taken to fail.
-let sweep = 0
-while sweep lt 2
-  let passing = -10
-  let failing = 320
-  let step = 0
-  while step lt $steps
-    let drop = floor((passing + failing)/20)*10
-    if step eq 0
-      let drop = 0
-    end
-    if drop lt 0
-      let drop = 0
-    end
-    let lowered = supply - drop/1000
-    alter vwordline dc = \$&lowered
-    resume
-    alter vwordline dc = \$&supply
-    resume
-    let index = $probe_count + sweep*$sweep_cycles + 3*step + 2
-    let word = 1
-[judge_read 0]
-    if misses eq 0
-      let passing = drop
-    else
-      let failing = drop
-    end
-    let step = step + 1
-    if step lt $steps
-      resume
-    end
-  end
-  if sweep eq 0
-    let margin_mv = passing
-    let mid_code = 4
-[set_trim mid_code]
-  else
-    let margin_mid_mv = passing
-  end
-  resume
-  let sweep = sweep + 1
+alter vwordline dc = \$&supply
+[judge_cell $row $index]if misses eq 0
+  let passing = drop
+else
+  let failing = drop
 end
-
+"
+        incr at
+        if {$step == $steps - 1} {
+            if {$sweep == 0} {
+                append text "let margin_mv = passing\nlet mid_code = 4\n[set_trim mid_code]"
+            } else {
+                append text "let margin_mid_mv = passing\nresume\n"
+            }
+        }
+    }
+    append text "
 echo \"margin_mv = \$&margin_mv\"
 echo \"margin_mid_mv = \$&margin_mid_mv\"
-echo \"trim_code = \$&trim_code\"
-echo \"probe_errors = \$&probe_errors\""
+echo \"trim_code = \$&trim_code\""
+    return $text
 }

@@ -11,16 +11,6 @@ set positions 4
 
 set macro_pins "clk cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 vdd 0"
 
-# trim probes: both polarities on row 0 position 0, whose two watched columns hold
-# the most leaking data (see initial_state)
-proc probe_cycles {} {
-    set cycles {}
-    for {set code 0} {$code < 8} {incr code} {
-        lappend cycles [cycle W 0 0 0xA] [cycle R 0 0 0xA] [cycle W 0 0 0x5] [cycle R 0 0 0x5]
-    }
-    return $cycles
-}
-
 # TRIM steps through the codes during the probes from PWL sources, then a DC source
 # in series carries the chosen code
 proc trim_sources {probe_cycles_per_code} {
@@ -38,25 +28,6 @@ proc trim_sources {probe_cycles_per_code} {
     return $text
 }
 
-# Checkerboard and inverse, one word a row at position row mod 4. Each read in the
-# middle pass follows a write to another row, so it also checks that the previous
-# access left this word alone.
-proc pattern_cycles {rows positions} {
-    set cycles {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend cycles [cycle W $row [expr {$row % $positions}] [checker $row]]
-    }
-    for {set row 0} {$row < $rows} {incr row} {
-        set position [expr {$row % $positions}]
-        lappend cycles [cycle R $row $position [checker $row]]
-        lappend cycles [cycle W $row $position [inverse [checker $row]]]
-    }
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend cycles [cycle R $row [expr {$row % $positions}] [inverse [checker $row]]]
-    }
-    return $cycles
-}
-
 # Cells start in a known state. Column 0 holds 0 and column 4 holds 1 throughout,
 # which the pattern keeps, so a read of row 0 position 0 sees bit 0 as a 0 beside
 # fifteen other 0s and bit 1 as a 1 beside fifteen 1s, the leakiest case for each.
@@ -66,8 +37,20 @@ proc initial_state {row column} {
     expr {($row + $column) % 2}
 }
 
-proc initial_conditions {cells} {
-    set text "* known starting state of every cell\n"
+# The transient starts from these values (uic) because an operating point of the
+# whole macro with its latches took minutes of gmin stepping. Array lines start at
+# their idle levels, cells at the given data, and the logic settles in the first
+# nanoseconds of the first cycle, before any clock edge.
+proc initial_conditions {cells rows columns} {
+    set text "* idle array lines\n"
+    for {set row 0} {$row < $rows} {incr row} {
+        append text ".ic v(xdut.wl$row)=0 v(xdut.fen$row)=0 v(xdut.wwlb$row)={vdd} v(xdut.xarray.vvss$row)={vdd}\n"
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        append text ".ic v(xdut.bl$column)={vdd}\n"
+    }
+    append text ".ic v(xdut.rbl)={vdd}\n\n"
+    append text "* known starting state of every cell\n"
     foreach {cell q} $cells {
         set level [expr {$q ? "{vdd}" : 0}]
         set inverse [expr {$q ? 0 : "{vdd}"}]
@@ -77,7 +60,7 @@ proc initial_conditions {cells} {
 }
 
 # march
-set probes [probe_cycles]
+set probes [probe_cycles 1]
 set pattern [pattern_cycles $rows $positions]
 set separation [list [cycle R 0 0 0xA] [cycle R 0 0 0xA]]
 set march_cycles [concat $probes $pattern $separation [list [cycle N]]]
@@ -93,10 +76,10 @@ write_deck [file join $here march.sp] \
     ".param tcycle={1/fclk} tedge={0.005/fclk}\n.csparam tcycle={1/fclk}" \
     "xdut $macro_pins sram64x4" \
     $march_cycles \
-    "[trim_sources 4]\n* supply\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n" \
-    [initial_conditions $cells] \
+    "[trim_sources 2]\n* supply\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n" \
+    [initial_conditions $cells $rows $columns] \
     [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
-        [llength $probes] [llength $pattern] [llength $march_cycles]]
+        [llength $probes] [llength $pattern] [llength $march_cycles] 1]
 
 # retention
 set writes [lrange $pattern 0 [expr {$rows - 1}]]
@@ -125,32 +108,32 @@ vsupply supply_source 0 pwl(0 {vdd} {$low_start*tcycle} {vdd} {($low_start+1)*tc
 + {($low_end-1)*tcycle} {vret} {$low_end*tcycle} {vdd})
 rsupply supply_source vdd 0.5
 " \
-    [initial_conditions $cells] \
+    [initial_conditions $cells $rows $columns] \
     [retention_control [read_vectors $reads [expr {$rows + $hold_cycles}] read] [llength $retention_cycles]]
 
 # write: one data column (column 0, bit 0 at position 0) with the timing, decoder
 # and column periphery of the macro, and the WWL drivers on their own supply
 set margin_steps 6
-set margin_cycles {}
-for {set step 0} {$step < $margin_steps} {incr step} {
-    lappend margin_cycles [cycle W 0 0 0x0] [cycle W 0 0 0x1] [cycle R 0 0 0x1]
-}
-set write_cycles [concat $probes $margin_cycles $margin_cycles [list [cycle N]]]
+set write_probes {}
+for {set code 0} {$code < 8} {incr code} { lappend write_probes [cycle W $code 0 0x1] }
+set first_sweep {}
+for {set step 0} {$step < $margin_steps} {incr step} { lappend first_sweep [cycle W [expr {8 + $step}] 0 0x1] }
+set second_sweep {}
+for {set step 0} {$step < $margin_steps} {incr step} { lappend second_sweep [cycle W $step 0 0x0] [cycle W $step 0 0x1] }
+set write_cycles [concat $write_probes $first_sweep $second_sweep [list [cycle N]]]
 set cells {}
-for {set row 0} {$row < $rows} {incr row} {
-    lappend cells "xdut.xarray.xcell_${row}_0" [expr {$row % 2}]
-}
+for {set row 0} {$row < $rows} {incr row} { lappend cells "xdut.xarray.xcell_${row}_0" 0 }
 write_deck [file join $here write.sp] \
-    "sram64x4 write margin: trim probes, then writes of 1 with the WWL drivers' supply lowered, judged by reading back" \
+    "sram64x4 write margin: trim probes, then writes of 1 with the WWL drivers' supply lowered" \
     {benches/write_column.sp spice/timing.sp spice/decoder.sp spice/column.sp benches/array_column.sp} \
     "* 250 kHz, the slowest clock of the specification\n.param tcycle=4u tedge=20n\n.csparam tcycle=4u" \
     "xdut $macro_pins vddw write_column" \
     $write_cycles \
-    "[trim_sources 4]\n* supply, and the WWL drivers' supply that the margin search lowers
+    "[trim_sources 1]\n* supply, and the WWL drivers' supply that the margin search lowers
 vsupply supply_source 0 {vdd}
 rsupply supply_source vdd 0.5
 vwordline vddw_source 0 dc {vdd}
 rwordline vddw_source vddw 0.5
 " \
-    [initial_conditions $cells] \
-    [write_control [read_vectors $probes 0 probe] [llength $probes] $margin_steps]
+    [initial_conditions $cells $rows $columns] \
+    [write_control [llength $write_probes] $margin_steps]

@@ -7,6 +7,41 @@ proc inverse {word} { expr {(~$word) & 0xF} }
 # A cycle is {op row position data}: op W, R, or N for no access (CEN high).
 proc cycle {op {row 0} {position 0} {data 0}} { list $op $row $position $data }
 
+# Trim probes on row 0 position 0, whose two watched columns hold the most leaking
+# data. Each code writes and reads back READS words, alternating 0xA and 0x5 so that
+# a read that never fires shows up as a stale word, and every word holds both a 0
+# and a 1.
+proc probe_cycles {reads} {
+    set cycles {}
+    set word 0xA
+    for {set code 0} {$code < 8} {incr code} {
+        for {set i 0} {$i < $reads} {incr i} {
+            lappend cycles [cycle W 0 0 $word] [cycle R 0 0 $word]
+            set word [expr {$word == 0xA ? 0x5 : 0xA}]
+        }
+    }
+    return $cycles
+}
+
+# Checkerboard and inverse, one word a row at position row mod 4. Each read in the
+# middle pass follows a write to another row, so it also checks that the previous
+# access left this word alone.
+proc pattern_cycles {rows positions} {
+    set cycles {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend cycles [cycle W $row [expr {$row % $positions}] [checker $row]]
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        set position [expr {$row % $positions}]
+        lappend cycles [cycle R $row $position [checker $row]]
+        lappend cycles [cycle W $row $position [inverse [checker $row]]]
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend cycles [cycle R $row [expr {$row % $positions}] [inverse [checker $row]]]
+    }
+    return $cycles
+}
+
 proc pin_levels {cycle} {
     lassign $cycle op row position data
     set levels [dict create cen [expr {$op eq "N"}] wen [expr {$op ne "W"}]]

@@ -50,17 +50,8 @@ proc level_source {name node intervals} {
 # march: a stand-in macro whose Q shows each read's word from mid-cycle on,
 # with faults given as {cycle word} overrides and cycles without SAE.
 
-set probe_cycles_list {}
-for {set code 0} {$code < 8} {incr code} {
-    lappend probe_cycles_list [cycle W 0 0 0xA] [cycle R 0 0 0xA] [cycle W 0 0 0x5] [cycle R 0 0 0x5]
-}
-set pattern_list {}
-for {set row 0} {$row < 16} {incr row} { lappend pattern_list [cycle W $row [expr {$row % 4}] [checker $row]] }
-for {set row 0} {$row < 16} {incr row} {
-    lappend pattern_list [cycle R $row [expr {$row % 4}] [checker $row]] \
-        [cycle W $row [expr {$row % 4}] [inverse [checker $row]]]
-}
-for {set row 0} {$row < 16} {incr row} { lappend pattern_list [cycle R $row [expr {$row % 4}] [inverse [checker $row]]] }
+set probe_cycles_list [probe_cycles 1]
+set pattern_list [pattern_cycles 16 4]
 set separation_list [list [cycle R 0 0 0xA] [cycle R 0 0 0xA]]
 set all_cycles [concat $probe_cycles_list $pattern_list $separation_list [list [cycle N]]]
 
@@ -92,7 +83,7 @@ proc march_standin {overrides no_sense} {
     set pulses {}
     foreach {index word} $reads {
         if {$index in $no_sense} continue
-        set rise [expr {$index == 96 ? 0.5 : ($index == 97 ? 0.75 : 0.5)}]
+        set rise [expr {$index == 81 ? 0.75 : 0.5}]
         lappend pulses [list [expr {$index + $rise}] [expr {$index + 0.9}] 0.6]
     }
     append text "[level_source vsae sae $pulses]\n"
@@ -100,7 +91,7 @@ proc march_standin {overrides no_sense} {
     # bit 0 of row 0 reads 0 on BL0 at 0.55 V; bit 1 reads 1 on BL4, a ramp from
     # 0.6 V to 0 over each separation cycle
     append text "vbl0 bl0 VSS 0.55\n"
-    append text "vbl4 bl4 VSS pwl(0 0.6 96u 0.6 97u 0 97.001u 0.6 98u 0 98.001u 0.6)\n"
+    append text "vbl4 bl4 VSS pwl(0 0.6 80u 0.6 81u 0 81.001u 0.6 82u 0 82.001u 0.6)\n"
     # 10 uA from the supply
     append text "rload VDD VSS 60k\n"
     append text ".ends sram64x4\n"
@@ -123,7 +114,7 @@ proc march_deck {name overrides {no_sense {}} {standin_text ""}} {
         "" \
         [march_control [read_vectors $probe_cycles_list 0 probe] \
              [read_vectors $pattern_list [llength $probe_cycles_list] pattern] \
-             [llength $probe_cycles_list] [llength $pattern_list] [llength $all_cycles]]
+             [llength $probe_cycles_list] [llength $pattern_list] [llength $all_cycles] 1]
     set in [open $deck]
     set text [read $in]
     close $in
@@ -146,20 +137,20 @@ test march-clean {every read right: no errors, code 0, known separation, energy 
 } -result {0 0 250 400 12.00 10000}
 
 test march-trim-first-pass {codes 0 to 2 misread: first passing code is 3} -body {
-    # probe reads of code c sit in cycles 4c+1 and 4c+3
-    set result [figures [march_deck late {1 5 7 0 9 0}]]
+    # the probe read of code c sits in cycle 2c+1 and expects 0xA for even c, 0x5 for odd
+    set result [figures [march_deck late {1 5 3 10 5 5}]]
     list [dict get $result trim_code] [dict get $result errors] [dict get $result probe_errors]
-} -result {3 0 8}
+} -result {3 0 12}
 
 test march-trim-order {code 0 misread, code 1 right, then code 1 misread, code 0 right} -body {
-    set first [figures [march_deck order_a {3 0}]]
-    set second [figures [march_deck order_b {7 0}]]
+    set first [figures [march_deck order_a {1 5}]]
+    set second [figures [march_deck order_b {3 10}]]
     list [dict get $first trim_code] [dict get $second trim_code]
 } -result {1 0}
 
 test march-errors {one wrong bit and one read without SAE are two errors} -body {
-    # cycle 32 + 16 is the first read of the middle pass, cycle 90 a read of the last pass
-    set result [figures [march_deck faults {48 4} {90}]]
+    # cycle 16 + 16 is the first read of the middle pass, cycle 70 a read of the last pass
+    set result [figures [march_deck faults {32 4} {70}]]
     dict get $result errors
 } -result 2
 
@@ -170,34 +161,46 @@ test march-missing-node {a stand-in without SAE gives an ngspice error, which vo
 } -result 1
 
 # ---------------------------------------------------------------------------
-# write: a stand-in whose bit 0 keeps the last written D0, unless the WWL supply
-# dropped by the threshold or more during the write of 1.
+# write: a stand-in whose column-0 cells keep the last D0 written to their row, but
+# take a 1 only while the WWL supply stays within the threshold of 0.6 V.
 
 proc write_standin {threshold} {
-    return ".subckt write_column CLK CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 VDD VSS VDDW
+    set text ".subckt cell_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 VDDW VSS b2=0 b3=0 b4=0 b5=0
 bdrop drop VSS v = 0.6 - v(VDDW)
-bheld VSS held i = (v(D0) > 0.3 && v(WEN) < 0.3 && v(CLK) > 0.3) ? (v(drop) - v(held))*1e-5 : 0
-cheld held VSS 1p
-blast VSS last i = (v(WEN) < 0.3 && v(CLK) > 0.3) ? (v(D0) - v(last))*1e-5 : 0
+bselect select VSS v = (v(WEN) < 0.3) * (v(CLK) > 0.3) * (v(A0) < 0.3) * (v(A1) < 0.3)
++ * ((v(A2) > 0.3) == b2) * ((v(A3) > 0.3) == b3) * ((v(A4) > 0.3) == b4) * ((v(A5) > 0.3) == b5)
+blast VSS last i = v(select) * (v(D0) - v(last)) * 1e-5
 clast last VSS 1p
-bq0 Q0 VSS v = (v(last) > 0.3 && v(held) < $threshold) ? 0.6 : 0
-rq1 Q1 VSS 1k
-rq2 Q2 VSS 1k
-rq3 Q3 VSS 1k
-vsae sae VSS pulse(0 0.6 2u 1n 1n 0.4u 4u)
+bheld VSS held i = v(select) * (v(D0) > 0.3) * (v(drop) - v(held)) * 1e-5
+cheld held VSS 1p
+bq q VSS v = (v(last) > 0.3 && v(held) < $threshold) ? 0.6 : 0
+.ends cell_standin
+
+.subckt array_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 VDDW VSS
+"
+    for {set row 0} {$row < 16} {incr row} {
+        append text "xcell_${row}_0 CLK WEN D0 A0 A1 A2 A3 A4 A5 VDDW VSS cell_standin"
+        foreach bit {2 3 4 5} { append text " b$bit=[expr {($row >> ($bit - 2)) & 1}]" }
+        append text "\n"
+    }
+    append text ".ends array_standin
+
+.subckt write_column CLK CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 VDD VSS VDDW
+xarray CLK WEN D0 A0 A1 A2 A3 A4 A5 VDDW VSS array_standin
 .ends write_column
 "
+    return $text
 }
 
 proc write_deck_for {name threshold} {
     global work
     set probes {}
-    for {set code 0} {$code < 8} {incr code} {
-        lappend probes [cycle W 0 0 0xA] [cycle R 0 0 0xA] [cycle W 0 0 0x5] [cycle R 0 0 0x5]
-    }
-    set margin {}
-    for {set step 0} {$step < 6} {incr step} { lappend margin [cycle W 0 0 0] [cycle W 0 0 1] [cycle R 0 0 1] }
-    set cycles [concat $probes $margin $margin [list [cycle N]]]
+    for {set code 0} {$code < 8} {incr code} { lappend probes [cycle W $code 0 0x1] }
+    set first {}
+    for {set step 0} {$step < 6} {incr step} { lappend first [cycle W [expr {8 + $step}] 0 0x1] }
+    set second {}
+    for {set step 0} {$step < 6} {incr step} { lappend second [cycle W $step 0 0x0] [cycle W $step 0 0x1] }
+    set cycles [concat $probes $first $second [list [cycle N]]]
     set standin [file join $work $name.standin.sp]
     set out [open $standin w]
     puts $out [write_standin $threshold]
@@ -208,7 +211,7 @@ proc write_deck_for {name threshold} {
         "xdut clk cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 vdd 0 vddw write_column" \
         $cycles \
         "[trim_sources_for_test]\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\nvwordline vddw_source 0 dc {vdd}\nrwordline vddw_source vddw 0.5\n" \
-        "" [write_control [read_vectors $probes 0 probe] [llength $probes] 6]
+        "" [write_control [llength $probes] 6]
     set in [open $deck]
     set text [read $in]
     close $in

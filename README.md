@@ -1,0 +1,85 @@
+# sram64x4
+
+sram64x4 is a near-threshold SRAM hard macro for SKY130: 64 words of 4 bits, built from
+a 9T single-bit-line cell with a virtual-ground read buffer, for an always-on sensor hub
+that runs from 0.55 to 0.65 V between 0 and 70 C. The array is 16 rows by 16 columns with
+4-to-1 bit interleaving, and a hard-wired replica column times the read. A 3-bit trim sets
+the read and write pulse widths and is chosen per die in production. The write of a 1 is
+carried by word lines that are bootstrapped about 0.37 V above the supply during the access.
+
+Every block is at transistor level. Leaf cells are xschem schematics in `xschem/`, the
+blocks above them are hand-written SPICE in `spice/`, and the benches in `benches/` are
+ngspice decks. The limits come from the specification and are locked in
+`signoff/sram64x4.limits.toml`.
+
+## Block diagram
+
+```
+            CLK CEN WEN A[5:0] D[3:0] TRIM[2:0]
+                 |            |              |
+        +--------v------------v--------------v---------------------+
+        | timing: input flops, dummy decode (decode-done edge),    |
+        |   read pulse: replica column detect + trimmed delay line |
+        |   write pulse: two write replicas + trimmed delay line   |
+        +--+--------------+---------------+----------------+-------+
+           | RP WP WE     | AQ            | PCHB WE        | SAE
+   +-------v--------+  +--v-------------------+          +--v------+
+   | decoder:       |  | array: 16 x 16 9T    | BL[15:0] | column: |
+   | predecode, WL, +--> cells, replica column+----------> pchg,mux|
+   | WWL boosted,   |  | RBL, 16 VVSS footers |          | wr drv  |
+   | WWLB, FEN, CS  |  +----------------------+          +--+------+
+   +----------------+                                       |  x4
+                                                   +--------v------+
+                                                   | sense amp +   |--> Q[3:0]
+                                                   | latch (x4)    |
+                                                   +---------------+
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | A rising edge starts an access; inputs are captured at this edge |
+| CEN | input | Chip enable, active low |
+| WEN | input | Write enable, active low |
+| A[5:0] | input | Word address; A[1:0] is the interleave position, A[5:2] the row |
+| D[3:0] | input | Write data; bit b of a word sits in column 4b + A[1:0] |
+| Q[3:0] | output | Read data, held by the sense-amplifier latches until the next read |
+| TRIM[2:0] | input | Pulse trim, static; code 0 is the shortest, code 4 is mid-code |
+| VDD, VSS | supply | 0.55 to 0.65 V |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs ngspice 45, xschem, the SKY130 PDK (sky130A under `$PDK_ROOT`), Tcl 8.6
+with tcllib, gnuplot, and `signoff`, the project's sign-off command. `signoff run` prints
+a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
+
+## Use
+
+The main job, the macro writing and reading its pattern at typical (about 40 minutes):
+
+    make && signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6
+
+The tests:
+
+    make test
+
+`make` netlists the leaf schematics into `build/xschem/` and types out the generated
+netlists and decks. `make vth` redraws `doc/vth_length.png`. CI runs `.ci/run`, which
+installs what it needs, builds, runs the tests and then `signoff run` on every
+configuration in `signoff/`.
+
+## Run time and memory
+
+RUNTIME_TABLE
+
+## Documents
+
+- `doc/datasheet.md`: operation, timing and figures.
+- `doc/design_review.rst`: the review cases, their fixes and the runs that cover them.
+- `doc/failures.md`: design failures met on the way, with cause and fix.
