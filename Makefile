@@ -29,3 +29,8 @@ clean:
 .PHONY: test
 test:
 	tclsh tests/run.tcl
+
+# threshold against length at the five corners, and its plot (a few minutes)
+.PHONY: vth
+vth:
+	tclsh benches/vth_length.tcl build/vth_length doc/vth_length.png

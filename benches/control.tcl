@@ -202,7 +202,7 @@ let longest_step = tcycle/50
 let stop_time = [expr {[lindex $edges end] + 1}]*tcycle
 $stops
 save v(xdut.vddw)$cells
-tran \$&time_step \$&stop_time 0 \$&longest_step uic
+tran \$&time_step \$&stop_time 0 \$&longest_step
 
 * trim probes: first code whose write of 1 took, plus one step
 let first_pass = 8

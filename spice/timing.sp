@@ -40,9 +40,12 @@ xstart CKD6 ENQ STARTB VDD VSS nand2
 xstartn STARTB START VDD VSS inv
 xdecode START DONE VDD VSS decode_dummy
 
-* decode-done pulse, one full-current stage wide
+* decode-done pulse, two full-current stages wide
 xdn0 DONE DN1 VDD VSS inv
-xdnd DONE DND VDD VDD VDD VDD VDD VDD VSS delay_stage
+* Two full-current stages: with one, the pulse came out 20 to 50 ns wide at tt and
+* sometimes failed to set the write latch.
+xdnd0 DONE DNM VDD VDD VDD VDD VDD VDD VSS delay_stage
+xdnd1 DNM DND VDD VDD VDD VDD VDD VDD VSS delay_stage
 xdp DN1 DND DP VDD VSS nor2
 xsetr DP RDQ SETRB VDD VSS nand2
 xsetw DP WRQ SETWB VDD VSS nand2
