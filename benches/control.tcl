@@ -79,7 +79,7 @@ let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
 stop when time = \$&probes_end
 stop when time = \$&mid_code_start
 save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
-tran \$&time_step \$&stop_time 0 \$&longest_step uic
+tran \$&time_step \$&stop_time 0 \$&longest_step
 
 * trim probes: first passing code plus one step of guard
 $probe_reads
@@ -151,7 +151,7 @@ let time_step = tcycle/100
 let longest_step = tcycle/50
 let stop_time = ($total_cycles)*tcycle
 save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(vdd)
-tran \$&time_step \$&stop_time 0 \$&longest_step uic
+tran \$&time_step \$&stop_time 0 \$&longest_step
 
 $reads
 [judge_reads read]

@@ -37,24 +37,23 @@ proc initial_state {row column} {
     expr {($row + $column) % 2}
 }
 
-# The transient starts from these values (uic) because an operating point of the
-# whole macro with its latches took minutes of gmin stepping. Array lines start at
-# their idle levels, cells at the given data, and the logic settles in the first
-# nanoseconds of the first cycle, before any clock edge.
+# The operating point starts from these values (.nodeset), so each cell settles in
+# the state given. With .ic on every cell the operating point of the whole macro
+# took many minutes of gmin stepping; with .nodeset it converges at once.
 proc initial_conditions {cells rows columns} {
     set text "* idle array lines\n"
     for {set row 0} {$row < $rows} {incr row} {
-        append text ".ic v(xdut.wl$row)=0 v(xdut.fen$row)=0 v(xdut.wwlb$row)={vdd} v(xdut.xarray.vvss$row)={vdd}\n"
+        append text ".nodeset v(xdut.wl$row)=0 v(xdut.fen$row)=0 v(xdut.wwlb$row)={vdd} v(xdut.xarray.vvss$row)={vdd}\n"
     }
     for {set column 0} {$column < $columns} {incr column} {
-        append text ".ic v(xdut.bl$column)={vdd}\n"
+        append text ".nodeset v(xdut.bl$column)={vdd}\n"
     }
-    append text ".ic v(xdut.rbl)={vdd}\n\n"
+    append text ".nodeset v(xdut.rbl)={vdd}\n\n"
     append text "* known starting state of every cell\n"
     foreach {cell q} $cells {
         set level [expr {$q ? "{vdd}" : 0}]
         set inverse [expr {$q ? 0 : "{vdd}"}]
-        append text ".ic v($cell.q)=$level v($cell.qf)=$level v($cell.qb)=$inverse\n"
+        append text ".nodeset v($cell.q)=$level v($cell.qf)=$level v($cell.qb)=$inverse\n"
     }
     return $text
 }
