@@ -244,6 +244,9 @@ else
   let failing = drop
 end
 "
+        if {$sweep == 0 && $step == 0} {
+            append text "let written_q_mv = 1000*level\n"
+        }
         incr at
         if {$step == $steps - 1} {
             if {$sweep == 0} {
@@ -256,6 +259,7 @@ end
     append text "
 echo \"margin_mv = \$&margin_mv\"
 echo \"margin_mid_mv = \$&margin_mid_mv\"
-echo \"trim_code = \$&trim_code\""
+echo \"trim_code = \$&trim_code\"
+echo \"written_q_mv = \$&written_q_mv\""
     return $text
 }

@@ -59,14 +59,15 @@ Findings of the first review
    * - pfet_01v8_lvt moves 209 mV at sf, so rising edges at sf 0 C overrun the cycle.
      - blocks row 1 at sf 0 C
      - Line drivers and pre-drivers sized at sf 0 C.
-     - ``benches/decoder.sp`` at sf 0 C: WL rise 151 ns, decode-done 625 ns
-       (over the 0.4 us budget, open).
+     - ``benches/decoder.sp`` at sf 0 C: decode-done 625 ns against 0.4 us, and with
+       the boost the word line settles in 439 ns against 0.15 us. Both open; sf 0 C
+       is a crossing run, not a CI corner.
    * - Standby at ff 70 C: pfet_01v8_lvt leakage grows 400 to 800 times from tt.
      - blocks standby_ff
      - Shared pulse lines with tgate muxes, so only a few line drivers can leak;
        long or stacked pull-ups off the timed path.
-     - ``march`` idd at ff; ``benches/decoder.sp`` at ff 70 C gave 878 nA for the
-       decoder alone (open).
+     - ``march`` idd at ff; ``benches/decoder.sp`` at ff 70 C gave 913 nA for the
+       decoder alone.
    * - One guard step of trim buys little WWL margin, and two steps above a long
        pulse overrun the cycle.
      - blocks row 3
@@ -93,15 +94,17 @@ Cases of the second review
        and 3 still pull against each other, worst at the skewed corners.
      - blocks rows 2 and 3
      - A second assist that only the selected row and position receive: WL and
-       WWL are boosted above VDD during the write, so the droop can stay shallow.
+       WWL are boosted above VDD during the write, and the droop is gone.
      - Cell window: a 77 mV droop cut the column half-select SNM from 125.8 to
-       76.5 mV at fs 0 C. ``snm`` at every corner.
+       76.5 mV at fs 0 C. With the boost, ``write`` wrote 1 at every corner but sf
+       70 C; ``snm`` shows the boosted WWL costs column half-select instead.
    * - Benches search the trim code at their own temperature, while a shipped die
        keeps one code found at the test temperature.
      - blocks rows 1, 3 and 4 across temperature
-     - Trim temperature stated (25 C, 0.55 V); the production trim procedure
-       searches once per die there and holds the code at other temperatures.
-     - Not built yet; listed in ``signoff/pending``.
+     - The production trim searches once per die at 25 C and 0.55 V and holds that
+       code at every other temperature and supply. The transistor benches still
+       search at their own corner.
+     - Not built yet: the trim procedure is listed in ``signoff/pending``.
    * - One write replica cannot time writes of both 0 and 1.
      - blocks row 1 at sf 0 C and fs 0 C
      - Two write replica cells, one written 0 to 1 and one 1 to 0, preset between
@@ -113,8 +116,54 @@ Cases of the second review
      - ``snm`` takes the lowest VDDA that the real driver reaches with a 64-cell
        load; the ``write`` bench loads the real VDDA and WWL drivers with the
        equivalent of 64 cells.
-     - ``signoff sim ... snm --corner tt --at vdd=0.55``: VDDA low 472 to 474 mV
-       over 50 samples.
+     - With the droop gone, ``snm`` takes the highest WWL that the real boost leaf
+       reaches with a third of a position's load (the decoder puts three leaves on
+       each line): 385 mV above VDD at tt and 0.55 V. ``write`` loads the real WWL
+       drivers with the equivalent of 64 cells.
+
+Review of the word-line boost
+-----------------------------
+
+The cell window below was empty, so the plan changed: WL and WWL of the addressed row and
+position are bootstrapped above VDD during the access, and the VDDA droop was removed.
+That change was worked through the same way, and these cases held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - A pfet whose gate sits at VDD while its other end is boosted conducts as if
+       its Vsg were the boost, and bleeds the boosted line.
+     - blocks the boost
+     - The line is driven from its own boost rail VB through a header whose pfets sit
+       in an n-well tied to VB; the row muxes use pfet_01v8 at L = 0.5 um, which
+       leaks 0.1 nA at 0.35 V above VDD at fs 0 C, and an nMOS-only idle pull-down.
+     - ``benches/decoder.sp``: WL boost 359 mV at tt, 319 mV at sf 0 C; it falls by
+       3 mV over a 3 us pulse at fs 0 C.
+   * - With the droop, QB of a cell written to 0 rises through MPA from the drooped
+       rail, and the write replica's write of 0 never finished.
+     - blocks row 1
+     - Droop removed; VDDA is VDD in every mode.
+     - ``benches/timing.sp`` at tt: write pulse 391 ns at code 4, errors 0.
+   * - Column-half-selected cells see the boosted WWL, so MAW ties Q to X, whose
+       junction leakage pulls a stored 1 down while only MNN closes the loop.
+     - blocks row 2
+     - MNN changed from nfet_01v8 0.42/0.5 to nfet_01v8_lvt 2/0.5.
+     - ``snm`` at 0.55 V, nominal: snm_half_mv 2.4 before, 92.8 after at tt; still 0 at
+       fs 0 C and 61 at ss 0 C, so row 2 stays open.
+   * - Rails above VDD could overstress devices.
+     - device reliability
+     - Boost set by the kick capacitor against the line load.
+     - ``benches/decoder.sp`` at ff 0.65 V 70 C: rail peak 1.146 V, under 1.8 V.
+   * - The decode-done set pulse was one delay stage wide and sometimes failed to set
+       the write latch, so a second write in a row never started.
+     - blocks row 1
+     - The pulse is two full-current stages wide.
+     - ``write`` at tt: every probe write completes; ``march`` at tt.
 
 Cell window
 -----------

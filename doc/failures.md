@@ -4,8 +4,8 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 
 ## Bit cell
 
-- **Write of 1 does not complete at tt or fs 0 C.** A cell bench at 0.55 V wrote Q from BL through MAR and MAW, two nfet_01v8_lvt source followers in series, and Q reached only about 0.29 V in 3 us at tt (0.28 V in 0.5 us at tt 0.6 V). Inverter A's nfet_01v8 carries tens of pA at that gate voltage, so QB fell a few tens of mV at most, with or without the VDDA droop, and also with MNA at 3/0.25 and a weak MPA. Fix in progress: WL and WWL of the selected row and position are boosted above VDD by a capacitive kick in the decoder.
-- **The VDDA droop costs column-half-select SNM at fs 0 C.** A 77 mV droop (charge sharing onto a 6 x 6 um MIM capacitor) took the half-select SNM from 125.8 mV to 76.5 mV at fs 0 C, 0.55 V, because the column-half-selected cells that store 0 hold QB at the drooped rail. Open, listed in signoff/pending.
+- **Write of 1 does not complete at tt or fs 0 C.** A cell bench at 0.55 V wrote Q from BL through MAR and MAW, two nfet_01v8_lvt source followers in series, and Q reached only about 0.29 V in 3 us at tt (0.28 V in 0.5 us at tt 0.6 V). Inverter A's nfet_01v8 carries tens of pA at that gate voltage, so QB fell a few tens of mV at most, with or without the VDDA droop, and also with MNA at 3/0.25 and a weak MPA. Fix: WL and WWL of the addressed row and position are bootstrapped about 0.37 V above VDD by a kick capacitor in the decoder, and Q now reaches 0.58 V at tt in 0.3 us.
+- **The VDDA droop costs column-half-select SNM at fs 0 C.** A 77 mV droop (charge sharing onto a 6 x 6 um MIM capacitor) took the half-select SNM from 125.8 mV to 76.5 mV at fs 0 C, 0.55 V, because the column-half-selected cells that store 0 hold QB at the drooped rail. Fix: the droop was removed once the boost carried the write of 1.
 - **A uic transient showed a false droop.** Starting the rails at 0 V with `uic` gave VDDA a droop to 375 mV that was only the rails charging. Fix: `.ic` with an operating point.
 - **Threshold sweep too short.** Long pfet_01v8 at ss did not reach the constant-current threshold below 1.0 V. Fix: the sweep runs to 1.4 V.
 
@@ -21,3 +21,27 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **Decode-done came 101 ns before the new WL at sf 0 C** because the margin inverter trips low at sf. Fix: the dummy word line load was doubled to 120 fF, which gives 150 ns of margin but moves decode-done to 625 ns, over the 0.4 us budget. Open at sf 0 C.
 - **Decode-done 27 ns early at fs 0 C** in a bench that holds RP high while the address changes. Open, listed.
 - **Decoder standby 878 nA at ff 0.65 V 70 C**, from 17 inv_x4 line drivers and static decode gates with 0.42/0.5 pfets. Open, listed with the standby row.
+
+## Word-line boost
+
+- **A regular-Vt pfet pull-up bled the boost.** With its gate at VDD and the line 0.4 V above VDD, a pfet_01v8 at L = 0.15 um leaked about as much as it conducts when on. Fix: the line is driven from its own rail VB behind a header, in an n-well tied to VB.
+- **lvt pfets on VB leaked with their body on VDD.** The boosted source forward-biased the body. Fix: the n-well of every pfet on VB is tied to VB.
+- **A mux pfet with its body on VB carried four to five times less current.** Fix: the row mux pfets keep their body on VDD and are pfet_01v8 at L = 0.5 um.
+- **An idle tgate to VSS faced the boost with its pfet.** Fix: nMOS-only idle pull-down.
+- **The line-sensed kick fired late at sf 0 C and the boost was short with a 10 x 10 um capacitor.** Fix: the header opens at the pulse start, the kick is timed on the header gate, and the capacitor is 16 x 16 um.
+- **Column half-select SNM collapsed with the boosted WWL (2.4 mV at tt).** MAW ties Q to X, whose junction leakage pulls a stored 1 down, and only the minimum nfet_01v8 MNN held Q high. Fix: MNN is nfet_01v8_lvt 2/0.5 (92.8 mV at tt). Still 0 mV at fs 0 C, open.
+- **Write of 1 fails at sf 70 C, 0.55 V.** No trim code writes a 1 in the write bench. QF must rise through MPB, a pfet_01v8 at slow pMOS, before the loop closes. Open.
+
+## Timing
+
+- **The write replica never finished, so WP ended only at the next clock edge.** Its Q stalled at 0.23 to 0.30 V like the data cell's, and with the droop its write of 0 was slow too. Fix: the replica's word line comes from its own boost leaf and the droop is gone.
+- **The decode-done set pulse did not flip the loaded latches at three gate delays.** Fix: the pulse is a full-current delay stage wide, with buffered latch outputs.
+- **A second write in a row never started.** The set pulse, one delay stage wide, came out 20 to 50 ns wide at tt and sometimes failed to set the write latch. Fix: two full-current stages.
+- **The clock-edge clear reached only 0.24 V at fs 0 C** with a nand2 driving three nand3 inputs. Fix: a delay-stage-wide clear and an inv_x4 buffer.
+- **Trim barely moved the stage delay.** The input nMOS limited the discharge and the starving node sat at 4 mV. Fix: input 2.0/0.5 and starving devices at L = 16 um.
+
+## Benches
+
+- **The whole-macro operating point took minutes of gmin stepping** with `.ic` on every cell. Fix: `.nodeset` on the cells and array lines; the operating point then converges at once.
+- **With `uic`, the timing block never started an access in the write bench.** Fix: the benches start from the operating point.
+- **One whole-macro cycle took about 20 s.** Fix: KLU with device bypass and trtol = 15 in `[spice] options` of the configuration.

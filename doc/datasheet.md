@@ -1,0 +1,68 @@
+# sram64x4 datasheet
+
+sram64x4 stores 64 words of 4 bits in a 16 by 16 array of 9T cells, with 4-to-1 bit
+interleaving. It runs from one supply of 0.55 to 0.65 V between 0 and 70 C. Every figure
+below comes from the schematic (leaf netlists from xschem, blocks in SPICE, estimated wire
+loads), with the SKY130 models, and names the run that made it. Nothing here is from an
+extracted layout yet, because the array is not drawn.
+
+## Operation
+
+A rising edge of CLK with CEN low captures A, D and WEN in the macro's own flip-flops. A
+dummy decode path, built from the same gates and loads as the slowest row path, then gives
+the decode-done edge, and only that edge starts an access, releases precharge and enables
+the column mux and write drivers.
+
+In a read, the addressed row's WL rises and its footer pulls the row's VVSS low. A cell
+holding 1 discharges its bit line through MAR and MRB. The row's replica cell discharges
+RBL at the same time, an RBL detector starts the trimmed delay line, and the line's output
+raises SAE. The four sense amplifiers latch, RP ends, and the bit lines are precharged
+again. Q holds until the next read.
+
+In a write, WWLB of the row falls first, then WL of the row and WWL of the addressed
+position rise. Both are bootstrapped about 0.37 V above VDD by a kick capacitor, so that Q
+of a cell being written to 1 rises close to the bit-line level through the two lvt access
+devices. Two write replica cells, one written 0 to 1 and one 1 to 0, time the pulse: WP
+ends once both have switched and the trimmed delay has run out, with a floor that does
+not depend on the code. WE falls three delay stages after WP, which raises WWLB, closes the
+loop of the written cell and releases the drivers.
+
+| Signal | Meaning |
+|---|---|
+| RP | read pulse: WL and FEN of the addressed row |
+| WE | write window: WWLB of the addressed row low, write drivers on |
+| WP | write pulse inside WE: WL and WWL high, boosted |
+| PCHB | precharge off from decode-done to the end of the access |
+| SAE | sense enable, rises at the end of the trimmed read delay |
+
+## Trim
+
+TRIM sets the starving current of every delay stage. Code 0 gives the shortest pulses and
+code 7 the longest. The benches search the code on their own circuit: they probe each code
+inside one transient, take the first passing code plus one step of guard, and then run
+their pattern at that code.
+
+| Run | RP at code 0 / 4 / 7 | WP at code 0 / 4 / 7 |
+|---|---|---|
+| `benches/timing.sp`, tt 0.6 V 25 C, 1 MHz | 133 / 156 / 186 ns | 325 / 391 / 478 ns |
+
+## Figures
+
+FIGURES_TABLE
+
+## Cell
+
+| Device | Kind | W/L (um) | Reason |
+|---|---|---|---|
+| MPA, MPB | pfet_01v8 | 1 / 0.15 | strongest pull-up, for a write of 0 at slow pMOS |
+| MNA, MNB | nfet_01v8 | 1 / 0.5 | low corner and mismatch spread |
+| MNN | nfet_01v8_lvt | 2 / 0.5 | carries Q high alone in column half-select |
+| MNP | pfet_01v8 | 1 / 0.15 | closes the loop in row half-select |
+| MAR | nfet_01v8_lvt | 1.26 / 0.5 | three times MRB, for a write of 0 |
+| MAW | nfet_01v8_lvt | 1 / 0.5 | write access, boosted gate |
+| MRB | nfet_01v8_lvt | 0.42 / 0.5 | read buffer |
+
+The lengths come from `benches/vth_length.sp` (plot below): nfet_01v8_lvt has its lowest
+threshold between 0.5 and 1 um, and pfet_01v8 is strongest at 0.15 um.
+
+![Threshold against length](vth_length.png)
