@@ -50,7 +50,23 @@ ngspice decks. The limits come from the specification and are locked in
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), at the limits' conditions,
+from `signoff sim signoff/sram64x4.toml BENCH` runs named in the last column. Rows not met
+are in `signoff/pending` with their reasons.
+
+| Row | Limit | Figure | Met | Run |
+|---|---|---|---|---|
+| function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 6 | no | `march --corner tt --at fclk=1e6 --at vdd=0.6` |
+| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 609 / 609 mV | yes | same run |
+| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.79 pJ | no | same run |
+| standby_tt, tt 0.6 V 25 C | 200 nA | 17.2 nA | yes | same run |
+| standby_ff, ff 0.65 V 70 C | 3000 nA | 2290 nA | yes | `march --corner ff --at fclk=1e6 --at vdd=0.65` |
+| write_margin, nominal at 0.55 V (tt, ss, ff, sf, fs) | 50 mV at 3 sigma | 80, 80, 80, fails, 70 mV | no | `write --corner tt,ss,ff,sf,fs --at vdd=0.55 --samples 0` |
+| snm_write_half_select, nominal at 0.55 V (tt, ss, ff, sf, fs) | 90 mV at 3 sigma | 92.8, 61.3, 129.2, 202, 0 mV | no | `snm --corner ... --at vdd=0.55 --samples 0` |
+| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | `retention --corner tt` |
+
+The march bench at tt ran its trim probes without a miss at code 0 and used code 1. The
+whole CI run gives every row at every corner with mismatch; its log is the record.
 
 ## Tools
 
@@ -61,7 +77,7 @@ everything that failed is listed in `signoff/pending`.
 
 ## Use
 
-The main job, the macro writing and reading its pattern at typical (about 40 minutes):
+The main job, the macro writing and reading its pattern at typical (about 35 minutes):
 
     make && signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6
 
@@ -76,7 +92,20 @@ configuration in `signoff/`.
 
 ## Run time and memory
 
-RUNTIME_TABLE
+Measured on this machine with several other runs beside each, so single runs are faster.
+
+| Bench | Circuit | Wall time of one run | Peak memory |
+|---|---|---|---|
+| march | whole macro, about 3,400 transistors, 83 cycles and 15 us of standby | 35 min (tt, 1 MHz) | 2.2 GB |
+| retention | whole macro, 57 cycles at 250 kHz | 17 min | 2.2 GB |
+| write | one data column with timing, decoder and column, 27 cycles at 250 kHz | 2.5 min | 1 GB |
+| snm | one cell and one boost leaf | 5 s | under 0.2 GB |
+| decoder | decoder with line loads | 50 s | under 0.5 GB |
+| timing | timing block with replica loads | 3.5 min | under 0.5 GB |
+| column | column periphery with stand-in cells | 8 s | under 0.2 GB |
+
+About five minutes of each whole-macro run is ngspice's subcircuit and parameter expansion.
+`.ci/run` runs up to eight benches at once, which keeps eight macro runs under 20 GB.
 
 ## Documents
 

@@ -48,7 +48,20 @@ their pattern at that code.
 
 ## Figures
 
-FIGURES_TABLE
+| Figure | Condition | Value | Run |
+|---|---|---|---|
+| pattern errors | tt 0.6 V 25 C, 1 MHz | 6 of 128 bits and 33 SAE checks | `march`, tt |
+| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 609 mV | `march`, tt |
+| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.79 pJ | `march`, tt |
+| standby current | tt 0.6 V 25 C | 17.2 nA | `march`, tt |
+| standby current | ff 0.65 V 70 C | 2.29 uA | `march`, ff |
+| retention | tt, hold at 0.40 V | 0 errors | `retention`, tt |
+| WL and WWL boost above VDD | tt 0.6 V / sf 0.55 V 0 C | 359 / 319 mV | `decoder` |
+| write margin, nominal | 0.55 V, tt / fs 0 C | 80 / 70 mV | `write`, `--samples 0` |
+| half-select SNM, nominal | 0.55 V, tt / fs 0 C | 92.8 / 0 mV | `snm`, `--samples 0` |
+
+These are schematic figures. The rows that the specification sets, with mismatch at every
+corner, come from `signoff run`; the ones not met are listed in `signoff/pending`.
 
 ## Cell
 
@@ -62,7 +75,9 @@ FIGURES_TABLE
 | MAW | nfet_01v8_lvt | 1 / 0.5 | write access, boosted gate |
 | MRB | nfet_01v8_lvt | 0.42 / 0.5 | read buffer |
 
-The lengths come from `benches/vth_length.sp` (plot below): nfet_01v8_lvt has its lowest
-threshold between 0.5 and 1 um, and pfet_01v8 is strongest at 0.15 um.
+The lengths come from `benches/vth_length.sp` (plot below, `make vth`, schematic, all five
+corners with three mismatch seeds). At 0.5 um nfet_01v8_lvt sits within 30 mV of its
+long-channel threshold, and pfet_01v8 has its lowest threshold, by 150 mV or more, at
+0.15 um.
 
 ![Threshold against length](vth_length.png)
