@@ -8,8 +8,9 @@ the read and write pulse widths and is chosen per die in production. The write o
 carried by word lines that are bootstrapped about 0.37 V above the supply during the access.
 
 Every block is at transistor level. Leaf cells are xschem schematics in `xschem/`, the
-blocks above them are hand-written SPICE in `spice/`, and the benches in `benches/` are
-ngspice decks. The limits come from the specification and are locked in
+blocks above them are SPICE in `spice/` (`array.sp` is typed out by `spice/array.tcl`), and
+the benches in `benches/` are ngspice decks (`march.sp`, `retention.sp` and `write.sp` are
+typed out by `benches/decks.tcl`). The limits come from the specification and are locked in
 `signoff/sram64x4.limits.toml`.
 
 ## Block diagram
