@@ -175,16 +175,13 @@ end
 }
 
 # Write bench. Probes: a write of 1 at each code into rows 0 to 7, which start at 0.
-# Then two bisections of the WWL drivers' supply drop, at the chosen code into rows
-# 8 to 13 (one write each) and at mid-code into rows 0 to 5 (a write of 0 first).
-# A bisection step tries no drop first; 320 mV is taken to fail.
+# Then a bisection of the WWL drivers' supply drop at the chosen code, one write into
+# each of rows 8 to 13. The first step tries no drop; 320 mV is taken to fail. The
+# margin at mid-code is not searched, to keep the 150 mismatch runs within CI time.
 proc write_control {probe_count steps} {
     set plan {}
     for {set step 0} {$step < $steps} {incr step} {
         lappend plan 0 $step [expr {8 + $step}] [expr {$probe_count + $step}]
-    }
-    for {set step 0} {$step < $steps} {incr step} {
-        lappend plan 1 $step $step [expr {$probe_count + $steps + 2 * $step + 1}]
     }
 
     # the run pauses at the start and end of each write that the search judges
@@ -225,7 +222,7 @@ end
     foreach {sweep step row index} $plan {
         if {$step == 0} {
             append text "
-* bisection [expr {$sweep ? "at mid-code" : "at the chosen code"}]
+* bisection at the chosen code
 let passing = -10
 let failing = 320
 let drop = 0
@@ -249,16 +246,11 @@ end
         }
         incr at
         if {$step == $steps - 1} {
-            if {$sweep == 0} {
-                append text "let margin_mv = passing\nlet mid_code = 4\n[set_trim mid_code]"
-            } else {
-                append text "let margin_mid_mv = passing\nresume\n"
-            }
+            append text "let margin_mv = passing\nresume\n"
         }
     }
     append text "
 echo \"margin_mv = \$&margin_mv\"
-echo \"margin_mid_mv = \$&margin_mid_mv\"
 echo \"trim_code = \$&trim_code\"
 echo \"written_q_mv = \$&written_q_mv\""
     return $text

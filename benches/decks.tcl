@@ -117,9 +117,7 @@ set write_probes {}
 for {set code 0} {$code < 8} {incr code} { lappend write_probes [cycle W $code 0 0x1] }
 set first_sweep {}
 for {set step 0} {$step < $margin_steps} {incr step} { lappend first_sweep [cycle W [expr {8 + $step}] 0 0x1] }
-set second_sweep {}
-for {set step 0} {$step < $margin_steps} {incr step} { lappend second_sweep [cycle W $step 0 0x0] [cycle W $step 0 0x1] }
-set write_cycles [concat $write_probes $first_sweep $second_sweep [list [cycle N]]]
+set write_cycles [concat $write_probes $first_sweep [list [cycle N]]]
 set cells {}
 for {set row 0} {$row < $rows} {incr row} { lappend cells "xdut.xarray.xcell_${row}_0" 0 }
 write_deck [file join $here write.sp] \

@@ -72,7 +72,9 @@ Findings of the first review
        pulse overrun the cycle.
      - blocks row 3
      - WP has a code-independent floor and ends on the write replicas.
-     - ``write`` prints the margin at the trimmed code and at mid-code.
+     - ``write`` prints the margin at the trimmed code. The mid-code search was
+       dropped to keep its 150 mismatch runs within CI time, so the stretch row
+       write_margin_mid prints as not measured.
    * - CI time and memory of whole-macro decks.
      - blocks every macro row
      - One macro load per condition, trim probes inside one transient, then

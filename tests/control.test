@@ -198,9 +198,7 @@ proc write_deck_for {name threshold} {
     for {set code 0} {$code < 8} {incr code} { lappend probes [cycle W $code 0 0x1] }
     set first {}
     for {set step 0} {$step < 6} {incr step} { lappend first [cycle W [expr {8 + $step}] 0 0x1] }
-    set second {}
-    for {set step 0} {$step < 6} {incr step} { lappend second [cycle W $step 0 0x0] [cycle W $step 0 0x1] }
-    set cycles [concat $probes $first $second [list [cycle N]]]
+    set cycles [concat $probes $first [list [cycle N]]]
     set standin [file join $work $name.standin.sp]
     set out [open $standin w]
     puts $out [write_standin $threshold]
@@ -220,8 +218,8 @@ proc write_deck_for {name threshold} {
 
 test write-margin-137 {fails from 137 mV of drop: bisection ends at 130 mV} -body {
     set result [write_deck_for w137 0.137]
-    list [dict get $result margin_mv] [dict get $result margin_mid_mv] [dict get $result trim_code]
-} -result {130 130 0}
+    list [dict get $result margin_mv] [dict get $result trim_code]
+} -result {130 0}
 
 test write-margin-95 {fails from 95 mV of drop: bisection ends at 90 mV} -body {
     set result [write_deck_for w95 0.095]

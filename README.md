@@ -67,7 +67,9 @@ are in `signoff/pending` with their reasons.
 | retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | `retention --corner tt` |
 
 The march bench at tt ran its trim probes without a miss at code 0 and used code 1. The
-whole CI run gives every row at every corner with mismatch; its log is the record.
+write bench searches the margin at the trimmed code only, so the stretch row
+write_margin_mid prints as not measured. The whole CI run gives every row at every corner
+with mismatch; its log is the record.
 
 ## Tools
 
@@ -99,7 +101,7 @@ Measured on this machine with several other runs beside each, so single runs are
 |---|---|---|---|
 | march | whole macro, about 3,400 transistors, 83 cycles and 15 us of standby | 35 min (tt, 1 MHz) | 2.2 GB |
 | retention | whole macro, 57 cycles at 250 kHz | 17 min | 2.2 GB |
-| write | one data column with timing, decoder and column, 27 cycles at 250 kHz | 2.5 min | 1 GB |
+| write | one data column with timing, decoder and column, 15 cycles at 250 kHz | 2 min | 1 GB |
 | snm | one cell and one boost leaf | 5 s | under 0.2 GB |
 | decoder | decoder with line loads | 50 s | under 0.5 GB |
 | timing | timing block with replica loads | 3.5 min | under 0.5 GB |
