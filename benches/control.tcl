@@ -55,6 +55,15 @@ end"
     return $text
 }
 
+# TRIM pins driven by DC sources that set_trim alters between cycles
+proc code_sources {} {
+    set text "* TRIM: the code that the control sets between cycles\n"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        append text "vtrim${bit}_code trim${bit}_code 0 dc 0\nrtrim$bit trim${bit}_code trim$bit 1k\n"
+    }
+    return $text
+}
+
 proc set_trim {code_vector} {
     set text ""
     for {set bit 0} {$bit < 3} {incr bit} {
@@ -79,7 +88,7 @@ let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
 stop when time = \$&probes_end
 stop when time = \$&mid_code_start
 save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
-tran \$&time_step \$&stop_time 0 \$&longest_step
+tran \$&time_step \$&stop_time 0 \$&longest_step uic
 
 * trim probes: first passing code plus one step of guard
 $probe_reads
@@ -151,7 +160,7 @@ let time_step = tcycle/100
 let longest_step = tcycle/50
 let stop_time = ($total_cycles)*tcycle
 save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(vdd)
-tran \$&time_step \$&stop_time 0 \$&longest_step
+tran \$&time_step \$&stop_time 0 \$&longest_step uic
 
 $reads
 [judge_reads read]
@@ -174,82 +183,91 @@ end
 "
 }
 
-# Write bench. Probes: a write of 1 at each code into rows 0 to 7, which start at 0.
-# Then a bisection of the WWL drivers' supply drop at the chosen code, one write into
-# each of rows 8 to 13. The first step tries no drop; 320 mV is taken to fail. The
-# margin at mid-code is not searched, to keep the 150 mismatch runs within CI time.
-proc write_control {probe_count steps} {
-    set plan {}
-    for {set step 0} {$step < $steps} {incr step} {
-        lappend plan 0 $step [expr {8 + $step}] [expr {$probe_count + $step}]
-    }
-
-    # the run pauses at the start and end of each write that the search judges
-    set edges [list $probe_count]
-    foreach {sweep step row index} $plan { lappend edges $index [expr {$index + 1}] }
-    set edges [lsort -integer -unique $edges]
+# Write bench. Cycle k writes a 1 into column 0 of row k, and every row starts at 0.
+# The run pauses at each cycle's end, judges that write, and sets the next cycle:
+# first the probes, from code 0 up, until a code's write of 1 takes; then, at that
+# code plus one step of guard, a bisection of the WWL drivers' supply drop over
+# STEPS writes. The first step tries no drop; 320 mV is taken to fail. The run stops
+# after the last step, so a die trimmed at code 0 takes STEPS + 1 cycles. The margin
+# at mid-code is not searched, to keep the 150 mismatch runs within CI time.
+proc write_control {probes steps} {
+    set cycles [expr {$probes + $steps}]
     set stops ""
-    foreach edge $edges { append stops "let stop_at = $edge*tcycle\nstop when time = \$&stop_at\n" }
-
+    for {set k 1} {$k < $cycles} {incr k} { append stops "let stop_at = $k*tcycle\nstop when time = \$&stop_at\n" }
     set cells ""
-    for {set row 0} {$row < 16} {incr row} { append cells " v(xdut.xarray.xcell_${row}_0.q)" }
+    for {set row 0} {$row < $cycles} {incr row} { append cells " v(xdut.xarray.xcell_${row}_0.q)" }
     set text "let half = supply/2
 let time_step = tcycle/100
 let longest_step = tcycle/50
-let stop_time = [expr {[lindex $edges end] + 1}]*tcycle
+let stop_time = $cycles*tcycle
 $stops
 save v(xdut.vddw)$cells
-tran \$&time_step \$&stop_time 0 \$&longest_step
+tran \$&time_step \$&stop_time 0 \$&longest_step uic
 
-* trim probes: first code whose write of 1 took, plus one step
-let first_pass = 8
-"
-    for {set code 7} {$code >= 0} {incr code -1} {
-        append text "[judge_cell $code $code]if misses eq 0
-  let first_pass = $code
-end
-"
-    }
-    append text "let trim_code = first_pass
-let used_code = first_pass + 1
-if first_pass ge 7
-  let used_code = 7
-end
-[set_trim used_code]"
-
-    # where the paused run stands, as an index into edges
-    set at 0
-    foreach {sweep step row index} $plan {
-        if {$step == 0} {
-            append text "
-* bisection at the chosen code
+* searching 1: probes at code; 0: bisection at used_code; done 1: no more cycles
+let searching = 1
+let done = 0
+let code = 0
+let first_pass = $probes
+let used_code = 0
+let step = 0
 let passing = -10
 let failing = 320
 let drop = 0
+let margin_mv = -10
+let written_q_mv = 0
 "
-        } else {
-            append text "let drop = floor((passing + failing)/20)*10\n"
-        }
-        while {[lindex $edges $at] < $index} { append text "resume\n"; incr at }
-        append text "let lowered = supply - drop/1000
-alter vwordline dc = \$&lowered
-resume
-alter vwordline dc = \$&supply
-[judge_cell $row $index]if misses eq 0
-  let passing = drop
+    for {set k 0} {$k < $cycles} {incr k} {
+        append text "
+* cycle $k
+if done eq 0
+[judge_cell $k $k]if searching eq 1
+  if misses eq 0
+    let first_pass = code
+    let searching = 0
+    let used_code = code + 1
+    if used_code gt 7
+      let used_code = 7
+    end
+[set_trim used_code]  else
+    let code = code + 1
+    if code ge $probes
+      let done = 1
+    else
+[set_trim code]    end
+  end
 else
-  let failing = drop
+  if step eq 0
+    let written_q_mv = 1000*level
+  end
+  if misses eq 0
+    let passing = drop
+  else
+    let failing = drop
+  end
+  let step = step + 1
+  let drop = floor((passing + failing)/20)*10
+  if step ge $steps
+    let margin_mv = passing
+    let done = 1
+  end
+end
+if searching eq 0
+  let lowered = supply - drop/1000
+  alter vwordline dc = \$&lowered
 end
 "
-        if {$sweep == 0 && $step == 0} {
-            append text "let written_q_mv = 1000*level\n"
+        if {$k < $cycles - 1} {
+            append text "if done eq 0
+  resume
+end
+"
         }
-        incr at
-        if {$step == $steps - 1} {
-            append text "let margin_mv = passing\nresume\n"
-        }
+        append text "end
+"
     }
     append text "
+let trim_code = first_pass
 echo \"margin_mv = \$&margin_mv\"
 echo \"trim_code = \$&trim_code\"
 echo \"written_q_mv = \$&written_q_mv\""

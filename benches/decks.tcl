@@ -37,23 +37,24 @@ proc initial_state {row column} {
     expr {($row + $column) % 2}
 }
 
-# The operating point starts from these values (.nodeset), so each cell settles in
-# the state given. With .ic on every cell the operating point of the whole macro
-# took many minutes of gmin stepping; with .nodeset it converges at once.
+# The transient starts from these values (.ic with uic, no operating point), so each
+# cell starts in the state given. With .nodeset, gmin stepping lost every state: the
+# operating point of the whole macro left all cells at Q = 0.15 V after about four
+# minutes. Nodes without a value start at 0 V and settle within the first nanoseconds.
 proc initial_conditions {cells rows columns} {
     set text "* idle array lines\n"
     for {set row 0} {$row < $rows} {incr row} {
-        append text ".nodeset v(xdut.wl$row)=0 v(xdut.fen$row)=0 v(xdut.wwlb$row)={vdd} v(xdut.xarray.vvss$row)={vdd}\n"
+        append text ".ic v(xdut.wl$row)=0 v(xdut.fen$row)=0 v(xdut.wwlb$row)={vdd} v(xdut.xarray.vvss$row)={vdd}\n"
     }
     for {set column 0} {$column < $columns} {incr column} {
-        append text ".nodeset v(xdut.bl$column)={vdd}\n"
+        append text ".ic v(xdut.bl$column)={vdd}\n"
     }
-    append text ".nodeset v(xdut.rbl)={vdd}\n\n"
+    append text ".ic v(xdut.rbl)={vdd}\n\n"
     append text "* known starting state of every cell\n"
     foreach {cell q} $cells {
         set level [expr {$q ? "{vdd}" : 0}]
         set inverse [expr {$q ? 0 : "{vdd}"}]
-        append text ".nodeset v($cell.q)=$level v($cell.qf)=$level v($cell.qb)=$inverse\n"
+        append text ".ic v($cell.q)=$level v($cell.qf)=$level v($cell.qb)=$inverse\n"
     }
     return $text
 }
@@ -111,13 +112,13 @@ rsupply supply_source vdd 0.5
     [retention_control [read_vectors $reads [expr {$rows + $hold_cycles}] read] [llength $retention_cycles]]
 
 # write: one data column (column 0, bit 0 at position 0) with the timing, decoder
-# and column periphery of the macro, and the WWL drivers on their own supply
+# and column periphery of the macro, and the WWL drivers on their own supply.
+# Cycle k writes a 1 into row k; the control decides which cycles probe a code and
+# which step the margin search, and stops after the last step.
+set write_probes 8
 set margin_steps 6
-set write_probes {}
-for {set code 0} {$code < 8} {incr code} { lappend write_probes [cycle W $code 0 0x1] }
-set first_sweep {}
-for {set step 0} {$step < $margin_steps} {incr step} { lappend first_sweep [cycle W [expr {8 + $step}] 0 0x1] }
-set write_cycles [concat $write_probes $first_sweep [list [cycle N]]]
+set write_cycles {}
+for {set row 0} {$row < $write_probes + $margin_steps} {incr row} { lappend write_cycles [cycle W $row 0 0x1] }
 set cells {}
 for {set row 0} {$row < $rows} {incr row} { lappend cells "xdut.xarray.xcell_${row}_0" 0 }
 write_deck [file join $here write.sp] \
@@ -126,11 +127,11 @@ write_deck [file join $here write.sp] \
     "* 250 kHz, the slowest clock of the specification\n.param tcycle=4u tedge=20n\n.csparam tcycle=4u" \
     "xdut $macro_pins vddw write_column" \
     $write_cycles \
-    "[trim_sources 1]\n* supply, and the WWL drivers' supply that the margin search lowers
+    "[code_sources]* supply, and the WWL drivers' supply that the margin search lowers
 vsupply supply_source 0 {vdd}
 rsupply supply_source vdd 0.5
 vwordline vddw_source 0 dc {vdd}
 rwordline vddw_source vddw 0.5
 " \
     [initial_conditions $cells $rows $columns] \
-    [write_control [llength $write_probes] $margin_steps]
+    [write_control $write_probes $margin_steps]

@@ -162,54 +162,55 @@ test march-missing-node {a stand-in without SAE gives an ngspice error, which vo
 
 # ---------------------------------------------------------------------------
 # write: a stand-in whose column-0 cells keep the last D0 written to their row, but
-# take a 1 only while the WWL supply stays within the threshold of 0.6 V.
+# take a 1 only while the WWL supply stays within the threshold of 0.6 V and the
+# TRIM code of that write is at least MIN_CODE.
 
-proc write_standin {threshold} {
-    set text ".subckt cell_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 VDDW VSS b2=0 b3=0 b4=0 b5=0
+proc write_standin {threshold min_code} {
+    set text ".subckt cell_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS b2=0 b3=0 b4=0 b5=0
 bdrop drop VSS v = 0.6 - v(VDDW)
+bcode code VSS v = (v(TRIM0) > 0.3) + 2*(v(TRIM1) > 0.3) + 4*(v(TRIM2) > 0.3)
 bselect select VSS v = (v(WEN) < 0.3) * (v(CLK) > 0.3) * (v(A0) < 0.3) * (v(A1) < 0.3)
 + * ((v(A2) > 0.3) == b2) * ((v(A3) > 0.3) == b3) * ((v(A4) > 0.3) == b4) * ((v(A5) > 0.3) == b5)
 blast VSS last i = v(select) * (v(D0) - v(last)) * 1e-5
 clast last VSS 1p
 bheld VSS held i = v(select) * (v(D0) > 0.3) * (v(drop) - v(held)) * 1e-5
 cheld held VSS 1p
-bq q VSS v = (v(last) > 0.3 && v(held) < $threshold) ? 0.6 : 0
+bcodeheld VSS codeheld i = v(select) * (v(code) - v(codeheld)) * 1e-5
+ccodeheld codeheld VSS 1p
+bq q VSS v = (v(last) > 0.3 && v(held) < $threshold && v(codeheld) > [expr {$min_code - 0.5}]) ? 0.6 : 0
 .ends cell_standin
 
-.subckt array_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 VDDW VSS
+.subckt array_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS
 "
     for {set row 0} {$row < 16} {incr row} {
-        append text "xcell_${row}_0 CLK WEN D0 A0 A1 A2 A3 A4 A5 VDDW VSS cell_standin"
+        append text "xcell_${row}_0 CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS cell_standin"
         foreach bit {2 3 4 5} { append text " b$bit=[expr {($row >> ($bit - 2)) & 1}]" }
         append text "\n"
     }
     append text ".ends array_standin
 
 .subckt write_column CLK CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 VDD VSS VDDW
-xarray CLK WEN D0 A0 A1 A2 A3 A4 A5 VDDW VSS array_standin
+xarray CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS array_standin
 .ends write_column
 "
     return $text
 }
 
-proc write_deck_for {name threshold} {
+proc write_deck_for {name threshold {min_code 0}} {
     global work
-    set probes {}
-    for {set code 0} {$code < 8} {incr code} { lappend probes [cycle W $code 0 0x1] }
-    set first {}
-    for {set step 0} {$step < 6} {incr step} { lappend first [cycle W [expr {8 + $step}] 0 0x1] }
-    set cycles [concat $probes $first [list [cycle N]]]
+    set cycles {}
+    for {set row 0} {$row < 14} {incr row} { lappend cycles [cycle W $row 0 0x1] }
     set standin [file join $work $name.standin.sp]
     set out [open $standin w]
-    puts $out [write_standin $threshold]
+    puts $out [write_standin $threshold $min_code]
     close $out
     set deck [file join $work $name.deck.sp]
     write_deck $deck "stand-in write" [list $standin] \
         ".param vdd=0.6\n.param tcycle=4u tedge=20n\n.csparam tcycle=4u" \
         "xdut clk cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 vdd 0 vddw write_column" \
         $cycles \
-        "[trim_sources_for_test]\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\nvwordline vddw_source 0 dc {vdd}\nrwordline vddw_source vddw 0.5\n" \
-        "" [write_control [llength $probes] 6]
+        "[code_sources]vsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\nvwordline vddw_source 0 dc {vdd}\nrwordline vddw_source vddw 0.5\n" \
+        "" [write_control 8 6]
     set in [open $deck]
     set text [read $in]
     close $in
@@ -230,6 +231,16 @@ test write-margin-none {fails even with no drop: margin below zero} -body {
     set result [write_deck_for w0 -0.001]
     list [dict get $result margin_mv] [dict get $result trim_code]
 } -result {-10 8}
+
+test write-trim-3 {writes take from code 3: probes stop there, margin at code 4} -body {
+    set result [write_deck_for w3 0.137 3]
+    list [dict get $result margin_mv] [dict get $result trim_code]
+} -result {130 3}
+
+test write-trim-7 {writes take only at code 7: the guard step stays at 7} -body {
+    set result [write_deck_for w7 0.055 7]
+    list [dict get $result margin_mv] [dict get $result trim_code]
+} -result {50 7}
 
 file delete -force $work
 cleanupTests

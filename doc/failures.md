@@ -43,5 +43,6 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 ## Benches
 
 - **The whole-macro operating point took minutes of gmin stepping** with `.ic` on every cell. Fix: `.nodeset` on the cells and array lines; the operating point then converges at once.
-- **With `uic`, the timing block never started an access in the write bench.** Fix: the benches start from the operating point.
+- **`.nodeset` lost every cell state and cost four minutes a run.** The march deck's operating point failed direct iteration and dynamic gmin stepping; true gmin stepping converged with all 256 cells at Q = 0.15 V (tt, 0.6 V), so the background data that the separation read relies on was never set, and each cell settled at random in the first cycle. ngspice also walks every node for each nodeset in every operating-point iteration, so 768 nodesets took the operating point from 29 s to about 250 s. Fix: `.ic` on the same nodes with `uic`, no operating point; at tt the cells then start at 0.10 V and 0.78 V and settle to the rails, and the load takes 15 s.
+- **With `uic`, the timing block never started an access in the write bench** (an earlier timing block). Fix then: the benches started from the operating point. With the present timing block `uic` starts every access; the nodeset failure above brought it back.
 - **One whole-macro cycle took about 20 s.** Fix: KLU with device bypass and trtol = 15 in `[spice] options` of the configuration.
