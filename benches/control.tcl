@@ -26,33 +26,18 @@ end
 }
 
 # Judges the reads listed in PREFIX_cycle and PREFIX_word and leaves PREFIX_errors.
-# With PER_CODE reads to each trim code, in order, first_pass is the first code whose
-# reads had no miss (8 for none).
-proc judge_reads {prefix {per_code 0} {bits {0 1 2 3}}} {
-    set text "let ${prefix}_errors = 0
-let first_pass = 8
-let code_misses = 0
+proc judge_reads {prefix {bits {0 1 2 3}}} {
+    return "let ${prefix}_errors = 0
 let read = 0
 while read lt length(${prefix}_cycle)
 let index = ${prefix}_cycle\[read\]
 let word = ${prefix}_word\[read\]
 [judge_read $bits]let ${prefix}_errors = ${prefix}_errors + misses
-"
-    if {$per_code} {
-        append text "let code_misses = code_misses + misses
-if read - $per_code*floor(read/$per_code) eq [expr {$per_code - 1}]
-  if code_misses eq 0
-    if first_pass eq 8
-      let first_pass = floor(read/$per_code)
-    end
-  end
-  let code_misses = 0
+if misses gt 0
+  echo \"read miss in cycle \$&index: \$&misses\"
 end
-"
-    }
-    append text "let read = read + 1
+let read = read + 1
 end"
-    return $text
 }
 
 # TRIM pins driven by DC sources that set_trim alters between cycles
@@ -75,9 +60,12 @@ alter vtrim${bit}_code dc = \$&trim_level
     return $text
 }
 
-proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles reads_per_code} {
+proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles} {
     set separation_cycle [expr {$probe_count + $pattern_count}]
-    return "let half = supply/2
+    set pairs [expr {$probe_count / 2}]
+    set stops ""
+    for {set k 1} {$k <= $pairs} {incr k} { append stops "let stop_at = [expr {2 * $k}]*tcycle\nstop when time = \$&stop_at\n" }
+    set text "let half = supply/2
 let time_step = tcycle/100
 let longest_step = tcycle/50
 let settle = 10u
@@ -85,23 +73,47 @@ let standby_window = 5u
 let stop_time = ($total_cycles)*tcycle + settle + standby_window
 let probes_end = $probe_count*tcycle
 let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
-stop when time = \$&probes_end
-stop when time = \$&mid_code_start
+${stops}stop when time = \$&mid_code_start
 save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
 tran \$&time_step \$&stop_time 0 \$&longest_step uic
 
-* trim probes: first passing code plus one step of guard
+* trim probes, a write and a read at each code from 0 up, judged at the end of each
+* pair; after the first passing code the clock stops until the probes' end
 $probe_reads
-[judge_reads probe $reads_per_code]
+let probe_errors = 0
+let first_pass = 8
+"
+    for {set k 0} {$k < $pairs} {incr k} {
+        append text "
+* probe pair $k
+if first_pass eq 8
+let index = probe_cycle\[$k\]
+let word = probe_word\[$k\]
+[judge_read {0 1 2 3}]let probe_errors = probe_errors + misses
+if misses eq 0
+  let first_pass = $k
+  alter vclock_enable dc = 0
+end
+end
+"
+        if {$k < $pairs - 1} { append text "resume\n" }
+    }
+    append text "
+* the chosen code, first passing code plus one step of guard, and the clock again
+alter vclock_enable dc = 1
 let trim_code = first_pass
 let used_code = first_pass + 1
 if first_pass ge 7
   let used_code = 7
 end
-[set_trim used_code]
-resume
+[set_trim used_code]resume
 
-* mid-code for the second separation read
+"
+    return "$text[march_rest $pattern_reads $probe_count $pattern_count $separation_cycle]"
+}
+
+proc march_rest {pattern_reads probe_count pattern_count separation_cycle} {
+    return "* mid-code for the second separation read
 let mid_code = 4
 [set_trim mid_code]
 resume
@@ -187,7 +199,8 @@ end
 # The run pauses at each cycle's end, judges that write, and sets the next cycle:
 # first the probes, from code 0 up, until a code's write of 1 takes; then, at that
 # code plus one step of guard, a bisection of the WWL drivers' supply drop over
-# STEPS writes. The first step tries no drop; 320 mV is taken to fail. The run stops
+# STEPS writes. The first step tries no drop; 160 mV is taken to fail, so five steps
+# end on a 10 mV grid and a margin of 150 mV or more prints as 150. The run stops
 # after the last step, so a die trimmed at code 0 takes STEPS + 1 cycles. The margin
 # at mid-code is not searched, to keep the 150 mismatch runs within CI time.
 proc write_control {probes steps} {
@@ -212,7 +225,7 @@ let first_pass = $probes
 let used_code = 0
 let step = 0
 let passing = -10
-let failing = 320
+let failing = 160
 let drop = 0
 let margin_mv = -10
 let written_q_mv = 0

@@ -79,7 +79,7 @@ write_deck [file join $here march.sp] \
     "[trim_sources 2]\n* supply\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n" \
     [initial_conditions $cells $rows $columns] \
     [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
-        [llength $probes] [llength $pattern] [llength $march_cycles] 1]
+        [llength $probes] [llength $pattern] [llength $march_cycles]] 1
 
 # retention
 set writes [lrange $pattern 0 [expr {$rows - 1}]]
@@ -116,7 +116,7 @@ rsupply supply_source vdd 0.5
 # Cycle k writes a 1 into row k; the control decides which cycles probe a code and
 # which step the margin search, and stops after the last step.
 set write_probes 8
-set margin_steps 6
+set margin_steps 5
 set write_cycles {}
 for {set row 0} {$row < $write_probes + $margin_steps} {incr row} { lappend write_cycles [cycle W $row 0 0x1] }
 set cells {}

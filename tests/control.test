@@ -114,7 +114,7 @@ proc march_deck {name overrides {no_sense {}} {standin_text ""}} {
         "" \
         [march_control [read_vectors $probe_cycles_list 0 probe] \
              [read_vectors $pattern_list [llength $probe_cycles_list] pattern] \
-             [llength $probe_cycles_list] [llength $pattern_list] [llength $all_cycles] 1]
+             [llength $probe_cycles_list] [llength $pattern_list] [llength $all_cycles]] 1
     set in [open $deck]
     set text [read $in]
     close $in
@@ -199,7 +199,7 @@ xarray CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS array_standin
 proc write_deck_for {name threshold {min_code 0}} {
     global work
     set cycles {}
-    for {set row 0} {$row < 14} {incr row} { lappend cycles [cycle W $row 0 0x1] }
+    for {set row 0} {$row < 13} {incr row} { lappend cycles [cycle W $row 0 0x1] }
     set standin [file join $work $name.standin.sp]
     set out [open $standin w]
     puts $out [write_standin $threshold $min_code]
@@ -210,7 +210,7 @@ proc write_deck_for {name threshold {min_code 0}} {
         "xdut clk cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 vdd 0 vddw write_column" \
         $cycles \
         "[code_sources]vsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\nvwordline vddw_source 0 dc {vdd}\nrwordline vddw_source vddw 0.5\n" \
-        "" [write_control 8 6]
+        "" [write_control 8 5]
     set in [open $deck]
     set text [read $in]
     close $in
@@ -231,6 +231,11 @@ test write-margin-none {fails even with no drop: margin below zero} -body {
     set result [write_deck_for w0 -0.001]
     list [dict get $result margin_mv] [dict get $result trim_code]
 } -result {-10 8}
+
+test write-margin-cap {takes a 1 up to 200 mV of drop: the search tops out at 150 mV} -body {
+    set result [write_deck_for w200 0.200]
+    dict get $result margin_mv
+} -result 150
 
 test write-trim-3 {writes take from code 3: probes stop there, margin at code 4} -body {
     set result [write_deck_for w3 0.137 3]

@@ -57,19 +57,23 @@ are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 6 | no | `march --corner tt --at fclk=1e6 --at vdd=0.6` |
-| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 609 / 609 mV | yes | same run |
-| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.79 pJ | no | same run |
-| standby_tt, tt 0.6 V 25 C | 200 nA | 17.2 nA | yes | same run |
-| standby_ff, ff 0.65 V 70 C | 3000 nA | 2290 nA | yes | `march --corner ff --at fclk=1e6 --at vdd=0.65` |
-| write_margin, nominal at 0.55 V (tt, ss, ff, sf, fs) | 50 mV at 3 sigma | 80, 80, 80, fails, 70 mV | no | `write --corner tt,ss,ff,sf,fs --at vdd=0.55 --samples 0` |
+| function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 12 | no | `march --corner tt --at fclk=1e6 --at vdd=0.6` |
+| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 594 / 601 mV | yes | same run |
+| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.98 pJ | no | same run |
+| standby_tt, tt 0.6 V 25 C | 200 nA | 17.5 nA | yes | same run |
+| march_055: pattern errors at 0.55 V 250 kHz (ss, sf) | 0 | 54, 24 | no | `march --corner ss,sf --at fclk=250e3 --at vdd=0.55` |
+| bitline_separation at 0.55 V 250 kHz (ss, sf) | 150 mV | 558, 540 mV | yes | same runs |
+| write_margin, nominal at 0.55 V (tt, ss, ff, sf, fs) | 50 mV at 3 sigma | 70, none, 80, 100, 120 mV | no | `write --corner tt,ss,ff,sf,fs --at vdd=0.55 --samples 0` |
 | snm_write_half_select, nominal at 0.55 V (tt, ss, ff, sf, fs) | 90 mV at 3 sigma | 92.8, 61.3, 129.2, 202, 0 mV | no | `snm --corner ... --at vdd=0.55 --samples 0` |
-| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | `retention --corner tt` |
+| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 2 | no | `retention --corner tt --at vret=0.40` |
 
-The march bench at tt ran its trim probes without a miss at code 0 and used code 1. The
-write bench searches the margin at the trimmed code only, so the stretch row
-write_margin_mid prints as not measured. The whole CI run gives every row at every corner
-with mismatch; its log is the record.
+The march bench at tt passed its first trim probe at code 0 and used code 1. The write
+bench searches the margin at the trimmed code only, so the stretch row write_margin_mid
+prints as not measured. The march runs at fs 0.55 V 250 kHz and at tt 0.50 V 100 kHz did
+not finish within 60 minutes. In CI the march bench stops a run at 40 minutes, so the
+rows at ss, sf and fs are not measured there; the CI log is the record of every other row
+at every corner with mismatch. Figures above come from the schematic runs of this
+revision, each named by its command.
 
 ## Tools
 
@@ -80,7 +84,7 @@ everything that failed is listed in `signoff/pending`.
 
 ## Use
 
-The main job, the macro writing and reading its pattern at typical (about 35 minutes):
+The main job, the macro writing and reading its pattern at typical (about 30 minutes):
 
     make && signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6
 
@@ -95,20 +99,23 @@ configuration in `signoff/`.
 
 ## Run time and memory
 
-Measured on this machine with several other runs beside each, so single runs are faster.
+Measured on this machine with five to eight other runs beside each.
 
 | Bench | Circuit | Wall time of one run | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 3,400 transistors, 83 cycles and 15 us of standby | 35 min (tt, 1 MHz) | 2.2 GB |
+| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 30 min (tt, 1 MHz); 56 to over 60 min (ss, sf, fs at 0.55 V, 250 kHz) | 2.2 GB |
 | retention | whole macro, 57 cycles at 250 kHz | 17 min | 2.2 GB |
-| write | one data column with timing, decoder and column, 15 cycles at 250 kHz | 2 min | 1 GB |
+| write | one data column with timing, decoder and column, 6 to 14 cycles at 250 kHz | 54 s (tt) to 106 s (fs) | 0.8 GB |
 | snm | one cell and one boost leaf | 5 s | under 0.2 GB |
 | decoder | decoder with line loads | 50 s | under 0.5 GB |
-| timing | timing block with replica loads | 3.5 min | under 0.5 GB |
+| timing | timing block with replica loads | 2.5 min | under 0.5 GB |
 | column | column periphery with stand-in cells | 8 s | under 0.2 GB |
 
-About five minutes of each whole-macro run is ngspice's subcircuit and parameter expansion.
-`.ci/run` runs up to eight benches at once, which keeps eight macro runs under 20 GB.
+The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s; the rest
+is the transient, about 1,500 Newton iterations a cycle at 13 ms each, 80 % of it in the
+transistor models. `.ci/run` runs up to eight benches at once, which keeps eight macro
+runs under 20 GB, and the march bench's 40-minute allowance keeps the whole run within
+two hours.
 
 ## Documents
 

@@ -38,9 +38,10 @@ loop of the written cell and releases the drivers.
 ## Trim
 
 TRIM sets the starving current of every delay stage. Code 0 gives the shortest pulses and
-code 7 the longest. The benches search the code on their own circuit: they probe each code
-inside one transient, take the first passing code plus one step of guard, and then run
-their pattern at that code.
+code 7 the longest. The benches search the code on their own circuit, inside one transient: they probe the
+codes from 0 up, stop at the first passing code (the march bench stops its clock over the
+probe cycles left), and run their pattern or margin search at that code plus one step of
+guard.
 
 | Run | RP at code 0 / 4 / 7 | WP at code 0 / 4 / 7 |
 |---|---|---|
@@ -50,14 +51,14 @@ their pattern at that code.
 
 | Figure | Condition | Value | Run |
 |---|---|---|---|
-| pattern errors | tt 0.6 V 25 C, 1 MHz | 6 of 128 bits and 33 SAE checks | `march`, tt |
-| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 609 mV | `march`, tt |
-| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.79 pJ | `march`, tt |
-| standby current | tt 0.6 V 25 C | 17.2 nA | `march`, tt |
+| pattern errors | tt 0.6 V 25 C, 1 MHz | 12 of 132 bits and 33 SAE checks | `march`, tt |
+| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 594 mV | `march`, tt |
+| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.98 pJ | `march`, tt |
+| standby current | tt 0.6 V 25 C | 17.5 nA | `march`, tt |
 | standby current | ff 0.65 V 70 C | 2.29 uA | `march`, ff |
-| retention | tt, hold at 0.40 V | 0 errors | `retention`, tt |
+| retention | tt, hold at 0.40 V | 2 errors | `retention`, tt |
 | WL and WWL boost above VDD | tt 0.6 V / sf 0.55 V 0 C | 359 / 319 mV | `decoder` |
-| write margin, nominal | 0.55 V, tt / fs 0 C | 80 / 70 mV | `write`, `--samples 0` |
+| write margin, nominal | 0.55 V, tt / fs 0 C / ss 0 C | 70 / 120 mV / none | `write`, `--samples 0` |
 | half-select SNM, nominal | 0.55 V, tt / fs 0 C | 92.8 / 0 mV | `snm`, `--samples 0` |
 
 These are schematic figures. The rows that the specification sets, with mismatch at every

@@ -40,9 +40,13 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **The clock-edge clear reached only 0.24 V at fs 0 C** with a nand2 driving three nand3 inputs. Fix: a delay-stage-wide clear and an inv_x4 buffer.
 - **Trim barely moved the stage delay.** The input nMOS limited the discharge and the starving node sat at 4 mV. Fix: input 2.0/0.5 and starving devices at L = 16 um.
 
+- **Writes of 0 lost in the pattern at tt 0.6 V 1 MHz (open).** In the run with the probe clock stopped (12 errors), the writes of rows 4, 5, 8 and 9 in the first pass (cycles 41, 43, 49, 51) raise PCHB to 0.46 V, and it falls back to 0 within about 50 ns while WE stays high: the access latch is set and cleared again, the precharge stays on against the write driver, BL0 reaches only 0.53 V, and the cells keep their 1s. The other 28 writes keep PCHB high. A run that differs only in the probe cycles before the pattern gave 2 errors, so the race is marginal. Cause not yet found among the clock-edge clear, ENDR and ENDW.
+- **Accesses at ss 0 C, 0.55 V spill into the next cycle.** In the write bench WE rises 940 ns after CLK and the boosted WWL stays up until 4.2 us after it, so the write of cycle 0 completes only in cycle 1 and the write of cycle 1 is lost. Open, listed with write_margin and march_055.
+
 ## Benches
 
 - **The whole-macro operating point took minutes of gmin stepping** with `.ic` on every cell. Fix: `.nodeset` on the cells and array lines; the operating point then converges at once.
 - **`.nodeset` lost every cell state and cost four minutes a run.** The march deck's operating point failed direct iteration and dynamic gmin stepping; true gmin stepping converged with all 256 cells at Q = 0.15 V (tt, 0.6 V), so the background data that the separation read relies on was never set, and each cell settled at random in the first cycle. ngspice also walks every node for each nodeset in every operating-point iteration, so 768 nodesets took the operating point from 29 s to about 250 s. Fix: `.ic` on the same nodes with `uic`, no operating point; at tt the cells then start at 0.10 V and 0.78 V and settle to the rails, and the load takes 15 s.
 - **With `uic`, the timing block never started an access in the write bench** (an earlier timing block). Fix then: the benches started from the operating point. With the present timing block `uic` starts every access; the nodeset failure above brought it back.
 - **One whole-macro cycle took about 20 s.** Fix: KLU with device bypass and trtol = 15 in `[spice] options` of the configuration.
+- **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed.
