@@ -78,8 +78,13 @@ Findings of the first review
    * - CI time and memory of whole-macro decks.
      - blocks every macro row
      - One macro load per condition, trim probes inside one transient, then
-       ``alter`` and the pattern; ``-j`` from the measured peak memory.
-     - README table of run time and peak memory.
+       ``alter`` and the pattern; ``-j`` from the measured peak memory. The decks
+       start from ``.ic`` with ``uic`` (load 15 s), the march stops its clock over
+       the probe cycles after the first pass, the write bench stops after its last
+       step, and the march bench stops a run at 40 minutes.
+     - README table of run time and peak memory. Still open: the march runs at
+       ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes, so CI stops them
+       and their rows are listed.
 
 Cases of the second review
 --------------------------
@@ -165,7 +170,9 @@ That change was worked through the same way, and these cases held.
        the write latch, so a second write in a row never started.
      - blocks row 1
      - The pulse is two full-current stages wide.
-     - ``write`` at tt: every probe write completes; ``march`` at tt.
+     - ``write`` at tt: every probe write completes; ``march`` at tt. Open: in
+       ``march`` at tt four writes in the first pass lose the precharge-off (access
+       latch set and cleared again), listed with function_tt.
 
 Cell window
 -----------

@@ -40,7 +40,7 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **The clock-edge clear reached only 0.24 V at fs 0 C** with a nand2 driving three nand3 inputs. Fix: a delay-stage-wide clear and an inv_x4 buffer.
 - **Trim barely moved the stage delay.** The input nMOS limited the discharge and the starving node sat at 4 mV. Fix: input 2.0/0.5 and starving devices at L = 16 um.
 
-- **Writes of 0 lost in the pattern at tt 0.6 V 1 MHz (open).** In the run with the probe clock stopped (12 errors), the writes of rows 4, 5, 8 and 9 in the first pass (cycles 41, 43, 49, 51) raise PCHB to 0.46 V, and it falls back to 0 within about 50 ns while WE stays high: the access latch is set and cleared again, the precharge stays on against the write driver, BL0 reaches only 0.53 V, and the cells keep their 1s. The other 28 writes keep PCHB high. A run that differs only in the probe cycles before the pattern gave 2 errors, so the race is marginal. Cause not yet found among the clock-edge clear, ENDR and ENDW.
+- **Writes of 0 lost in the pattern at tt 0.6 V 1 MHz (open).** In the run with the probe clock stopped (12 errors), the writes of rows 4, 5, 8 and 9 in the first pass (cycles 41, 43, 49, 51) raise PCHB to 0.46 V, and it falls back to 0 within about 50 ns while WE stays high: the access latch is set and cleared again, the precharge stays on against the write driver, BL0 reaches only 0.53 V, and the cells keep their 1s. The other 28 writes keep PCHB high. A run that differs only in the probe cycles before the pattern gave 2 errors, so the race is marginal. Cause, from a 52-cycle run with the timing block's nodes saved: in those cycles DND, two delay stages after DONE, starts to rise about 25 ns early and slowly, so the set pulse DP is cut short and SETAB stays below 20 % of VDD for about 16 ns instead of about 40 ns; ACT reaches VDD but ACTB has not settled low when SETAB returns, and the access latch falls back. The clears (CLRB, ENDR, ENDW) stay inactive. Next attempt: a set pulse whose width does not hang on the delay stages' recovery, or one that ends only once the latch has flipped.
 - **Accesses at ss 0 C, 0.55 V spill into the next cycle.** In the write bench WE rises 940 ns after CLK and the boosted WWL stays up until 4.2 us after it, so the write of cycle 0 completes only in cycle 1 and the write of cycle 1 is lost. Open, listed with write_margin and march_055.
 
 ## Benches
