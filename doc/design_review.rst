@@ -83,8 +83,8 @@ Findings of the first review
        the probe cycles after the first pass, the write bench stops after its last
        step, and the march bench stops a run at 40 minutes.
      - README table of run time and peak memory. Still open: the march runs at
-       ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes, so CI stops them
-       and their rows are listed.
+       0.55 V and 250 kHz take over 40 minutes at tt and 56 to over 60 at ss, sf and
+       fs, so CI stops them and their rows are listed.
 
 Cases of the second review
 --------------------------

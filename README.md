@@ -61,8 +61,8 @@ are in `signoff/pending` with their reasons.
 | bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 594 / 601 mV | yes | same run |
 | energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.98 pJ | no | same run |
 | standby_tt, tt 0.6 V 25 C | 200 nA | 17.5 nA | yes | same run |
-| march_055: pattern errors at 0.55 V 250 kHz (ss, sf) | 0 | 54, 24 | no | `march --corner ss,sf --at fclk=250e3 --at vdd=0.55` |
-| bitline_separation at 0.55 V 250 kHz (ss, sf) | 150 mV | 558, 540 mV | yes | same runs |
+| march_055: pattern errors at 0.55 V 250 kHz (ss, ff, sf) | 0 | 54, 67, 24 | no | `march --corner ss,ff,sf --at fclk=250e3 --at vdd=0.55` |
+| bitline_separation at 0.55 V 250 kHz (ss, ff, sf) | 150 mV | 558, 480, 540 mV | yes | same runs |
 | write_margin, nominal at 0.55 V (tt, ss, ff, sf, fs) | 50 mV at 3 sigma | 70, none, 80, 100, 120 mV | no | `write --corner tt,ss,ff,sf,fs --at vdd=0.55 --samples 0` |
 | snm_write_half_select, nominal at 0.55 V (tt, ss, ff, sf, fs) | 90 mV at 3 sigma | 92.8, 61.3, 129.2, 202, 0 mV | no | `snm --corner ... --at vdd=0.55 --samples 0` |
 | retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 2 | no | `retention --corner tt --at vret=0.40` |
@@ -70,8 +70,9 @@ are in `signoff/pending` with their reasons.
 The march bench at tt passed its first trim probe at code 0 and used code 1. The write
 bench searches the margin at the trimmed code only, so the stretch row write_margin_mid
 prints as not measured. The march runs at fs 0.55 V 250 kHz and at tt 0.50 V 100 kHz did
-not finish within 60 minutes. In CI the march bench stops a run at 40 minutes, so the
-rows at ss, sf and fs are not measured there; the CI log is the record of every other row
+not finish within 60 minutes, and the one at tt 0.55 V 250 kHz takes more than 28. In CI
+the march bench stops a run at 40 minutes, so the rows at 0.55 V are measured there only
+at ff (67 errors, 480 mV); the CI log is the record of every other row
 at every corner with mismatch. Figures above come from the schematic runs of this
 revision, each named by its command.
 
