@@ -49,4 +49,4 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **`.nodeset` lost every cell state and cost four minutes a run.** The march deck's operating point failed direct iteration and dynamic gmin stepping; true gmin stepping converged with all 256 cells at Q = 0.15 V (tt, 0.6 V), so the background data that the separation read relies on was never set, and each cell settled at random in the first cycle. ngspice also walks every node for each nodeset in every operating-point iteration, so 768 nodesets took the operating point from 29 s to about 250 s. Fix: `.ic` on the same nodes with `uic`, no operating point; at tt the cells then start at 0.10 V and 0.78 V and settle to the rails, and the load takes 15 s.
 - **With `uic`, the timing block never started an access in the write bench** (an earlier timing block). Fix then: the benches started from the operating point. With the present timing block `uic` starts every access; the nodeset failure above brought it back.
 - **One whole-macro cycle took about 20 s.** Fix: KLU with device bypass and trtol = 15 in `[spice] options` of the configuration.
-- **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed.
+- **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the one at tt over 40 in CI, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed.
