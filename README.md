@@ -116,7 +116,7 @@ The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s;
 is the transient, about 1,500 Newton iterations a cycle at 13 ms each, 80 % of it in the
 transistor models. `.ci/run` runs up to eight benches at once, which keeps eight macro
 runs under 20 GB, and the march bench's 40-minute allowance keeps the whole run within
-two hours.
+two hours: `.ci/run` on a clean clone took 92 minutes on this 8-core machine.
 
 ## Documents
 
