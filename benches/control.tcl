@@ -71,7 +71,6 @@ let longest_step = tcycle/50
 let settle = 10u
 let standby_window = 5u
 let stop_time = ($total_cycles)*tcycle + settle + standby_window
-let probes_end = $probe_count*tcycle
 let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
 ${stops}stop when time = \$&mid_code_start
 save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
@@ -108,12 +107,7 @@ if first_pass ge 7
 end
 [set_trim used_code]resume
 
-"
-    return "$text[march_rest $pattern_reads $probe_count $pattern_count $separation_cycle]"
-}
-
-proc march_rest {pattern_reads probe_count pattern_count separation_cycle} {
-    return "* mid-code for the second separation read
+* mid-code for the second separation read
 let mid_code = 4
 [set_trim mid_code]
 resume
@@ -164,6 +158,7 @@ echo \"separation_mv = \$&separation_mv\"
 echo \"separation_mid_mv = \$&separation_mid_mv\"
 echo \"energy_pair_pj = \$&energy_pair_pj\"
 echo \"idd_na = \$&idd_na\""
+    return $text
 }
 
 proc retention_control {reads total_cycles} {
