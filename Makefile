@@ -11,7 +11,7 @@ all: netlists spice/array.sp benches/march.sp
 spice/array.sp benches/array_column.sp: spice/array.tcl
 	tclsh spice/array.tcl
 
-benches/march.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl
+benches/march.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl benches/write_control.tcl
 	tclsh benches/decks.tcl
 
 netlists: $(NETLISTS)

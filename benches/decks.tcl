@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here stimulus.tcl]
 source [file join $here control.tcl]
+source [file join $here write_control.tcl]
 
 set rows 16
 set columns 16
@@ -112,26 +113,27 @@ rsupply supply_source vdd 0.5
     [retention_control [read_vectors $reads [expr {$rows + $hold_cycles}] read] [llength $retention_cycles]]
 
 # write: one data column (column 0, bit 0 at position 0) with the timing, decoder
-# and column periphery of the macro, and the WWL drivers on their own supply.
+# and column periphery of the macro, and the WWL boost leaves on their own supply VDDW.
 # Cycle k writes a 1 into row k; the control decides which cycles probe a code and
-# which step the margin search, and stops after the last step.
+# which step the WWL search, and stops after the last step. Sixteen cycles use every row.
 set write_probes 8
-set margin_steps 5
+set search_steps 8
 set write_cycles {}
-for {set row 0} {$row < $write_probes + $margin_steps} {incr row} { lappend write_cycles [cycle W $row 0 0x1] }
+for {set row 0} {$row < $write_probes + $search_steps} {incr row} { lappend write_cycles [cycle W $row 0 0x1] }
 set cells {}
 for {set row 0} {$row < $rows} {incr row} { lappend cells "xdut.xarray.xcell_${row}_0" 0 }
 write_deck [file join $here write.sp] \
-    "sram64x4 write margin: trim probes, then writes of 1 with the WWL drivers' supply lowered" \
+    "sram64x4 write margin: trim probes, then writes of 1 with the selected WWL lowered through VDDW" \
     {benches/write_column.sp spice/timing.sp spice/decoder.sp spice/column.sp benches/array_column.sp} \
     "* 250 kHz, the slowest clock of the specification\n.param tcycle=4u tedge=20n\n.csparam tcycle=4u" \
     "xdut $macro_pins vddw write_column" \
     $write_cycles \
-    "[code_sources]* supply, and the WWL drivers' supply that the margin search lowers
+    "[code_sources]* supply, and VDDW of the WWL boost leaves, which the search lowers
 vsupply supply_source 0 {vdd}
 rsupply supply_source vdd 0.5
 vwordline vddw_source 0 dc {vdd}
 rwordline vddw_source vddw 0.5
-" \
+
+[judged_cell $rows]" \
     [initial_conditions $cells $rows $columns] \
-    [write_control $write_probes $margin_steps]
+    [write_control $write_probes $search_steps]

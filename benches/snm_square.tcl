@@ -96,15 +96,34 @@ proc snm::from_files {file_a file_b} {
     return [expr {min($first, $second)}]
 }
 
+# Least of the write half-select cases, as {name value}
+proc snm::least {values} {
+    set worst {}
+    foreach {name value} $values {
+        if {$worst eq "" || $value < [lindex $worst 1]} {
+            set worst [list $name $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "snm: no half-select figures to compare"
+    }
+    return $worst
+}
+
+# Every figure is taken before any is printed, so a bad curve leaves no partial result
 proc snm::main {folder} {
-    foreach case {hold row col} {
+    foreach case {hold row col_low col_high} {
         set value($case) [expr {1e3 * [snm::from_files \
             [file join $folder snm_${case}_a.txt] [file join $folder snm_${case}_b.txt]]}]
     }
-    puts [format "snm_half_mv = %.1f" [expr {min($value(row), $value(col))}]]
+    lassign [snm::least [list row $value(row) col_low $value(col_low) col_high $value(col_high)]] \
+        worst half
+    puts [format "snm_half_mv = %.1f" $half]
     puts [format "snm_hold_mv = %.1f" $value(hold)]
     puts [format "snm_row_mv = %.1f" $value(row)]
-    puts [format "snm_col_mv = %.1f" $value(col)]
+    puts [format "snm_col_low_mv = %.1f" $value(col_low)]
+    puts [format "snm_col_high_mv = %.1f" $value(col_high)]
+    puts "snm: half-select worst case is $worst"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -265,3 +265,128 @@ S1 is the cell as drawn in ``xschem/bitcell.sch`` before the boost. S2 widens MN
 MNB to 2/0.35, MAW to 2/0.5 and MAR to 2.5/0.5. With S1 and the 6 x 6 um droop, 12
 mismatch samples at tt gave snm_half_mv with a mean of 124.1 mV and a sigma of 7.3 mV.
 No droop depth or sizing gave both rows, so the window without a boost is empty.
+
+Review of the first landing
+---------------------------
+
+The landed macro was read against the specification's own terms, and these cases held.
+Rows 11 to 17 came from the macro with the boosted word lines, rows 18 to 21 from a
+negative source rail for inverter A, worked as a candidate write assist. The last column
+gives the runs of this revision (schematic, 0.55 V unless named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 11. ``write`` lowered the boost leaves' supply, so the boosted WWL never fell
+       below VDD and the printed margin was not the row's figure.
+     - blocks row 3
+     - ``write`` records the WWL0 peak of every write and prints ``wwl_pass_mv``,
+       the peak of the lowest passing write of 1, and ``margin_mv``, the supply
+       minus that peak. A write assist that completes at VDD minus 50 mV is still
+       to be chosen.
+     - ``write`` nominal: -239 mV at tt, -279 at fs 0 C, -214 at ff 70 C, -152
+       at sf 70 C, and no passing write at ss 0 C, where WWL stays high 3.2 us
+       into the next cycle. Row 3 is pending.
+   * - 12. gmin of 1e-12 S hid the cell's own leakage and moved column half-select
+       SNM by 100 mV.
+     - blocks row 2
+     - ``gmin=1e-15`` in ``[spice] options``.
+     - At 1e-16 the ``snm`` figures at tt moved by at most 0.7 %, and a 12-cycle
+       march deck's bit lines, supply charge and idle current by at most 1.6 %.
+       ``retention`` at two gmin values is not run yet.
+   * - 13. ``snm`` held the bit line at VDD in column half-select.
+     - blocks row 2
+     - Column half-select is taken with the bit line where the column's own
+       precharge, mux and write driver leave it in a write of 0 and of 1;
+       ``snm_half_mv`` is the least of row half-select and the two.
+     - ``snm`` nominal: 123.7 mV at tt, 149.1 at ss, 83.5 at fs, 160.0 at sf,
+       96.3 at ff, each set by the bit line at 0. With 50 samples the mean minus
+       3 sigma is 96.0 mV at tt, 120.7 at ss, 69.3 at ff, 133.5 at sf and 54.6 at
+       fs. Row 2 is pending.
+   * - 14. Energy per pair 2.67 to 2.98 pJ, mostly the boost leaves, the delay
+       line's MIM loads and the dummy decode.
+     - blocks row 5
+     - An energy budget by block that sums to 0.7 pJ.
+     - Not built yet. ``march`` at tt gives 2.75 pJ. Row 5 is pending.
+   * - 15. The access latch's set pulse came from delay stages whose delay
+       depends on their history, under solver settings that changed answers.
+     - blocks row 1 (function_tt)
+     - A set pulse that ends once the latches have flipped. trtol back to the
+       default; bypass kept only where it reads the same (table below); the step
+       capped at a two-hundredth of the cycle.
+     - ``timing`` at tt: 0 errors. ``march`` at tt, 0.6 V, 1 MHz: 0 errors.
+   * - 16. A spilled access at ss 0 C can leave the old row's line boosted while
+       the new row's WWLB falls.
+     - blocks row 1 at ss 0 C
+     - Accesses that end within the cycle at every corner.
+     - Not fixed. ``write`` at ss 0 C shows the overrun. march_055 is pending.
+   * - 17. The write replica's word line bypasses the data lines' row mux.
+     - degrades rows 1 and 3 at sf
+     - The replica sees the same driver and mux path.
+     - Not fixed, listed in ``signoff/pending`` with march_055 and write_margin.
+   * - 18 to 21. A negative inverter-A source rail set by a kick depends on the
+       stored data, a diode clamp cannot hold it, the window at fs 0 C is a few
+       millivolts, and the plate's return lifts the rail above ground.
+     - block rows 2 and 3
+     - A regulated rail, or another assist, chosen from a window table with
+       mismatch.
+     - Not built yet. The window table of candidate assists is the next step, and
+       rows 2 and 3 stay pending until then.
+
+Solver settings
+---------------
+
+A 12-cycle march deck (trim probe pairs at codes 0 to 5, tt, 0.6 V, 1 MHz, no
+mismatch) was run with each setting, one thread each, against KLU with ngspice's
+defaults and gmin at 1e-15 S. Every run read all six words right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Setting, step ceiling
+     - Worst bit line at SAE
+     - Supply charge
+     - Idle current
+     - Time
+   * - bypass, a fiftieth of the cycle
+     - 8.8 mV
+     - -0.04 %
+     - +1.4 %
+     - -28 %
+   * - sparse solver, a fiftieth
+     - 5.7 mV
+     - +0.09 %
+     - -2.5 %
+     - +120 %
+   * - gmin 1e-16, a fiftieth
+     - 5.9 mV
+     - +0.21 %
+     - -1.6 %
+     - not compared
+   * - defaults, a hundredth, against a fiftieth
+     - 8.6 mV
+     - +0.62 %
+     - -0.8 %
+     -
+   * - bypass, a hundredth
+     - 3.9 mV
+     - -0.34 %
+     - +1.25 %
+     -
+   * - bypass, a two-hundredth
+     - 1.4 mV
+     - +0.014 %
+     - +2.7 %
+     - -25 %
+
+At a fiftieth of the cycle the step ceiling itself moved the SAE edge by up to 18 ns,
+so every setting failed the 5 mV test there. At a two-hundredth, bypass reads the same
+bits with the bit lines within 1.4 mV and the charge within 0.014 %, and it stays. Its
+idle current reads 1.3 to 2.7 % high at every ceiling, which the standby rows carry
+(16 nA against 200 nA at tt).

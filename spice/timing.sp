@@ -40,13 +40,17 @@ xstart CKD6 ENQ STARTB VDD VSS nand2
 xstartn STARTB START VDD VSS inv
 xdecode START DONE VDD VSS decode_dummy
 
-* decode-done pulse, two full-current stages wide
+* decode-done set pulse
+* DP is held until the access latch and the read or write latch have flipped on their
+* feedback side, then ACK ends it until DONE falls. A pulse timed by delay stages came out
+* 16 to 40 ns wide, since their delay hangs on their recent history, and the access
+* latch fell back in four pattern writes.
 xdn0 DONE DN1 VDD VSS inv
-* Two full-current stages: with one, the pulse came out 20 to 50 ns wide at tt and
-* sometimes failed to set the write latch.
-xdnd0 DONE DNM VDD VDD VDD VDD VDD VDD VSS delay_stage
-xdnd1 DNM DND VDD VDD VDD VDD VDD VDD VSS delay_stage
-xdp DN1 DND DP VDD VSS nor2
+xdp DN1 ACK DP VDD VSS nor2
+xflip RPQB WEQB FLIP VDD VSS nand2
+xacks ACTP FLIP ACKSB VDD VSS nand2
+xack0 ACKSB ACKB ACK VDD VSS nand2
+xack1 ACK DONE ACKB VDD VSS nand2
 xsetr DP RDQ SETRB VDD VSS nand2
 xsetw DP WRQ SETWB VDD VSS nand2
 xseta DP SETAB VDD VSS inv

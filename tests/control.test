@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches stimulus.tcl]
 source [file join $root benches control.tcl]
+source [file join $root benches write_control.tcl]
 set work [file join [::tcltest::temporaryDirectory] control_test_[pid]]
 file mkdir $work
 
@@ -161,91 +162,157 @@ test march-missing-node {a stand-in without SAE gives an ngspice error, which vo
 } -result 1
 
 # ---------------------------------------------------------------------------
-# write: a stand-in whose column-0 cells keep the last D0 written to their row, but
-# take a 1 only while the WWL supply stays within the threshold of 0.6 V and the
-# TRIM code of that write is at least MIN_CODE.
+# write: a stand-in whose WWL0 pulses to 1.7 VDDW - 20 mV in every write, so that
+# its peak follows the lowered VDDW over the search. A column-0 cell keeps the last
+# D0 written to its row, but takes a 1 only where the WWL peak of its write passed
+# THRESHOLD volts and the TRIM code of that write lay within MIN_CODE and MAX_CODE.
+# SHAPE "high_first" or "high_last" drops one half of every WWL pulse by 100 mV,
+# "cliff" gives a peak of only 0.55 VDDW below 450 mV of VDDW, as when the boost
+# leaves' kick does not fire, and "spill" holds WWL0 high for the first microsecond
+# of the next cycle. A peak less than SLOW_BAND above the threshold leaves Q at 0.42 V,
+# a cell still resolving.
 
-proc write_standin {threshold min_code} {
-    set text ".subckt cell_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS b2=0 b3=0 b4=0 b5=0
-bdrop drop VSS v = 0.6 - v(VDDW)
+proc write_standin {threshold min_code {max_code 7} {shape flat} {slow_band 0}} {
+    set dip [dict get {flat 0 cliff 0 spill 0 high_first "0.1*(v(phase) > 2e-6)" high_last "0.1*(v(phase) < 2e-6)"} $shape]
+    set spill [expr {$shape eq "spill" ? "(v(phase) < 1e-6)*(time > 4e-6)" : 0}]
+    set peak "(1.7*v(VDDW) - 0.02)"
+    if {$shape eq "cliff"} { set peak "(v(VDDW) > 0.45 ? 1.7*v(VDDW) - 0.02 : 0.55*v(VDDW))" }
+    set text ".subckt cell_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 WWL VSS b2=0 b3=0 b4=0 b5=0
 bcode code VSS v = (v(TRIM0) > 0.3) + 2*(v(TRIM1) > 0.3) + 4*(v(TRIM2) > 0.3)
 bselect select VSS v = (v(WEN) < 0.3) * (v(CLK) > 0.3) * (v(A0) < 0.3) * (v(A1) < 0.3)
 + * ((v(A2) > 0.3) == b2) * ((v(A3) > 0.3) == b3) * ((v(A4) > 0.3) == b4) * ((v(A5) > 0.3) == b5)
 blast VSS last i = v(select) * (v(D0) - v(last)) * 1e-5
 clast last VSS 1p
-bheld VSS held i = v(select) * (v(D0) > 0.3) * (v(drop) - v(held)) * 1e-5
+bheld VSS held i = v(select) * (v(WWL) > v(held)) * (v(WWL) - v(held)) * 1e-5
 cheld held VSS 1p
 bcodeheld VSS codeheld i = v(select) * (v(code) - v(codeheld)) * 1e-5
 ccodeheld codeheld VSS 1p
-bq q VSS v = (v(last) > 0.3 && v(held) < $threshold && v(codeheld) > [expr {$min_code - 0.5}]) ? 0.6 : 0
+bq q VSS v = (v(last) > 0.3 && v(held) > $threshold && v(codeheld) > [expr {$min_code - 0.5}] && v(codeheld) < [expr {$max_code + 0.5}])
++ ? (v(held) > [expr {$threshold + $slow_band}] ? 0.6 : 0.42) : 0
 .ends cell_standin
 
-.subckt array_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS
+.subckt array_standin CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 WWL0 VSS
 "
     for {set row 0} {$row < 16} {incr row} {
-        append text "xcell_${row}_0 CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS cell_standin"
+        append text "xcell_${row}_0 CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 WWL0 VSS cell_standin"
         foreach bit {2 3 4 5} { append text " b$bit=[expr {($row >> ($bit - 2)) & 1}]" }
         append text "\n"
     }
     append text ".ends array_standin
 
 .subckt write_column CLK CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 VDD VSS VDDW
-xarray CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 VDDW VSS array_standin
+bphase phase VSS v = time - 4e-6*floor(time/4e-6)
+bwwl WWL0 VSS v = ((v(WEN) < 0.3) * (v(CLK) > 0.3) * (v(A0) < 0.3) * (v(A1) < 0.3) + $spill > 0.5)
++ * ($peak - $dip)
+xarray CLK WEN D0 A0 A1 A2 A3 A4 A5 TRIM0 TRIM1 TRIM2 WWL0 VSS array_standin
 .ends write_column
 "
     return $text
 }
 
-proc write_deck_for {name threshold {min_code 0}} {
+proc write_deck_for {name standin_text} {
     global work
     set cycles {}
-    for {set row 0} {$row < 13} {incr row} { lappend cycles [cycle W $row 0 0x1] }
+    for {set row 0} {$row < 16} {incr row} { lappend cycles [cycle W $row 0 0x1] }
     set standin [file join $work $name.standin.sp]
     set out [open $standin w]
-    puts $out [write_standin $threshold $min_code]
+    puts $out $standin_text
     close $out
     set deck [file join $work $name.deck.sp]
     write_deck $deck "stand-in write" [list $standin] \
         ".param vdd=0.6\n.param tcycle=4u tedge=20n\n.csparam tcycle=4u" \
         "xdut clk cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 vdd 0 vddw write_column" \
         $cycles \
-        "[code_sources]vsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\nvwordline vddw_source 0 dc {vdd}\nrwordline vddw_source vddw 0.5\n" \
-        "" [write_control 8 5]
+        "[code_sources]vsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\nvwordline vddw_source 0 dc {vdd}\nrwordline vddw_source vddw 0.5\n[judged_cell 16]" \
+        "" [write_control 8 8]
     set in [open $deck]
     set text [read $in]
     close $in
-    return [figures [run_deck $name $text]]
+    return [run_deck $name $text]
 }
 
-test write-margin-137 {fails from 137 mV of drop: bisection ends at 130 mV} -body {
-    set result [write_deck_for w137 0.137]
-    list [dict get $result margin_mv] [dict get $result trim_code]
-} -result {130 0}
+# the figures that a write run printed, in mV to 0.01, and - for one it left out
+proc write_figures {output {names {wwl_pass_mv wwl_fail_mv margin_mv trim_code written_q_mv}}} {
+    set result [figures $output]
+    set values {}
+    foreach name $names {
+        if {[dict exists $result $name]} {
+            lappend values [format %.2f [dict get $result $name]]
+        } else {
+            lappend values -
+        }
+    }
+    return $values
+}
 
-test write-margin-95 {fails from 95 mV of drop: bisection ends at 90 mV} -body {
-    set result [write_deck_for w95 0.095]
-    dict get $result margin_mv
-} -result 90
+# The search at VDD 0.6 V: full VDDW gives a 1000 mV peak, the floor (240 mV) gives
+# 388 mV, and each bisection halves the VDDW bracket, until the two peaks lie within
+# 10 mV after six bisections (9.56 mV).
 
-test write-margin-none {fails even with no drop: margin below zero} -body {
-    set result [write_deck_for w0 -0.001]
-    list [dict get $result margin_mv] [dict get $result trim_code]
-} -result {-10 8}
+test write-margin-negative {needs the WWL 100 mV above the supply: pass at 703.56 mV, fail at 694 mV} -body {
+    write_figures [write_deck_for w700 [write_standin 0.700 0]]
+} -result {703.56 694.00 -103.56 0.00 600.00}
 
-test write-margin-cap {takes a 1 up to 200 mV of drop: the search tops out at 150 mV} -body {
-    set result [write_deck_for w200 0.200]
-    dict get $result margin_mv
-} -result 150
+test write-margin-positive {needs the WWL at 500 mV: pass at 502.75 mV, fail at 493.19 mV} -body {
+    set output [write_deck_for w500 [write_standin 0.500 0]]
+    list [write_figures $output] [regexp {ran out of steps|lower bound} $output]
+} -result {{502.75 493.19 97.25 0.00 600.00} 0}
 
-test write-trim-3 {writes take from code 3: probes stop there, margin at code 4} -body {
-    set result [write_deck_for w3 0.137 3]
-    list [dict get $result margin_mv] [dict get $result trim_code]
-} -result {130 3}
+test write-peak-order {a WWL pulse whose second or first half sits 100 mV lower: the peak counts either way} -body {
+    list [write_figures [write_deck_for high_first [write_standin 0.500 0 7 high_first]]] \
+        [write_figures [write_deck_for high_last [write_standin 0.500 0 7 high_last]]]
+} -result {{502.75 493.19 97.25 0.00 600.00} {502.75 493.19 97.25 0.00 600.00}}
 
-test write-trim-7 {writes take only at code 7: the guard step stays at 7} -body {
-    set result [write_deck_for w7 0.055 7]
-    list [dict get $result margin_mv] [dict get $result trim_code]
-} -result {50 7}
+test write-capped {takes a 1 even at the floor: its peak, 388 mV, is printed as a lower bound} -body {
+    set output [write_deck_for w300 [write_standin 0.300 0]]
+    list [write_figures $output] [regexp {margin_mv is a lower bound} $output]
+} -result {{388.00 - 212.00 0.00 600.00} 1}
+
+test write-cliff {no WWL peak between 247 and 751 mV: the bracket stays wide and says so} -body {
+    set output [write_deck_for cliff [write_standin 0.500 0 7 cliff]]
+    list [write_figures $output] [regexp {ran out of steps with the lowest pass 504.9} $output]
+} -result {{751.38 246.47 -151.38 0.00 600.00} 1}
+
+test write-full-level-fails {probe at code 0 takes, the write at code 1 fails at full VDDW: no margin} -body {
+    set output [write_deck_for full_fails [write_standin 0.300 0 0]]
+    list [write_figures $output] [regexp {no write of 1 took, even at the full WWL level} $output]
+} -result {{- 1000.00 - 0.00 0.00} 1}
+
+test write-unresolved {Q left at 70 % of the supply within 30 mV above 500 mV: those writes fail} -body {
+    write_figures [write_deck_for slow [write_standin 0.500 0 7 flat 0.030]]
+} -result {531.44 521.88 68.56 0.00 600.00}
+
+test write-spill {WWL0 still high after every cycle: no write counts, so no figures} -body {
+    set output [write_deck_for spill [write_standin 0.500 0 7 spill]]
+    list [write_figures $output] [regexp {WWL0 still high 0.2 cycles after cycle 7} $output] \
+        [regexp {no write of 1 took at any trim code} $output]
+} -result {{- - - - -} 1 1}
+
+test write-no-code {no code takes a 1: no trim code and no margin} -body {
+    set output [write_deck_for w1050 [write_standin 1.050 0]]
+    list [write_figures $output] [regexp {no write of 1 took at any trim code} $output]
+} -result {{- - - - -} 1}
+
+test write-trim-3 {writes take from code 3: probes stop there, the search runs at code 4} -body {
+    write_figures [write_deck_for w3 [write_standin 0.700 3]]
+} -result {703.56 694.00 -103.56 3.00 600.00}
+
+test write-trim-7 {writes take only at code 7: the guard step stays at 7, and all 16 rows are used} -body {
+    write_figures [write_deck_for w7 [write_standin 0.500 7]]
+} -result {502.75 493.19 97.25 7.00 600.00}
+
+test write-missing-node {a stand-in without WWL0 gives an ngspice error and prints no margin} -body {
+    set broken [string map {"bwwl WWL0" "bwwl WWLX" "TRIM2 WWL0 VSS array_standin" "TRIM2 WWLX VSS array_standin"} \
+        [write_standin 0.500 0]]
+    set output [write_deck_for missing $broken]
+    list [regexp {Error: measure +wwl_peak .*no such vector} $output] [regexp {measure failed in cycle 0} $output] \
+        [write_figures $output margin_mv]
+} -result {1 1 -}
+
+test write-missing-cell {a stand-in without the cell of row 5 stops the run and prints no figures} -body {
+    set output [write_deck_for missing_cell [string map {"xcell_5_0 " "xother_5_0 "} [write_standin 0.500 0]]]
+    list [regexp {measure failed in cycle 0} $output] [write_figures $output]
+} -result {1 {- - - - -}}
 
 file delete -force $work
 cleanupTests

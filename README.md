@@ -57,24 +57,26 @@ are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 12 | no | `march --corner tt --at fclk=1e6 --at vdd=0.6` |
-| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 594 / 601 mV | yes | same run |
-| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.98 pJ | no | same run |
-| standby_tt, tt 0.6 V 25 C | 200 nA | 17.5 nA | yes | same run |
-| march_055: pattern errors at 0.55 V 250 kHz (ss, ff, sf) | 0 | 54, 67, 24 | no | `march --corner ss,ff,sf --at fclk=250e3 --at vdd=0.55` |
+| function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 0 | yes | `march --corner tt --at fclk=1e6 --at vdd=0.6` |
+| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 599 / 602 mV | yes | same run |
+| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.74 pJ | no | same run |
+| standby_tt, tt 0.6 V 25 C | 200 nA | 16.6 nA | yes | same run |
+| march_055: pattern errors at 0.55 V 250 kHz (ss, ff, sf) | 0 | 54, 67, 24 | no | revision before the set-pulse fix, `march --corner ss,ff,sf --at fclk=250e3 --at vdd=0.55` |
 | bitline_separation at 0.55 V 250 kHz (ss, ff, sf) | 150 mV | 558, 480, 540 mV | yes | same runs |
-| write_margin, nominal at 0.55 V (tt, ss, ff, sf, fs) | 50 mV at 3 sigma | 70, none, 80, 100, 120 mV | no | `write --corner tt,ss,ff,sf,fs --at vdd=0.55 --samples 0` |
-| snm_write_half_select, nominal at 0.55 V (tt, ss, ff, sf, fs) | 90 mV at 3 sigma | 92.8, 61.3, 129.2, 202, 0 mV | no | `snm --corner ... --at vdd=0.55 --samples 0` |
-| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 2 | no | `retention --corner tt --at vret=0.40` |
+| write_margin, nominal at 0.55 V (tt, ss, ff, sf, fs) | 50 mV at 3 sigma | -239, no write, -214, -152, -279 mV | no | `write --corner tt,ss,ff,sf,fs --at vdd=0.55 --samples 0` |
+| snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 96.0, 120.7, 69.3, 133.5, 54.6 mV | no | `snm --at vdd=0.55` |
+| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | `retention --corner tt --at vret=0.40` |
 
 The march bench at tt passed its first trim probe at code 0 and used code 1. The write
-bench searches the margin at the trimmed code only, so the stretch row write_margin_mid
-prints as not measured. The march runs at fs 0.55 V 250 kHz and at tt 0.50 V 100 kHz did
-not finish within 60 minutes, and the one at tt 0.55 V 250 kHz takes more than 28. In CI
-the march bench stops a run at 40 minutes, so the rows at 0.55 V are measured there only
-at ff (67 errors, 480 mV); the CI log is the record of every other row
-at every corner with mismatch. Figures above come from the schematic runs of this
-revision, each named by its command.
+bench lowers the selected WWL through the boost leaves' supply and prints the supply
+minus the WWL peak of the lowest passing write, so a design that needs WWL above the
+supply prints a negative margin. The boosted word lines need 150 to 280 mV above it, so
+row 3 needs another write assist. The write bench searches at the trimmed code only, so
+the stretch row write_margin_mid prints as not measured. The march runs at 0.55 V have
+not been rerun since the set-pulse fix. In CI the march bench stops a run at 55 minutes,
+so some of the runs at 0.55 V may stop there; the CI log is the record of every row at
+every corner with mismatch. Figures above come from the schematic, each named by its
+command.
 
 ## Tools
 
@@ -85,7 +87,7 @@ everything that failed is listed in `signoff/pending`.
 
 ## Use
 
-The main job, the macro writing and reading its pattern at typical (about 30 minutes):
+The main job, the macro writing and reading its pattern at typical (about 33 minutes):
 
     make && signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6
 
@@ -104,19 +106,19 @@ Measured on this machine with five to eight other runs beside each.
 
 | Bench | Circuit | Wall time of one run | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 30 min (tt, 1 MHz); 56 to over 60 min (ss, sf, fs at 0.55 V, 250 kHz) | 2.2 GB |
-| retention | whole macro, 57 cycles at 250 kHz | 17 min | 2.2 GB |
-| write | one data column with timing, decoder and column, 6 to 14 cycles at 250 kHz | 54 s (tt) to 106 s (fs) | 0.8 GB |
-| snm | one cell and one boost leaf | 5 s | under 0.2 GB |
+| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 33 min (tt, 1 MHz, beside four other runs); 56 to over 60 min (ss, sf, fs at 0.55 V, 250 kHz, revision before the step change) | 2.2 GB |
+| retention | whole macro, 57 cycles at 250 kHz | 26 min | 2.2 GB |
+| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 2.2 min (tt) to 3.9 min (ss) | 0.8 GB |
+| snm | one cell, one boost leaf, two bit lines with their column parts | 9 s | under 0.2 GB |
 | decoder | decoder with line loads | 50 s | under 0.5 GB |
-| timing | timing block with replica loads | 2.5 min | under 0.5 GB |
+| timing | timing block with replica loads | 3.5 min | under 0.5 GB |
 | column | column periphery with stand-in cells | 8 s | under 0.2 GB |
 
 The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s; the rest
-is the transient, about 1,500 Newton iterations a cycle at 13 ms each, 80 % of it in the
-transistor models. `.ci/run` runs up to eight benches at once, which keeps eight macro
-runs under 20 GB, and the march bench's 40-minute allowance keeps the whole run within
-two hours: `.ci/run` on a clean clone took 92 minutes on this 8-core machine.
+is the transient. Every macro deck caps its step at a two-hundredth of the cycle, and the
+solver runs KLU with device bypass and gmin at 1e-15 S (Design review, Solver
+settings). `.ci/run` runs up to eight benches at once, which keeps eight macro runs under
+20 GB, and the march bench's 55-minute allowance bounds the whole run.
 
 ## Documents
 

@@ -45,21 +45,21 @@ guard.
 
 | Run | RP at code 0 / 4 / 7 | WP at code 0 / 4 / 7 |
 |---|---|---|
-| `benches/timing.sp`, tt 0.6 V 25 C, 1 MHz | 133 / 156 / 186 ns | 325 / 391 / 478 ns |
+| `timing`, tt 0.6 V 25 C, 1 MHz | 134 / 157 / 188 ns | 333 / 399 / 487 ns |
 
 ## Figures
 
 | Figure | Condition | Value | Run |
 |---|---|---|---|
-| pattern errors | tt 0.6 V 25 C, 1 MHz | 12 of 132 bits and 33 SAE checks | `march`, tt |
-| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 594 mV | `march`, tt |
-| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.98 pJ | `march`, tt |
-| standby current | tt 0.6 V 25 C | 17.5 nA | `march`, tt |
-| standby current | ff 0.65 V 70 C | 2.29 uA | `march`, ff |
-| retention | tt, hold at 0.40 V | 2 errors | `retention`, tt |
+| pattern errors | tt 0.6 V 25 C, 1 MHz | 0 of 132 bits and 33 SAE checks | `march`, tt |
+| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 599 mV | `march`, tt |
+| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.74 pJ | `march`, tt |
+| standby current | tt 0.6 V 25 C | 16.6 nA | `march`, tt |
+| standby current | ff 0.65 V 70 C | 2.29 uA | `march`, ff, revision before the set-pulse fix |
+| retention | tt, hold at 0.40 V | 0 errors | `retention`, tt |
 | WL and WWL boost above VDD | tt 0.6 V / sf 0.55 V 0 C | 359 / 319 mV | `decoder` |
-| write margin, nominal | 0.55 V, tt / fs 0 C / ss 0 C | 70 / 120 mV / none | `write`, `--samples 0` |
-| half-select SNM, nominal | 0.55 V, tt / fs 0 C | 92.8 / 0 mV | `snm`, `--samples 0` |
+| write margin (supply minus WWL peak), nominal | 0.55 V, tt / fs 0 C / ss 0 C | -239 / -279 mV / no write | `write`, `--samples 0` |
+| half-select SNM, mean minus 3 sigma of 50 samples | 0.55 V, tt / fs 0 C | 96.0 / 54.6 mV | `snm` |
 
 These are schematic figures. The rows that the specification sets, with mismatch at every
 corner, come from `signoff run`; the ones not met are listed in `signoff/pending`.

@@ -36,11 +36,11 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 
 - **The write replica never finished, so WP ended only at the next clock edge.** Its Q stalled at 0.23 to 0.30 V like the data cell's, and with the droop its write of 0 was slow too. Fix: the replica's word line comes from its own boost leaf and the droop is gone.
 - **The decode-done set pulse did not flip the loaded latches at three gate delays.** Fix: the pulse is a full-current delay stage wide, with buffered latch outputs.
-- **A second write in a row never started.** The set pulse, one delay stage wide, came out 20 to 50 ns wide at tt and sometimes failed to set the write latch. Fix: two full-current stages.
+- **A second write in a row never started.** The set pulse, one delay stage wide, came out 20 to 50 ns wide at tt and sometimes failed to set the write latch. Fix then: two full-current stages, since replaced by a pulse that ends when the latches have flipped (below).
 - **The clock-edge clear reached only 0.24 V at fs 0 C** with a nand2 driving three nand3 inputs. Fix: a delay-stage-wide clear and an inv_x4 buffer.
 - **Trim barely moved the stage delay.** The input nMOS limited the discharge and the starving node sat at 4 mV. Fix: input 2.0/0.5 and starving devices at L = 16 um.
 
-- **Writes of 0 lost in the pattern at tt 0.6 V 1 MHz (open).** In the run with the probe clock stopped (12 errors), the writes of rows 4, 5, 8 and 9 in the first pass (cycles 41, 43, 49, 51) raise PCHB to 0.46 V, and it falls back to 0 within about 50 ns while WE stays high: the access latch is set and cleared again, the precharge stays on against the write driver, BL0 reaches only 0.53 V, and the cells keep their 1s. The other 28 writes keep PCHB high. A run that differs only in the probe cycles before the pattern gave 2 errors, so the race is marginal. Cause, from a 52-cycle run with the timing block's nodes saved: in those cycles DND, two delay stages after DONE, starts to rise about 25 ns early and slowly, so the set pulse DP is cut short and SETAB stays below 20 % of VDD for about 16 ns instead of about 40 ns; ACT reaches VDD but ACTB has not settled low when SETAB returns, and the access latch falls back. The clears (CLRB, ENDR, ENDW) stay inactive. Next attempt: a set pulse whose width does not hang on the delay stages' recovery, or one that ends only once the latch has flipped.
+- **Writes of 0 lost in the pattern at tt 0.6 V 1 MHz.** In the first pattern pass the writes of rows 4, 5, 8 and 9 (cycles 41, 43, 49, 51) raised PCHB to 0.46 V, and it fell back to 0 within about 50 ns while WE stayed high. The access latch was set and cleared again, the precharge stayed on against the write driver, BL0 reached only 0.53 V, and the cells kept their 1s (12 errors). A run that differed only in the probe cycles gave 2 errors, so the race was marginal. Cause, from a 52-cycle run with the timing block's nodes saved: DND, two delay stages after DONE, started to rise about 25 ns early in those cycles, because a delay stage's delay depends on its recent history. The set pulse DP held SETAB low for about 16 ns instead of 40, and the latch fell back before it regenerated. Fix: DP is held until the access latch's feedback side ACTB has fallen and the read or write latch has flipped, and a small latch (ACK) then ends it until DONE falls. The timing bench at tt and the march at tt, 0.6 V, 1 MHz now give 0 errors.
 - **Accesses at ss 0 C, 0.55 V spill into the next cycle.** In the write bench WE rises 940 ns after CLK and the boosted WWL stays up until 4.2 us after it, so the write of cycle 0 completes only in cycle 1 and the write of cycle 1 is lost. Open, listed with write_margin and march_055.
 
 ## Benches
@@ -48,5 +48,10 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **The whole-macro operating point took minutes of gmin stepping** with `.ic` on every cell. Fix: `.nodeset` on the cells and array lines; the operating point then converges at once.
 - **`.nodeset` lost every cell state and cost four minutes a run.** The march deck's operating point failed direct iteration and dynamic gmin stepping; true gmin stepping converged with all 256 cells at Q = 0.15 V (tt, 0.6 V), so the background data that the separation read relies on was never set, and each cell settled at random in the first cycle. ngspice also walks every node for each nodeset in every operating-point iteration, so 768 nodesets took the operating point from 29 s to about 250 s. Fix: `.ic` on the same nodes with `uic`, no operating point; at tt the cells then start at 0.10 V and 0.78 V and settle to the rails, and the load takes 15 s.
 - **With `uic`, the timing block never started an access in the write bench** (an earlier timing block). Fix then: the benches started from the operating point. With the present timing block `uic` starts every access; the nodeset failure above brought it back.
-- **One whole-macro cycle took about 20 s.** Fix: KLU with device bypass and trtol = 15 in `[spice] options` of the configuration.
+- **One whole-macro cycle took about 20 s.** Fix then: KLU with device bypass and trtol = 15 in `[spice] options`. trtol at 15 flipped a read that ngspice's defaults and sparse solving agreed on, so it was dropped. KLU with bypass stays, because on a 12-cycle march deck at tt it reads the same bits as KLU with the defaults, with the bit lines at SAE within 1.4 mV and the supply charge within 0.014 %.
+- **The step ceiling changed the figures.** With the step capped at a fiftieth of the cycle, the SAE edge moved by up to 18 ns and the bit lines at SAE by up to 10 mV against runs capped at a hundredth or a two-hundredth (12-cycle march deck, tt, 0.6 V, 1 MHz), and at that ceiling bypass, sparse solving and gmin at 1e-16 each moved a bit line by 6 to 9 mV. Fix: every macro deck caps its step at a two-hundredth of the cycle, which cost about 12 % more time, since rejected steps fell from 490 to 142.
+- **gmin hid the cell's own leakage.** ngspice's default gmin of 1e-12 S across every junction is the size of a near-threshold cell's leakage, and column half-select SNM read 92.8 mV at tt with it and 193.7 mV at 1e-15 S. Fix: `gmin=1e-15` in `[spice] options`. At 1e-16 the SNM figures at tt moved by at most 0.7 % and the short march deck's bit lines, charge and idle current by at most 1.6 %.
+- **The write bench judged cells that were still resolving.** Judged at 0.98 of the cycle, a cell at fs 0 C read 350 mV on Q and later fell back to 0, and at ss 0 C the WWL was still high. Fix: each write is judged 0.2 cycles into the next one, Q must have reached 80 % of the supply, and WWL0 must be low at both ends of the window.
+- **The write bench lowered the boost leaves' supply, not the WWL.** The boosted WWL stayed above VDD over the whole search, so the printed margin was the supply drop, not the WWL drop below the supply that the specification defines. Fix: the bench records the WWL0 peak of each write and prints margin_mv as the supply minus the peak of the lowest passing write. The present design prints -239 mV at tt.
+- **The SNM bench held the bit line at VDD in column half-select.** A column-half-selected cell on a bit line written to 0 leaks X towards it through MAR, which costs 70 mV at tt. Fix: column half-select is taken with the bit line at the level of a write of 0 and of a write of 1, and snm_half_mv is the least of row half-select and the two.
 - **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the one at tt over 40 in CI, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed.
