@@ -61,9 +61,10 @@ are in `signoff/pending` with their reasons.
 | bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 599 / 602 mV | yes | same run |
 | energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.74 pJ | no | same run |
 | standby_tt, tt 0.6 V 25 C | 200 nA | 16.6 nA | yes | same run |
-| march_055: pattern errors at 0.55 V 250 kHz (ss, ff, sf) | 0 | 54, 67, 24 | no | revision before the set-pulse fix, `march --corner ss,ff,sf --at fclk=250e3 --at vdd=0.55` |
-| bitline_separation at 0.55 V 250 kHz (ss, ff, sf) | 150 mV | 558, 480, 540 mV | yes | same runs |
-| write_margin, nominal at 0.55 V (tt, ss, ff, sf, fs) | 50 mV at 3 sigma | -239, no write, -214, -152, -279 mV | no | `write --corner tt,ss,ff,sf,fs --at vdd=0.55 --samples 0` |
+| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 25, 5, 62, 2, stopped at 55 min | no | CI run, `signoff run` |
+| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 551, 562, 478, 543 mV, fs not measured | yes where measured | same runs |
+| standby_ff, ff 0.65 V 70 C | 3000 nA | 2316 nA | yes | CI run |
+| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -267, no write, -231, -219, -322 mV | no | CI run |
 | snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 96.0, 120.7, 69.3, 133.5, 54.6 mV | no | `snm --at vdd=0.55` |
 | retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | `retention --corner tt --at vret=0.40` |
 
@@ -72,11 +73,11 @@ bench lowers the selected WWL through the boost leaves' supply and prints the su
 minus the WWL peak of the lowest passing write, so a design that needs WWL above the
 supply prints a negative margin. The boosted word lines need 150 to 280 mV above it, so
 row 3 needs another write assist. The write bench searches at the trimmed code only, so
-the stretch row write_margin_mid prints as not measured. The march runs at 0.55 V have
-not been rerun since the set-pulse fix. In CI the march bench stops a run at 55 minutes,
-so some of the runs at 0.55 V may stop there; the CI log is the record of every row at
-every corner with mismatch. Figures above come from the schematic, each named by its
-command.
+the stretch row write_margin_mid prints as not measured. In CI the march bench stops a
+run at 55 minutes, which stopped the runs at fs 0.55 V 250 kHz and at tt 0.50 V 100 kHz.
+Figures above come from the schematic, each named by its command or by the CI run of this
+revision (`.ci/run` on a clean clone, whose log is the record of every row at every
+corner with mismatch).
 
 ## Tools
 
@@ -118,7 +119,12 @@ The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s;
 is the transient. Every macro deck caps its step at a two-hundredth of the cycle, and the
 solver runs KLU with device bypass and gmin at 1e-15 S (Design review, Solver
 settings). `.ci/run` runs up to eight benches at once, which keeps eight macro runs under
-20 GB, and the march bench's 55-minute allowance bounds the whole run.
+20 GB. `.ci/run` on a clean clone took 127 minutes on this 8-core machine, over its
+two-hour target: the march runs at ff 0.65 V 1 MHz and tt 0.50 V 100 kHz start only after
+the 150 write runs and 250 snm runs, and the one at 0.50 V runs to the 55-minute
+allowance. Fewer march cycles are the next lever, because the probe cycles after the
+first passing code and the standby settling take about a quarter of a run's simulated
+time.
 
 ## Documents
 
