@@ -13,11 +13,6 @@ bjudged judged_q 0 v = [join $terms "\n+ + "]
 "
 }
 
-proc indent {text spaces} {
-    set pad [string repeat " " $spaces]
-    regsub -all -line {^(?=.)} $text $pad
-}
-
 # Cycle k writes a 1 into column 0 of row k, and every row starts at 0. The probes go
 # from code 0 up until a write takes. The search then writes at that code plus one step
 # of guard: first at the full VDDW, then at the floor, then bisecting VDDW until the WWL
@@ -122,12 +117,12 @@ while done eq 0
           let used_code = 7
         end
         let code = used_code
-[indent [set_trim used_code] 8]      else
+[set_trim used_code]      else
         let code = code + 1
         if code ge $probes
           let done = 1
         else
-[indent [set_trim code] 10]        end
+[set_trim code]        end
       end
 
     * WWL search
