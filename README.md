@@ -61,20 +61,22 @@ are in `signoff/pending` with their reasons.
 | bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 599 / 602 mV | yes | same run |
 | energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.74 pJ | no | same run |
 | standby_tt, tt 0.6 V 25 C | 200 nA | 16.6 nA | yes | same run |
-| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 25, 5, 62, 2, stopped at 55 min | no | CI run, `signoff run` |
-| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 551, 562, 478, 543 mV, fs not measured | yes where measured | same runs |
+| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 25, 5, 62, 2, 66 | no | CI run, `signoff run`; fs: `march --corner fs --at vdd=0.55 --at fclk=250e3` |
+| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 551, 562, 478, 543, 464 mV | yes | same runs |
 | standby_ff, ff 0.65 V 70 C | 3000 nA | 2316 nA | yes | CI run |
 | write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -267, no write, -231, -219, -322 mV | no | CI run |
 | snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 96.0, 120.7, 69.3, 133.5, 54.6 mV | no | `snm --at vdd=0.55` |
 | retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | `retention --corner tt --at vret=0.40` |
+| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 64 (trim code 7; separation 488 mV) | no | `march --corner tt --at vdd=0.50 --at fclk=100e3` |
 
 The march bench at tt passed its first trim probe at code 0 and used code 1. The write
 bench lowers the selected WWL through the boost leaves' supply and prints the supply
 minus the WWL peak of the lowest passing write, so a design that needs WWL above the
 supply prints a negative margin. The boosted word lines need 150 to 280 mV above it, so
 row 3 needs another write assist. The write bench searches at the trimmed code only, so
-the stretch row write_margin_mid prints as not measured. In CI the march bench stops a
-run at 55 minutes, which stopped the runs at fs 0.55 V 250 kHz and at tt 0.50 V 100 kHz.
+the stretch row write_margin_mid prints as not measured. At fs 0 C, 0.55 V no trim probe
+passed, and at tt 0.50 V only code 7 did; in both runs every read of the pattern missed two
+bits (33 and 32 reads), which is not yet traced.
 Figures above come from the schematic, each named by its command or by the CI run of this
 revision (`.ci/run` on a clean clone, whose log is the record of every row at every
 corner with mismatch).
@@ -107,9 +109,9 @@ Measured on this machine with five to eight other runs beside each.
 
 | Bench | Circuit | Wall time of one run | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 33 min (tt, 1 MHz, beside four other runs); 56 to over 60 min (ss, sf, fs at 0.55 V, 250 kHz, revision before the step change) | 2.2 GB |
+| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 33 min (tt, 1 MHz, beside four other runs); 28 min (fs, 0.55 V, 250 kHz) and 39 min (tt, 0.50 V, 100 kHz) beside one or two other runs; about twice as long with six whole-macro runs at once | 2.2 GB (2.1 GB resident after loading) |
 | retention | whole macro, 57 cycles at 250 kHz | 26 min | 2.2 GB |
-| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 2.2 min (tt) to 3.9 min (ss) | 0.8 GB |
+| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 73 s alone and 78 to 88 s beside seven others (tt, 0.55 V, no mismatch, 9 cycles); 2.2 min (tt) to 3.9 min (ss) in CI | 0.8 GB |
 | snm | one cell, one boost leaf, two bit lines with their column parts | 9 s | under 0.2 GB |
 | decoder | decoder with line loads | 50 s | under 0.5 GB |
 | timing | timing block with replica loads | 3.5 min | under 0.5 GB |
