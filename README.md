@@ -61,13 +61,13 @@ are in `signoff/pending` with their reasons.
 | bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 599 / 602 mV | yes | same run |
 | energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.74 pJ | no | same run |
 | standby_tt, tt 0.6 V 25 C | 200 nA | 16.6 nA | yes | same run |
-| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 25, 5, 62, 2, 66 | no | CI run, `signoff run`; fs: `march --corner fs --at vdd=0.55 --at fclk=250e3` |
+| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 25, 5, 62, 2, 66 | no | CI run, `signoff run` |
 | bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 551, 562, 478, 543, 464 mV | yes | same runs |
 | standby_ff, ff 0.65 V 70 C | 3000 nA | 2316 nA | yes | CI run |
-| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -267, no write, -231, -219, -322 mV | no | CI run |
-| snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 96.0, 120.7, 69.3, 133.5, 54.6 mV | no | `snm --at vdd=0.55` |
-| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | `retention --corner tt --at vret=0.40` |
-| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 64 (trim code 7; separation 488 mV) | no | `march --corner tt --at vdd=0.50 --at fclk=100e3` |
+| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -267, no write, -231, -219 (23 samples that wrote), -322 (26 samples) mV; `signoff run` prints the row as not measured, since 41 runs gave no value | no | CI run, figures read from its run logs |
+| snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 96.0, 120.7, 69.3, 133.5, 54.6 mV | no | CI run |
+| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | CI run; `retention --corner tt --at vret=0.40` |
+| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 64 (trim code 7; separation 488 mV) | no | CI run; `march --corner tt --at vdd=0.50 --at fclk=100e3` |
 
 The march bench at tt passed its first trim probe at code 0 and used code 1. The write
 bench lowers the selected WWL through the boost leaves' supply and prints the supply
@@ -76,7 +76,8 @@ supply prints a negative margin. The boosted word lines need 150 to 280 mV above
 row 3 needs another write assist. The write bench searches at the trimmed code only, so
 the stretch row write_margin_mid prints as not measured. At fs 0 C, 0.55 V no trim probe
 passed, and at tt 0.50 V only code 7 did; in both runs every read of the pattern missed two
-bits (33 and 32 reads), which is not yet traced.
+bits (33 and 32 reads), which is not yet traced. At ff 70 C, 0.55 V no probe passed either,
+and 29 reads missed two bits and 4 missed one.
 Figures above come from the schematic, each named by its command or by the CI run of this
 revision (`.ci/run` on a clean clone, whose log is the record of every row at every
 corner with mismatch).
@@ -90,7 +91,7 @@ everything that failed is listed in `signoff/pending`.
 
 ## Use
 
-The main job, the macro writing and reading its pattern at typical (about 33 minutes):
+The main job, the macro writing and reading its pattern at typical (20 minutes in CI):
 
     make && signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6
 
@@ -105,28 +106,32 @@ configuration in `signoff/`.
 
 ## Run time and memory
 
-Measured on this machine with five to eight other runs beside each.
+Wall times are from one `.ci/run` on a clean clone of this revision on this 8-core
+machine, each run timed from its deck's creation to its log's last write; peak memory
+is from earlier single runs.
 
-| Bench | Circuit | Wall time of one run | Peak memory |
+| Bench | Circuit | Wall time of one run in CI | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 33 min (tt, 1 MHz, beside four other runs); 28 min (fs, 0.55 V, 250 kHz) and 39 min (tt, 0.50 V, 100 kHz) beside one or two other runs; about twice as long with six whole-macro runs at once | 2.2 GB (2.1 GB resident after loading) |
-| retention | whole macro, 57 cycles at 250 kHz | 26 min | 2.2 GB |
-| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 73 s alone and 78 to 88 s beside seven others (tt, 0.55 V, no mismatch, 9 cycles); 2.2 min (tt) to 3.9 min (ss) in CI | 0.8 GB |
-| snm | one cell, one boost leaf, two bit lines with their column parts | 9 s | under 0.2 GB |
-| decoder | decoder with line loads | 50 s | under 0.5 GB |
-| timing | timing block with replica loads | 3.5 min | under 0.5 GB |
-| column | column periphery with stand-in cells | 8 s | under 0.2 GB |
+| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 20 to 33 min at 0.55 V 250 kHz and 20 min at tt 1 MHz, six at once with two small runs beside; 24 min (ff 0.65 V 1 MHz) and 44 min (tt 0.50 V 100 kHz) beside one or two other runs | 2.2 GB (2.1 GB resident after loading) |
+| retention | whole macro, 57 cycles at 250 kHz | 16 min | 2.2 GB |
+| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 19 to 90 s (median 39 s at ss, 67 s at tt, 75 s at fs) | 0.8 GB |
+| snm | one cell, one boost leaf, two bit lines with their column parts | 3 to 9 s | under 0.2 GB |
+| decoder | decoder with line loads | 22 to 27 s | under 0.5 GB |
+| timing | timing block with replica loads | not run in CI; 3.5 min alone | under 0.5 GB |
+| column | column periphery with stand-in cells | not run in CI; 8 s alone | under 0.2 GB |
 
-The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s; the rest
-is the transient. Every macro deck caps its step at a two-hundredth of the cycle, and the
-solver runs KLU with device bypass and gmin at 1e-15 S (Design review, Solver
-settings). `.ci/run` runs up to eight benches at once, which keeps eight macro runs under
-20 GB. `.ci/run` on a clean clone took 127 minutes on this 8-core machine, over its
-two-hour target: the march runs at ff 0.65 V 1 MHz and tt 0.50 V 100 kHz start only after
-the 150 write runs and 250 snm runs, and the one at 0.50 V runs to the 55-minute
-allowance. Fewer march cycles are the next lever, because the probe cycles after the
-first passing code and the standby settling take about a quarter of a run's simulated
-time.
+The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s (the ff
+1 MHz march of that CI run printed its first analysis line 15 s after its deck was
+written); the rest is the transient. Every macro deck caps its step at a two-hundredth of
+the cycle, and the solver runs KLU with device bypass and gmin at 1e-15 S (Design review,
+Solver settings). `.ci/run` runs up to eight benches at once, which keeps eight macro runs
+under 20 GB. That run took 86 minutes, within its two-hour target, with every row
+measured at every corner and no run stopped by its allowance: the 250 snm runs ended at
+11 minutes, the six first marches at 19 to 33, the 150 write runs at 42, and the march at
+tt 0.50 V 100 kHz, which the order of the rows starts only after the write runs, set the
+end at 85 minutes. Fewer march cycles are the next lever, because the probe cycles after
+the first passing code and the standby settling take about a quarter of a run's
+simulated time.
 
 ## Documents
 

@@ -54,4 +54,4 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **The write bench judged cells that were still resolving.** Judged at 0.98 of the cycle, a cell at fs 0 C read 350 mV on Q and later fell back to 0, and at ss 0 C the WWL was still high. Fix: each write is judged 0.2 cycles into the next one, Q must have reached 80 % of the supply, and WWL0 must be low at both ends of the window.
 - **The write bench lowered the boost leaves' supply, not the WWL.** The boosted WWL stayed above VDD over the whole search, so the printed margin was the supply drop, not the WWL drop below the supply that the specification defines. Fix: the bench records the WWL0 peak of each write and prints margin_mv as the supply minus the peak of the lowest passing write. The present design prints -239 mV at tt.
 - **The SNM bench held the bit line at VDD in column half-select.** A column-half-selected cell on a bit line written to 0 leaks X towards it through MAR, which costs 70 mV at tt. Fix: column half-select is taken with the bit line at the level of a write of 0 and of a write of 1, and snm_half_mv is the least of row half-select and the two.
-- **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the one at tt over 40 in CI, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed. With gmin at 1e-15 S, the step capped at a two-hundredth of the cycle and the write bench's longer search (2.2 to 4 minutes a run), `.ci/run` took 127 minutes with a 55-minute march allowance, and the march runs at fs 0.55 V and tt 0.50 V stopped there. Alone, or beside one or two other runs, those two runs take 28 and 39 minutes, and a write run takes 73 s alone and 78 to 88 s beside seven others: the six whole-macro runs at the start of CI, each 2.1 GB resident, slow each other about twofold, while the smaller write runs barely slow. Fix: the march allowance is 110 minutes, so that it stops only a hung run. Open: the order of the rows puts the 0.50 V march after the write runs, so CI takes their end plus that run.
+- **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the one at tt over 40 in CI, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed. With gmin at 1e-15 S, the step capped at a two-hundredth of the cycle and the write bench's longer search (2.2 to 4 minutes a run), `.ci/run` took 127 minutes with a 55-minute march allowance, and the march runs at fs 0.55 V and tt 0.50 V stopped there. Alone, or beside one or two other runs, those two runs take 28 and 39 minutes, and a write run takes 73 s alone and 78 to 88 s beside seven others: the six whole-macro runs at the start of CI, each 2.1 GB resident, slow each other about twofold, while the smaller write runs barely slow. Fix: the march allowance is 110 minutes, so that it stops only a hung run. With it, `.ci/run` on a clean clone took 86 minutes with no run stopped: the six first marches took 19 to 33 minutes at once, the write runs 19 to 90 s each and ended at 42 minutes, and the march at tt 0.50 V 100 kHz, which the order of the rows starts after them, took 44 minutes and set the end. The march deck is the same as in the 127-minute run, where the fs run went past 55 minutes and the write runs took 2.2 to 4 minutes; why that run was slower was not traced, and the machine had been restarted between the two.
