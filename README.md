@@ -126,7 +126,9 @@ written); the rest is the transient. Every macro deck caps its step at a two-hun
 the cycle, and the solver runs KLU with device bypass and gmin at 1e-15 S (Design review,
 Solver settings). `.ci/run` runs up to eight benches at once, which keeps eight macro runs
 under 20 GB. That run took 86 minutes, within its two-hour target, with every row
-measured at every corner and no run stopped by its allowance: the 250 snm runs ended at
+measured at every corner and no run stopped by its allowance; a second one, after a
+change to the pending list, documents and a comment only, took 84 minutes with the same figures
+and ended in SIGNOFF OPEN. In the first: the 250 snm runs ended at
 11 minutes, the six first marches at 19 to 33, the 150 write runs at 42, and the march at
 tt 0.50 V 100 kHz, which the order of the rows starts only after the write runs, set the
 end at 85 minutes. Fewer march cycles are the next lever, because the probe cycles after
