@@ -106,13 +106,13 @@ configuration in `signoff/`.
 
 ## Run time and memory
 
-Wall times are from one `.ci/run` on a clean clone of this revision on this 8-core
-machine, each run timed from its deck's creation to its log's last write; peak memory
+Wall times are from the first of the two `.ci/run`s on a clean clone described below, on
+this 8-core machine, each run timed from its deck's creation to its log's last write; peak memory
 is from earlier single runs.
 
 | Bench | Circuit | Wall time of one run in CI | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 20 to 33 min at 0.55 V 250 kHz and 20 min at tt 1 MHz, six at once with two small runs beside; 24 min (ff 0.65 V 1 MHz) and 44 min (tt 0.50 V 100 kHz) beside one or two other runs | 2.2 GB (2.1 GB resident after loading) |
+| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 22 to 33 min at 0.55 V 250 kHz and 20 min at tt 1 MHz, six at once with two small runs beside; 24 min (ff 0.65 V 1 MHz) and 44 min (tt 0.50 V 100 kHz) beside one or two other runs | 2.2 GB (2.1 GB resident after loading) |
 | retention | whole macro, 57 cycles at 250 kHz | 16 min | 2.2 GB |
 | write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 19 to 90 s (median 39 s at ss, 67 s at tt, 75 s at fs) | 0.8 GB |
 | snm | one cell, one boost leaf, two bit lines with their column parts | 3 to 9 s | under 0.2 GB |
