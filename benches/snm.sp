@@ -3,7 +3,7 @@ SNM of the 9T cell in hold, row half-select and column half-select
 .option num_threads=1
 .csparam vsup={vdd}
 
-xcell BL WL WWLB WWL VVSS VDDA VDD VSS bitcell
+xcell BL WL WWLB WWL VVSS VDDA VDD VSS VSS bitcell
 
 * supplies, pins through 10 k
 vvdd VDD 0 {vdd}

@@ -24,7 +24,7 @@ proc range {name count} {
 # Pin charge of one bitcell over a full swing at tt, 0.6 V (a one-cell transient
 # with the other pins at hold bias). The write bench stands these in for the cells
 # it leaves out.
-array set cell_pin_ff {WL 1.7 WWLB 0.8 WWL 2.3 VDDA 2.2 BL 0.5}
+array set cell_pin_ff {WL 1.7 WWLB 0.8 WWL 2.3 VDDA 2.2 VSSA 2.2 BL 0.5}
 
 proc write_array {path title name data_columns} {
     global rows columns positions bitline_ff wordline_ff position_ff cell_pin_ff
@@ -34,7 +34,7 @@ proc write_array {path title name data_columns} {
     puts $out ""
     puts $out ".subckt $name"
     foreach group [list [range BL $columns] RBL [range WL $rows] [range WWLB $rows] [range FEN $rows] \
-            [concat [range WWL $positions] [range VDDA $positions]] {VDD VSS}] {
+            [concat [range WWL $positions] [range VDDA $positions]] [range VSSA $positions] {VDD VSS}] {
         puts $out "+ [join $group]"
     }
     puts $out ""
@@ -43,7 +43,7 @@ proc write_array {path title name data_columns} {
         puts $out "* row $row"
         foreach column $data_columns {
             set position [expr {$column % $positions}]
-            puts $out "xcell_${row}_$column BL$column WL$row WWLB$row WWL$position VVSS$row VDDA$position VDD VSS bitcell"
+            puts $out "xcell_${row}_$column BL$column WL$row WWLB$row WWL$position VVSS$row VDDA$position VDD VSS VSSA$position bitcell"
         }
         puts $out "xreplica_$row RBL WL$row VVSS$row VDD VSS bitcell_replica"
         puts $out "xfooter_$row FEN$row VVSS$row VDD VSS footer"
@@ -57,7 +57,7 @@ proc write_array {path title name data_columns} {
     foreach net [concat [range WL $rows] [range WWLB $rows] [range VVSS $rows]] {
         puts $out [format "cwire_%s %s VSS %.2ff" $net $net $wordline_ff]
     }
-    foreach net [concat [range WWL $positions] [range VDDA $positions]] {
+    foreach net [concat [range WWL $positions] [range VDDA $positions] [range VSSA $positions]] {
         puts $out [format "cwire_%s %s VSS %.2ff" $net $net $position_ff]
     }
 
@@ -74,7 +74,7 @@ proc write_array {path title name data_columns} {
             set present 0
             foreach column $data_columns { if {$column % $positions == $position} { incr present } }
             set absent [expr {$rows * ($columns / $positions - $present)}]
-            foreach pin {WWL VDDA} {
+            foreach pin {WWL VDDA VSSA} {
                 puts $out [format "cload_%s%d %s%d VSS %.2ff" $pin $position $pin $position [expr {$absent * $cell_pin_ff($pin)}]]
             }
         }

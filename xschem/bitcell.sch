@@ -12,6 +12,7 @@ C {devices/iopin.sym} -300 60 0 0 {name=p5 lab=VVSS}
 C {devices/iopin.sym} -300 100 0 0 {name=p6 lab=VDDA}
 C {devices/iopin.sym} -300 140 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -300 180 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} -300 220 0 0 {name=p9 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=Q}
@@ -21,9 +22,9 @@ T {shortest L, strongest pull-up for write 0 at slow pMOS (vth_length)} 40 -60 0
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNA L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=QB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=Q}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=VSSA}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
-T {L 0.5 keeps corner and mismatch spread low (vth_length)} 40 240 0 0 0.2 0.2 {}
+T {L 0.5 keeps corner and mismatch spread low (vth_length); source on the position rail VSSA} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l10 lab=QB}
