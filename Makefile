@@ -34,3 +34,8 @@ test:
 .PHONY: vth
 vth:
 	tclsh benches/vth_length.tcl build/vth_length doc/vth_length.png
+
+# block benches at the crossing corners, outside CI (about 15 minutes on two cores)
+.PHONY: crossings
+crossings: all
+	signoff sim benches/crossings.toml snm decoder column timing -j 2 --out build/crossings
