@@ -18,10 +18,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=OA}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SNF}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {input, ratio to MNR sets the trip below VDD} 40 50 0 0 0.2 0.2 {}
+T {input on the restored node SNF, 4:1 over MNR} 40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MNR
 L=0.5
 W=0.42
@@ -230,3 +230,55 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l66 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {output latch, settles before SAE falls} 40 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=MNS1
+L=0.5
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1220 0 0 {name=ls10 sig_type=std_logic lab=SNB}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=ls11 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 20 1280 0 0 {name=ls12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1250 0 0 {name=ls13 sig_type=std_logic lab=VSS}
+T {restoring inverter, trips near mid-supply, far from the bit line droop} 40 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1250 0 0 {name=MPS1
+L=0.5
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1280 0 0 {name=ls20 sig_type=std_logic lab=SNB}
+C {devices/lab_pin.sym} 280 1250 0 0 {name=ls21 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 320 1220 0 0 {name=ls22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 1250 0 0 {name=ls23 sig_type=std_logic lab=VDD}
+T {restoring inverter pull-up, as inv} 340 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1250 0 0 {name=MNS2
+L=0.5
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1220 0 0 {name=ls30 sig_type=std_logic lab=SNF}
+C {devices/lab_pin.sym} 580 1250 0 0 {name=ls31 sig_type=std_logic lab=SNB}
+C {devices/lab_pin.sym} 620 1280 0 0 {name=ls32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 1250 0 0 {name=ls33 sig_type=std_logic lab=VSS}
+T {second inverter gives SNF the polarity of SN} 640 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1250 0 0 {name=MPS2
+L=0.5
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 1280 0 0 {name=ls40 sig_type=std_logic lab=SNF}
+C {devices/lab_pin.sym} 880 1250 0 0 {name=ls41 sig_type=std_logic lab=SNB}
+C {devices/lab_pin.sym} 920 1220 0 0 {name=ls42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1250 0 0 {name=ls43 sig_type=std_logic lab=VDD}
+T {second inverter pull-up, as inv} 940 1300 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 
 - **Sense amplifier read 1 at SN = VDD (tt, sf 0 C)** with the cross-coupled nfets stacked above the input pair, because the extra input width also loaded that node. Fix: inputs on the output nodes, latch pair on a shared tail.
 - **Next read disturbed after reading a 1.** With no precharge on the sense node, it stayed low after a 1 and pulled the next selected bit line (reading 0) down 117 mV at tt, which read as 1. Fix: a precharge pfet on each sense node.
-- **Reads of 0 fail at fs 0 C.** The single-ended amplifier trips only about 40 mV below VDD there, and SAE's kick through the input gate plus 21 mV of bit-line droop crosses it. Raising the input ratio to 6 or 8 did not move the fs 0 C trip. Open, listed in signoff/pending.
+- **Reads of 0 fail at fs 0 C, and at tt at 0.55 V.** The single-ended amplifier compared the sense node with VDD on a 4:1 input ratio, so in subthreshold it tripped only 40 to 50 mV below VDD. A bit line reading 0 droops about 15 mV when MAR shares charge with X and another 20 mV from SAE's kick through the input gate, so reads of 0 came out as 1: 25 pattern errors at tt 0.55 V 250 kHz in the CI run, 39 in a rerun that saved more nodes, and every read at fs 0 C, ff 70 C 0.55 V and tt 0.50 V. The cells held the right data throughout (the rerun's cell nodes). Fix: two inverters restore the sense node to full swing before the input device (SNF), so the trip sits near mid-supply while a bit line reading 1 falls to within tens of millivolts of 0 V. `march` at tt and fs 0 C, 0.55 V, 250 kHz then gave 0 errors at trim code 0.
 
 ## Decoder
 
