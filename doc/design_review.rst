@@ -337,6 +337,16 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        mismatch.
      - Not built yet. The window table of candidate assists is the next step, and
        rows 2 and 3 stay pending until then.
+   * - 22. The single-ended sense amplifier compared the sense node with VDD on a
+       4:1 input ratio, so it tripped 40 to 50 mV below VDD, inside the droop of a
+       bit line reading 0 (charge sharing with X, then SAE's kick through the input
+       gate). Found by a rerun of the tt 0.55 V march that saved every cell node:
+       the cells held the right data and the reads of 0 came out as 1.
+     - blocks rows 1 and 4
+     - Two inverters restore the sense node to full swing before the input device,
+       so the trip sits near mid-supply.
+     - ``march`` at tt and at fs 0 C (0.55 V, 250 kHz): 0 errors at trim code 0,
+       separation 550 and 402 mV. Before the fix: 25 and 66 errors in the CI run.
 
 Solver settings
 ---------------
