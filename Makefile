@@ -5,10 +5,10 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists clean
-all: netlists spice/array.sp benches/march.sp
+all: netlists spice/array.sp benches/march.sp build/layout/array.gds
 
 # generated netlists and decks, committed beside their scripts
-spice/array.sp benches/array_column.sp: spice/array.tcl
+spice/array.sp spice/array_lvs.sp benches/array_column.sp: spice/array.tcl
 	tclsh spice/array.tcl
 
 benches/march.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl benches/write_control.tcl
@@ -34,3 +34,16 @@ test:
 .PHONY: vth
 vth:
 	tclsh benches/vth_length.tcl build/vth_length doc/vth_length.png
+
+# drawn array (GDS in build/layout/)
+.PHONY: layout
+layout: build/layout/array.gds
+build/layout/array.gds: layout/array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS"; tail build/layout/magic.log; exit 1; }
+
+# picture of the drawn array for the docs
+.PHONY: layout-plot
+layout-plot: build/layout/array.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/array.gds doc/array_layout.png

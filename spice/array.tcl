@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Types out spice/array.sp, the 16 x 16 array with its replica column and row footers,
-# and benches/array_column.sp, the same array with one data column for the write bench.
+# benches/array_column.sp, the same array with one data column for the write bench, and
+# spice/array_lvs.sp, the full array without wire loads, which layout/array.tcl must match.
 
 set rows 16
 set columns 16
@@ -26,7 +27,7 @@ proc range {name count} {
 # it leaves out.
 array set cell_pin_ff {WL 1.7 WWLB 0.8 WWL 2.3 VDDA 2.2 VSSA 2.2 BL 0.5}
 
-proc write_array {path title name data_columns} {
+proc write_array {path title name data_columns {loads 1}} {
     global rows columns positions bitline_ff wordline_ff position_ff cell_pin_ff
     set out [open $path w]
     puts $out "* $title"
@@ -48,6 +49,12 @@ proc write_array {path title name data_columns} {
         puts $out "xreplica_$row RBL WL$row VVSS$row VDD VSS bitcell_replica"
         puts $out "xfooter_$row FEN$row VVSS$row VDD VSS footer"
         puts $out ""
+    }
+
+    if {!$loads} {
+        puts $out ".ends $name"
+        close $out
+        return
     }
 
     puts $out "* wire loads"
@@ -95,3 +102,5 @@ write_array [file join $here array.sp] \
     "sram64x4 array: 16 x 16 bitcell, replica column on RBL, one footer a row" array $all_columns
 write_array [file join [file dirname $here] benches array_column.sp] \
     "write-bench array: data column 0, replica column and footers, loads of the other columns" array_column {0}
+write_array [file join $here array_lvs.sp] \
+    "sram64x4 array for LVS: as array.sp, without wire loads" array $all_columns 0
