@@ -40,6 +40,7 @@ vth:
 layout: build/layout/array.gds
 build/layout/array.gds: layout/array.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl >build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS"; tail build/layout/magic.log; exit 1; }
 

@@ -108,7 +108,7 @@ spre15 BL15 VDD pre 0 precharge_switch
 .control
 set noaskquit
 save v(bl0) v(bl1) v(rbl) v(wl4)
-tran 0.5n 3u uic
+tran 0.5n 1.5u 0 0.5n uic
 
 * measures from the end of precharge; an RBL that never falls leaves them undefined
 * and voids the run

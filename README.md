@@ -51,8 +51,10 @@ typed out by `benches/decks.tcl`). The limits come from the specification and ar
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), at the limits' conditions,
-from `signoff sim signoff/sram64x4.toml BENCH` runs named in the last column. Rows not met
+All figures are from the schematic, at the limits' conditions, from
+`signoff sim signoff/sram64x4.toml BENCH` runs named in the last column. The macro's
+benches still simulate the schematic array; the drawn array is judged on its own (Layout,
+below). Rows not met
 are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Met | Run |
@@ -82,6 +84,71 @@ Figures above come from the schematic, each named by its command or by the CI ru
 revision (`.ci/run` on a clean clone, whose log is the record of every row at every
 corner with mismatch).
 
+## Layout
+
+The array, with its replica column and row footers, is drawn by `layout/array.tcl`, a
+Magic script that paints the bit cell, the replica cell and the footer and places them
+(`make layout` writes `build/layout/array.gds`). Every row has the same orientation. The
+footers sit at the left edge, next to the decoder, then come the 16 data columns, and the
+replica column is placed beside column 15 at the right edge.
+
+| Layer | Direction | Nets |
+|---|---|---|
+| met3 | along a row | WL, WWLB, VSS, VVSS, VDD |
+| met2 | along a column | BL, WWL, VDDA, VSSA |
+| met1, li | inside a cell | Q, QB, QF, X |
+
+Each column's WWL, VDDA and VSSA lines join the met3 strap of their position under the
+array, where the position ports are labelled. In the replica column the same three lines
+carry VSS, VDD and VSS, so they tie the VDD and VSS tracks of every row together. The
+replica cell is the bit cell with Q, WWLB and VDDA on VDD and WWL and VSSA on VSS, so its
+read path (MAR, MRB, the drain on RBL) is drawn exactly like a data cell's. No dummy poly
+is drawn at the array's edges yet.
+
+The drawn cell is 5.84 um along a row by 4.85 um along a column, against the 4.4 by 3.2 um
+that `spice/array.tcl` assumes for its estimated wire loads. The extracted wire
+capacitance (Magic, `signoff extract signoff/array.toml`, coupling to other nets counted
+in full, position lines with their straps) is about twice the estimate:
+
+| Net | Extracted | Estimated in `spice/array.tcl` |
+|---|---|---|
+| BL (BL5) | 18.6 fF | 9.2 fF |
+| RBL | 18.1 fF | 9.2 fF |
+| WL | 30.2 fF | 13.5 fF |
+| WWLB | 33.6 fF | 13.5 fF |
+| VVSS | 24.4 fF | 13.5 fF |
+| WWL0 | 113.9 fF | 49.5 fF |
+| VDDA0 | 97.4 fF | 49.5 fF |
+| VSSA0 | 104.7 fF | 49.5 fF |
+
+`signoff/array.toml` holds the drawn array to zero DRC errors (Magic's full rules and the
+kit's KLayout deck), to an LVS match against `spice/array_lvs.sp` (the array without wire
+loads, typed out by `spice/array.tcl`), and to one row on the extracted array alone:
+`array_separation`, the bit line reading 0 minus the bit line reading 1 when RBL has
+fallen by half the supply, at least 150 mV at 0.55 V. Its bench, `benches/array_read.sp`,
+writes every row through ideal drivers (column 0 all zeros, the other columns all ones),
+precharges the bit lines, then raises WL4 and FEN4. Column 0 reads 0 with 15 zeros leaking
+onto its bit line, and row 4 carries 15 read currents and the replica's.
+
+| Corner | separation_mv | WL4 to RBL detect |
+|---|---|---|
+| tt 25 C | 217.6 mV | 44.0 ns |
+| ss 0 C | 166.8 mV | 112.4 ns |
+| ff 70 C | 250.1 mV | 18.9 ns |
+| sf 70 C | 218.7 mV | 15.8 ns |
+| fs 0 C | 238.7 mV | 166.0 ns |
+
+These are extracted-layout figures at 0.55 V, without mismatch, from
+`signoff run signoff/array.toml -j 2`, which ended in SIGNOFF PASS (DRC, LVS, the row at
+all five corners, the planted fault caught) in about 8 minutes. The configuration runs
+without device bypass and the bench caps its step at 0.5 ns, because bypass moved the ss
+figure by up to 21 mV (Design failures, Layout). ss 0 C has the least margin, since the
+replica reads faster than a data cell there.
+
+The planted fault `tests/faults/strap_position.patch` joins the position straps by
+column / 4 instead of column % 4, and LVS must fail on it. `doc/array_layout.png` shows
+the drawn array (`make layout-plot`, KLayout with the kit's layer colours).
+
 ## Tools
 
 The project needs ngspice 45, xschem, the SKY130 PDK (sky130A under `$PDK_ROOT`), Tcl 8.6
@@ -99,8 +166,8 @@ The tests:
 
     make test
 
-`make` netlists the leaf schematics into `build/xschem/` and types out the generated
-netlists and decks. `make vth` redraws `doc/vth_length.png`. CI runs `.ci/run`, which
+`make` netlists the leaf schematics into `build/xschem/`, types out the generated
+netlists and decks, and draws the array into `build/layout/`. `make vth` redraws `doc/vth_length.png`. CI runs `.ci/run`, which
 installs what it needs, builds, runs the tests and then `signoff run` on every
 configuration in `signoff/`.
 
@@ -140,3 +207,4 @@ simulated time.
 - `doc/datasheet.md`: operation, timing and figures.
 - `doc/design_review.rst`: the review cases, their fixes and the runs that cover them.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
+- `doc/array_layout.png`: the drawn array, from `make layout-plot`.

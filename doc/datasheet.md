@@ -4,7 +4,8 @@ sram64x4 stores 64 words of 4 bits in a 16 by 16 array of 9T cells, with 4-to-1 
 interleaving. It runs from one supply of 0.55 to 0.65 V between 0 and 70 C. Every figure
 below comes from the schematic (leaf netlists from xschem, blocks in SPICE, estimated wire
 loads), with the SKY130 models, and names the run that made it. Nothing here is from an
-extracted layout yet, because the array is not drawn.
+extracted layout yet: the array is drawn, but the macro's benches still simulate the
+schematic array.
 
 ## Operation
 

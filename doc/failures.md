@@ -55,3 +55,11 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **The write bench lowered the boost leaves' supply, not the WWL.** The boosted WWL stayed above VDD over the whole search, so the printed margin was the supply drop, not the WWL drop below the supply that the specification defines. Fix: the bench records the WWL0 peak of each write and prints margin_mv as the supply minus the peak of the lowest passing write. The present design prints -239 mV at tt.
 - **The SNM bench held the bit line at VDD in column half-select.** A column-half-selected cell on a bit line written to 0 leaks X towards it through MAR, which costs 70 mV at tt. Fix: column half-select is taken with the bit line at the level of a write of 0 and of a write of 1, and snm_half_mv is the least of row half-select and the two.
 - **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the one at tt over 40 in CI, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed. With gmin at 1e-15 S, the step capped at a two-hundredth of the cycle and the write bench's longer search (2.2 to 4 minutes a run), `.ci/run` took 127 minutes with a 55-minute march allowance, and the march runs at fs 0.55 V and tt 0.50 V stopped there. Alone, or beside one or two other runs, those two runs take 28 and 39 minutes, and a write run takes 73 s alone and 78 to 88 s beside seven others: the six whole-macro runs at the start of CI, each 2.1 GB resident, slow each other about twofold, while the smaller write runs barely slow. Fix: the march allowance is 110 minutes, so that it stops only a hung run. With it, `.ci/run` on a clean clone took 86 minutes with no run stopped: the six first marches took 19 to 33 minutes at once, the write runs 19 to 90 s each and ended at 42 minutes, and the march at tt 0.50 V 100 kHz, which the order of the rows starts after them, took 44 minutes and set the end. The march deck is the same as in the 127-minute run, where the fs run went past 55 minutes and the write runs took 2.2 to 4 minutes; why that run was slower was not traced, and the machine had been restarted between the two.
+
+## Layout
+
+- **Drawn cell larger than the estimate.** The bit cell is drawn at 5.84 by 4.85 um, against the 4.4 by 3.2 um behind the wire loads in `spice/array.tcl`, because the cell carries nine devices (MNN alone is 2 um wide), four column lines on met2 and five row tracks on met3. The extracted wire capacitance is about twice the estimate (bit line 18.6 against 9.2 fF, WL 30 against 13.5 fF, a position line 97 to 114 against 49.5 fF). Open: the macro's schematic runs still use the estimates, so their line loads are low until the extracted array replaces the schematic one.
+- **Array bench started from a false operating point at fs 0 C.** Dynamic gmin stepping failed, and true gmin stepping ended with the precharged bit lines at 0.22 V and VVSS at 0.02 V, so the column reading 1 never discharged (separation -3 mV). Starting from zero with `uic` instead left the cells near their metastable point for microseconds (Q, QB and QF between 0.25 and 0.36 V at tt), and the forced rails did not set them. Fix: the bench powers up with `uic` and writes every row with WL and WWL at 1.2 V before the read.
+- **Replica cell reads faster than a data cell at ss 0 C.** The replica's MRB gate is tied to VDD, while a data cell's Q holding 1 sits below VDD at ss 0 C and 0.55 V (0.540 V in hold, 0.537 V during the read), because MAW leaks Q towards X and only MNP and MNN restore it. When RBL has fallen by half the supply (0.275 V), the bit line reading 1 has fallen only 0.19 V, and the separation at the detect is 167 mV against the 150 mV limit, the least of the five corners (extracted array alone, no mismatch). Open: no mismatch run was made, and with mismatch the row may miss at ss 0 C. A replica whose MRB gate sees the same droop as a data cell's Q, or a later detect level, are the fixes to try.
+- **Device bypass moved the array read figure.** With the macro's solver options (KLU with device bypass), `separation_mv` at ss 0 C followed the step ceiling, 162, 159, 153 and 146 mV at 2, 1, 0.5 and 0.25 ns. Without bypass it read 167.30 and 167.28 mV at 0.5 and 0.25 ns. Fix: `signoff/array.toml` runs without bypass and the bench caps its step at 0.5 ns. The macro's configuration still uses bypass, which was checked only on the march deck.
+
