@@ -119,6 +119,7 @@ is from earlier single runs.
 | decoder | decoder with line loads | 22 to 27 s | under 0.5 GB |
 | timing | timing block with replica loads | not run in CI; 3.5 min alone | under 0.5 GB |
 | column | column periphery with stand-in cells | not run in CI; 8 s alone | under 0.2 GB |
+| window | one written cell, its position's VSSA rail and a half-selected cell | not run in CI; 20 to 40 s a sample beside other runs | under 0.2 GB |
 
 The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s (the ff
 1 MHz march of that CI run printed its first analysis line 15 s after its deck was
