@@ -123,7 +123,9 @@ vstored_high STORED_HIGH 0 {high_data}
 .ic v(xstored_low.qb)={vdd-low_data} v(xstored_high.qb)={vdd-high_data}
 
 * Switches, each driven by an inverter between VDD and the reservoir. The reservoir is
-* connected only after the ground switch is off and left before it is on again.
+* connected only after the ground switch is off and left before it is on again. Both are
+* wide (8/0.5) because a narrow ground switch leaves the rail off ground after the write
+* (Design review, finding 21).
 .param rail_high={assist < 0.5 ? 0 - depth : vdd} rail_low={assist < 0.5 ? vdd : 0 - depth}
 vgnd_in gnd_src 0 pwl(0 {-depth} {t0} {-depth} {t0+tedge} {rail_high} {t3+30n} {rail_high}
 + {t3+30n+tedge} {-depth})

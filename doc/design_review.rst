@@ -335,8 +335,256 @@ gives the runs of this revision (schematic, 0.55 V unless named).
      - block rows 2 and 3
      - A regulated rail, or another assist, chosen from a window table with
        mismatch.
-     - Not built yet. The window table of candidate assists is the next step, and
-       rows 2 and 3 stay pending until then.
+     - Write-assist window (below): a rail regulated at -0.2 V meets both rows at tt,
+       sf 70 C and ff 70 C with mismatch, and a level that follows the corner meets
+       them at all five in the bench, with windows of a few millivolts at fs 0 C and
+       ss 0 C. Not built into the macro, and rows 2 and 3 stay pending.
+
+Write-assist window
+-------------------
+
+Rows 2 and 3 pull against each other through one device ratio. A write of 1 completes
+only when MNA, with Q on its gate, pulls QB below inverter B's threshold against MPA,
+while a column-half-selected cell that stores 0 keeps its hold margin only as long as
+MNA, with 0 V on its gate, stays weak against MPA. We took the candidate assists on the
+specification's terms in ``benches/window.sp``. No row uses that bench, so CI does not
+run it. A typical run is::
+
+    signoff sim signoff/sram64x4.toml window --corner fs --at vdd=0.55 \
+        --at assist=1 --at depth=0.3 --at data=2 --samples 30 -j 2
+
+The bench holds one written cell, its position's VSSA rail and one write-half-selected
+cell, all from the schematic, and its parameters come through ``--at``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Parameter
+     - Meaning
+   * - ``assist``
+     - 0 is the landed design, with WL from one boost leaf (60 fF of line), WWL from
+       three boost leaves sharing 195 fF, and VSSA tied to VSS. 1 is a negative VSSA
+       rail, with WL, WWL and WWLB at the supply through 1 kOhm and 40 ns edges.
+   * - ``depth``
+     - Regulated rail level below ground, in volts.
+   * - ``data``
+     - What the position's other 63 cells store: 0 all zeros, 1 mixed, 2 all ones.
+   * - ``tpulse``
+     - Write pulse, 2.5 us unless named. Up to 3.0 us leaves room for decode and the
+       second phase in the 4 us cycle at 250 kHz.
+   * - ``variant``, ``maw_w``, ``maw_l``, ``mna_w``
+     - 1 puts a bench-local cell with these sizes in place of the landed one, for the
+       written and the half-selected cell alike.
+   * - ``search``
+     - 0 leaves out the WWL search, for the SNM samples beyond the write's 30.
+
+The rail is a circuit, not a kick. A 5 pF reservoir (``cap_mim_m3_1``, 50 x 50 um) is
+held at the level by a stand-in regulator, a source behind 20 kOhm that tops it up
+between writes. The rail carries 20 fF of wire and the other 63 cells, modelled as
+inverter A and the gates of inverter B with Q held at the stored data. An nfet_01v8_lvt
+8/0.5 ground switch and a like switch to the reservoir are each driven by an ``inv_x4``
+between VDD and the reservoir. The ground switch opens as WWLB falls and the reservoir is
+connected 30 ns later. It is released 60 ns after WL and WWL fall, and the ground switch
+closes 30 ns after that, so the reservoir never sees ground.
+
+Each sample prints three groups of figures.
+
+- ``margin_mv``: the selected WWL alone is driven to a level, and the write is judged
+  0.7 us after WWL has fallen and the loop has closed, as Q at 80 % of the supply or
+  more. The level is bisected from the supply down to 0.3 V below it, or up to 0.45 V
+  above it, until pass and fail are within 6 mV. ``margin_mv`` is the supply minus the
+  WWL peak of the lowest passing write, so a design that needs WWL above the supply
+  prints a negative margin.
+- ``snm_half_mv``: the least of row half-select (WL up, WWLB low, the other position's
+  rail at ground) and column half-select with the written bit line at 0
+  (``snm_col_low_mv``) and at VDD (``snm_col_high_mv``). The levels are those of the
+  nominal write, taken as the WL and WWL peaks, the lowest rail level in the pulse and
+  the bit lines 50 ns before the pulse ends. ``benches/snm_square.tcl`` takes the squares.
+- ``energy_write_fj``: the energy from every source over the 3.5 us sequence, the
+  regulator's at its own level (``energy_rail_fj``). It includes the leakage of every
+  device in the bench over that time. At ff 70 C the figure is 0.9 to 1.0 pJ for the
+  rail at -0.2 V against 0.1 pJ at tt, and we have not split it.
+
+Nominal window
+~~~~~~~~~~~~~~
+
+Schematic, 0.55 V, no mismatch, 2.5 us pulse, other cells all ones. Each cell gives
+``snm_half_mv`` / ``margin_mv`` in mV. The runs were ``signoff sim`` of ``window`` at each
+corner with ``--at vdd=0.55 --samples 0`` and either ``--at assist=0`` or ``--at assist=1
+--at depth=0.2,0.25,0.3 --at data=0,1,2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14 14 12
+
+   * - Candidate
+     - tt 25 C
+     - ss 0 C
+     - sf 70 C
+     - ff 70 C
+     - fs 0 C
+     - Energy at tt (fJ)
+   * - Boosted WL and WWL, as landed
+     - 123.7 / -91.8
+     - 149.1 / no write
+     - 160.0 / 88.8
+     - 96.2 / -0.4
+     - 83.5 / no write
+     - 1103
+   * - VSSA at -0.2 V
+     - 142.8 / 121.6
+     - 136.2 / 37.2
+     - 118.3 / 281.1
+     - 134.1 / 182.6
+     - 137.6 / no write
+     - 118
+   * - VSSA at -0.25 V
+     - 112.2 / 173.2
+     - 99.0 / 102.9
+     - 82.8 / 300 or more
+     - 117.8 / 229.5
+     - 125.1 / 23.1
+     - 140
+   * - VSSA at -0.3 V
+     - 77.2 / 224.8
+     - 59.9 / 163.9
+     - 46.8 / 300 or more
+     - 96.6 / 276.4
+     - 104.8 / 84.1
+     - 170
+
+"No write" means that no level up to 0.45 V above the supply wrote a 1 in the pulse.
+With the boost, WL itself only reaches about 0.97 V at tt, so a higher WWL does not help.
+"300 or more" means that the write passed at the floor of the search. The boosted
+candidate's SNM matches the ``snm`` bench's nominal figures within 0.1 mV.
+
+The stored data moves ``snm_half_mv`` by at most 3.5 mV wherever it is above 80 mV (8.9 mV
+at sf 70 C and -0.3 V), and ``margin_mv`` by at most 4.7 mV, because the reservoir holds
+the level. All ones gives the least SNM wherever the data moves it by more than 1 mV,
+and the least margin where the margin is small (ss 0 C at -0.25 V, 102.9 mV against 107.6 mV for all zeros). With all
+ones the rail sits up to 25 mV above its level as the pulse starts, and recovers in
+about 0.1 us.
+The data moves the energy much more, because every cell storing 0 drains the rail
+through its own MNA. At tt the write takes 76, 98 and 118 fJ at -0.2 V for all zeros,
+mixed and all ones, and 365, 272 and 170 fJ at -0.3 V. At sf 70 C and -0.3 V the all-zeros
+write takes 1663 fJ, and the leaking cells lift the rail by 13 mV through the
+regulator's 20 kOhm.
+
+No fixed depth meets both rows at every corner even without mismatch. fs 0 C needs the
+rail near -0.3 V to write, while at that depth ss 0 C, sf 70 C and tt lose the
+half-select SNM.
+
+With mismatch
+~~~~~~~~~~~~~
+
+Schematic, 0.55 V, other cells all ones (``--at data=2``). Each figure is the mean minus
+3 sigma of the per-sample figures, with the mean and sigma in brackets. ``margin_mv``
+comes from a run with ``--samples 30``, and ``snm_half_mv`` from a second run with
+``--samples 50 --at search=0`` where the column says 50, else from the same 30. The SNM
+is taken at the nominal write's levels, which the pulse length does not move, so the
+3.0 us rows reuse the 2.5 us SNM run where they say so. Margins that reached the floor of the search count at the floor, which
+only lowers the mean. The energy is the mean of the write at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 24 22 14
+
+   * - Candidate
+     - Corner
+     - Pulse (us)
+     - snm_half_mv (samples)
+     - margin_mv (30)
+     - Energy (fJ)
+   * - VSSA at -0.2 V
+     - tt 25 C
+     - 2.5
+     - 127.7 (50) [142.3, 4.9]
+     - 85.6 [124.4, 13.0]
+     - 119
+   * - VSSA at -0.2 V
+     - sf 70 C
+     - 2.5
+     - 100.9 (30) [117.5, 5.5]
+     - 247.6 [284.4, 12.3]
+     - 119
+   * - VSSA at -0.2 V
+     - ff 70 C
+     - 2.5
+     - 121.5 (30) [133.4, 4.0]
+     - 146.8 [185.9, 13.0]
+     - 1044
+   * - VSSA at -0.25 V
+     - ss 0 C
+     - 2.5
+     - 78.6 (50) [98.9, 6.8]
+     - 69.4 [107.2, 12.6]
+     - 118
+   * - VSSA at -0.23 V
+     - ss 0 C
+     - 3.0
+     - 96.1 (30) [113.5, 5.8]
+     - 54.4 [91.5, 12.4]
+     - 110
+   * - VSSA at -0.3 V
+     - fs 0 C
+     - 2.5
+     - 90.7 (50) [104.2, 4.5]
+     - 44.6 [84.9, 13.4]
+     - 295
+   * - VSSA at -0.3 V
+     - fs 0 C
+     - 3.0
+     - 90.7 (50, the 2.5 us run) [104.2, 4.5]
+     - 53.2 [92.5, 13.1]
+     - 321
+   * - VSSA at -0.3 V, MAW 2/0.5
+     - fs 0 C
+     - 2.5
+     - 88.1 (30) [103.6, 5.2]
+     - 69.0 [108.3, 13.1]
+     - 294
+   * - VSSA at -0.285 V, MAW 2/0.5
+     - fs 0 C
+     - 2.5
+     - 95.7 (30) [110.7, 5.0]
+     - 52.6 [92.2, 13.2]
+     - 281
+
+Not run with mismatch: the rail at -0.25 V at tt, sf 70 C, ff 70 C and fs 0 C, at -0.3 V
+at tt, ss 0 C, sf 70 C and ff 70 C, at -0.2 V at ss 0 C and fs 0 C, and the 3.0 us pulse
+at tt, sf 70 C and ff 70 C. Each of the rail's omitted cells already misses a row
+without mismatch, except -0.25 V at tt and ff 70 C and -0.3 V at ff 70 C.
+
+For the boosted candidate the ``snm`` bench's CI run gives the mean minus 3 sigma of 50
+samples (96.0 mV at tt, 120.7 at ss, 69.3 at ff, 133.5 at sf and 54.6 at fs), at the same
+nominal levels as this bench. Its write was not run with mismatch here, because it
+misses row 3 at four corners without it.
+
+Choice
+~~~~~~
+
+The negative VSSA rail at a regulated level, with WL and WWL at the supply, replaces the
+boost. At a fixed -0.2 V it meets rows 2 and 3 at tt, sf 70 C and ff 70 C, the most
+corners of any fixed candidate, for about 120 fJ a write at tt and 0.55 V against
+1103 fJ for the boosted lines. The boost misses row 3 at four corners without mismatch
+and row 2 at ff 70 C and fs 0 C with it, and its margin at sf 70 C (88.8 mV) was not run
+with mismatch.
+
+No fixed level serves ss 0 C and fs 0 C as well. A level that follows the corner does:
+-0.3 V at fs 0 C and -0.23 V at ss 0 C, each with a 3.0 us pulse, and -0.2 V at tt, sf
+70 C and ff 70 C meet both rows at all five corners in the runs above. The windows are
+narrow, though. By the slopes of the nominal runs, the level must sit between about
+-0.297 and -0.302 V at fs 0 C and between about -0.227 and -0.238 V at ss 0 C. Both are
+cold corners with slow nMOS that differ in pMOS, so the level has to follow the ratio of
+MNA to MPA, for example by regulating against a replica of inverter A, and not
+temperature alone. MAW at 2/0.5 widens the fs 0 C window to about -0.283 to -0.297 V
+with the 2.5 us pulse, but that cell was not run at the other corners.
+
+Such a regulator, its accuracy over process and temperature, and a 3.0 us write pulse at
+the trimmed code are the next steps before the assist goes into the macro. Until they
+are shown, rows 2 and 3 stay pending, and the attempts at fs 0 C and ss 0 C are recorded
+in Design failures, Write assist.
 
 Solver settings
 ---------------

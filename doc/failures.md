@@ -9,6 +9,43 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **A uic transient showed a false droop.** Starting the rails at 0 V with `uic` gave VDDA a droop to 375 mV that was only the rails charging. Fix: `.ic` with an operating point.
 - **Threshold sweep too short.** Long pfet_01v8 at ss did not reach the constant-current threshold below 1.0 V. Fix: the sweep runs to 1.4 V.
 
+## Write assist
+
+Figures in this section come from `benches/window.sp` on the schematic at 0.55 V, with the
+other cells of the written position all ones, a 2.5 us write pulse unless named, 30
+samples for the write margin and 50 for the half-select SNM (Design review, Write-assist
+window).
+
+- **No fixed VSSA depth meets rows 2 and 3 at every corner.** Without mismatch, fs 0 C
+  writes no 1 at -0.2 V and gives 23 mV of margin at -0.25 V, while at -0.3 V the
+  half-select SNM is 77 mV at tt, 60 mV at ss 0 C and 47 mV at sf 70 C. The depth that the
+  write needs grows where nMOS is slow and pMOS fast, and the SNM that it costs is worst
+  where nMOS is fast and pMOS slow, so one level serves at most three corners (-0.2 V: tt,
+  sf 70 C and ff 70 C). Open.
+- **The 0 C corners miss a row by mismatch at the depths that serve them.** At fs 0 C and
+  -0.3 V the margin is 44.6 mV at 3 sigma (mean 84.9, sigma 13.4) with the SNM at 90.7 mV.
+  A deeper rail costs about 0.4 mV of SNM a millivolt there and gains about 1.2 mV of
+  margin, so row 3 needs the rail 4.4 mV deeper while row 2 allows only 1.7 mV, and the
+  window is closed. At ss 0 C and -0.25 V the SNM is 78.6 mV at 3 sigma (mean 98.9, sigma
+  6.8) with the margin at 69.4 mV, and at -0.2 V the margin is 37 mV even without mismatch.
+  Attempts, with mismatch:
+  1. A 3.0 us write pulse at fs 0 C and -0.3 V, the longest that the 250 kHz cycle
+     leaves. The margin rose to 53.2 mV at 3 sigma (mean 92.5, sigma 13.1) and the SNM,
+     taken at the same levels, did not move. fs 0 C meets both rows, in a window from
+     about -0.297 to -0.302 V.
+  2. MAW at 2/0.5 in place of 1/0.5 at fs 0 C (`variant=1 maw_w=2`). At -0.3 V the margin
+     rose to 69.0 mV at 3 sigma (mean 108.3, sigma 13.1), but the SNM of 30 samples fell
+     to 88.1 mV (mean 103.6, sigma 5.2 against 4.2 for the landed cell, which we have not
+     traced). At -0.285 V the same cell gave 52.6 mV of margin (mean 92.2, sigma 13.2)
+     and 95.7 mV of SNM (mean 110.7, sigma 5.0), so fs 0 C meets both rows with the
+     2.5 us pulse, in a window of about -0.283 to -0.297 V. The wider MAW was not run at
+     the other corners.
+  3. ss 0 C at -0.23 V with the 3.0 us pulse. The margin is 54.4 mV at 3 sigma (mean
+     91.5, sigma 12.4) and the SNM of 30 samples 96.1 mV (mean 113.5, sigma 5.8), so
+     ss 0 C meets both rows 70 mV shallower than fs 0 C, in a window of about 11 mV.
+  Open: no fixed level serves both 0 C corners, and a level that follows the ratio of MNA
+  to MPA over process and temperature, within a few millivolts at fs 0 C, is not designed.
+
 ## Column and sense amplifier
 
 - **Sense amplifier read 1 at SN = VDD (tt, sf 0 C)** with the cross-coupled nfets stacked above the input pair, because the extra input width also loaded that node. Fix: inputs on the output nodes, latch pair on a shared tail.
