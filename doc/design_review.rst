@@ -505,7 +505,7 @@ only lowers the mean. The energy is the mean of the write at that corner.
    * - VSSA at -0.2 V
      - sf 70 C
      - 2.5
-     - 100.9 (30) [117.5, 5.5]
+     - 99.2 (50) [118.0, 6.3]
      - 247.6 [284.4, 12.3]
      - 119
    * - VSSA at -0.2 V
@@ -523,7 +523,7 @@ only lowers the mean. The energy is the mean of the write at that corner.
    * - VSSA at -0.23 V
      - ss 0 C
      - 3.0
-     - 96.1 (30) [113.5, 5.8]
+     - 94.1 (50, a 2.5 us run) [114.1, 6.7]
      - 54.4 [91.5, 12.4]
      - 110
    * - VSSA at -0.3 V
@@ -535,7 +535,7 @@ only lowers the mean. The energy is the mean of the write at that corner.
    * - VSSA at -0.3 V
      - fs 0 C
      - 3.0
-     - 90.7 (50, the 2.5 us run) [104.2, 4.5]
+     - 90.7 (50, a 2.5 us run) [104.2, 4.5]
      - 53.2 [92.5, 13.1]
      - 321
    * - VSSA at -0.3 V, MAW 2/0.5
@@ -575,7 +575,7 @@ No fixed level serves ss 0 C and fs 0 C as well. A level that follows the corner
 -0.3 V at fs 0 C and -0.23 V at ss 0 C, each with a 3.0 us pulse, and -0.2 V at tt, sf
 70 C and ff 70 C meet both rows at all five corners in the runs above. The windows are
 narrow, though. By the slopes of the nominal runs, the level must sit between about
--0.297 and -0.302 V at fs 0 C and between about -0.227 and -0.238 V at ss 0 C. Both are
+-0.297 and -0.302 V at fs 0 C and between about -0.227 and -0.235 V at ss 0 C. Both are
 cold corners with slow nMOS that differ in pMOS, so the level has to follow the ratio of
 MNA to MPA, for example by regulating against a replica of inverter A, and not
 temperature alone. MAW at 2/0.5 widens the fs 0 C window to about -0.283 to -0.297 V

@@ -41,8 +41,9 @@ window).
      2.5 us pulse, in a window of about -0.283 to -0.297 V. The wider MAW was not run at
      the other corners.
   3. ss 0 C at -0.23 V with the 3.0 us pulse. The margin is 54.4 mV at 3 sigma (mean
-     91.5, sigma 12.4) and the SNM of 30 samples 96.1 mV (mean 113.5, sigma 5.8), so
-     ss 0 C meets both rows 70 mV shallower than fs 0 C, in a window of about 11 mV.
+     91.5, sigma 12.4) and the SNM of 50 samples 94.1 mV (mean 114.1, sigma 6.7), so
+     ss 0 C meets both rows 70 mV shallower than fs 0 C, in a window from about -0.227
+     to -0.235 V.
   Open: no fixed level serves both 0 C corners, and a level that follows the ratio of MNA
   to MPA over process and temperature, within a few millivolts at fs 0 C, is not designed.
 
