@@ -298,7 +298,8 @@ gives the runs of this revision (schematic, 0.55 V unless named).
      - ``gmin=1e-15`` in ``[spice] options``.
      - At 1e-16 the ``snm`` figures at tt moved by at most 0.7 %, and a 12-cycle
        march deck's bit lines, supply charge and idle current by at most 1.6 %.
-       ``retention`` at two gmin values is not run yet.
+       ``retention`` at tt with gmin at 1e-16 S kept every bit (0 errors, hold at
+       400 mV), as at 1e-15 S in CI.
    * - 13. ``snm`` held the bit line at VDD in column half-select.
      - blocks row 2
      - Column half-select is taken with the bit line where the column's own
