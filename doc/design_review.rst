@@ -649,3 +649,10 @@ so every setting failed the 5 mV test there. At a two-hundredth, bypass reads th
 bits with the bit lines within 1.4 mV and the charge within 0.014 %, and it stays. Its
 idle current reads 1.3 to 2.7 % high at every ceiling, which the standby rows carry
 (16 nA against 200 nA at tt).
+
+The cell benches were checked the same way at tt, 0.55 V. ``snm`` with 50 samples gave
+the same mean minus 3 sigma with and without bypass (95.97 mV). ``write`` without
+mismatch gave ``margin_mv`` of -257.7 mV with bypass and -254.6 mV without, a 3 mV move
+inside the search's 8 mV bracket. The drawn array's read bench is different: there,
+at ss 0 C, bypass moved ``separation_mv`` by up to 21 mV and made it follow the step
+ceiling, so ``signoff/array.toml`` runs without it (Design failures, Layout).
