@@ -62,71 +62,93 @@ alter vtrim${bit}_code dc = \$&trim_level
 # The step is capped at a two-hundredth of the cycle in every macro deck. With a
 # fiftieth, the SAE edge moved by up to 18 ns and the bit lines at SAE by up to 10 mV
 # against runs at a hundredth and a two-hundredth (tt, 0.6 V, 1 MHz, 12 cycles).
-# Every cycle costs about the same at that cap, busy or idle, so the probes end at the
-# first passing code and the pattern starts afresh instead of waiting out the probes.
-proc march_control {probe_reads main_reads probe_count pattern_count main_count} {
+proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles} {
+    set separation_cycle [expr {$probe_count + $pattern_count}]
     set pairs [expr {$probe_count / 2}]
-    set separation_cycle [expr {1 + $pattern_count}]
     set text "let half = supply/2
 let time_step = tcycle/100
 let longest_step = tcycle/200
 let settle = 10u
 let standby_window = 5u
-save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
-
-* trim probes: a write and a read at each code from 0 up, paused after each pair
+let stop_time = ($total_cycles)*tcycle + settle + standby_window
+let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
 let pairs = $pairs
 let pair = 1
-while pair lt pairs
+while pair le pairs
   let stop_at = 2*pair*tcycle
   stop when time = \$&stop_at
   let pair = pair + 1
 end
-let probe_end = $probe_count*tcycle
-tran \$&time_step \$&probe_end 0 \$&longest_step uic
+stop when time = \$&mid_code_start
+save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
+tran \$&time_step \$&stop_time 0 \$&longest_step uic
+
 $probe_reads
+$pattern_reads
+
+* One pass over every judged read. The run pauses after each trim probe pair, a
+* write and a read at one code from 0 up; after the first passing code the clock
+* stops until the probes' end. Then the chosen code (first pass plus one step of
+* guard) runs the pattern and the first separation read, mid-code the second, and
+* the pattern's reads and the first separation read are judged on the whole run.
 let probe_errors = 0
+let pattern_errors = 0
 let first_pass = 8
+let reads = pairs + length(pattern_cycle) + 1
 let read = 0
-while read lt pairs
-  let index = probe_cycle\[read\]
-  let word = probe_word\[read\]
-[judge_read]  let probe_errors = probe_errors + misses
-  if misses eq 0
-    let first_pass = read
-    break
+while read lt reads
+  let judged = 1
+  if read lt pairs
+    let index = probe_cycle\[read\]
+    let word = probe_word\[read\]
+    if first_pass lt 8
+      let judged = 0
+    end
+  else
+    if read lt reads - 1
+      let index = pattern_cycle\[read - pairs\]
+      let word = pattern_word\[read - pairs\]
+    else
+      let index = $separation_cycle
+      let word = 10
+    end
   end
+
+  if judged
+[judge_read]    if read lt pairs
+      let probe_errors = probe_errors + misses
+      if misses eq 0
+        let first_pass = read
+        alter vclock_enable dc = 0
+      end
+    else
+      let pattern_errors = pattern_errors + misses
+      if misses gt 0
+        echo \"read miss in cycle \$&index: \$&misses\"
+      end
+    end
+  end
+
   if read lt pairs - 1
     resume
   end
+  if read eq pairs - 1
+    alter vclock_enable dc = 1
+    let trim_code = first_pass
+    let used_code = first_pass + 1
+    if first_pass ge 7
+      let used_code = 7
+    end
+[set_trim used_code]    resume
+    let mid_code = 4
+[set_trim mid_code]    resume
+  end
   let read = read + 1
 end
-
-* pattern at the first passing code plus one step of guard, then the separation
-* reads at that code and at mid-code
-* delete drops the saves with the stops, and reset drops them again
-delete all
-alterparam probe_on = 0
-alterparam main_on = 1
-reset
-save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
-let trim_code = first_pass
-let used_code = first_pass + 1
-if first_pass ge 7
-  let used_code = 7
-end
-[set_trim used_code]let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
-stop when time = \$&mid_code_start
-let stop_time = $main_count*tcycle + settle + standby_window
-tran \$&time_step \$&stop_time 0 \$&longest_step uic
-let mid_code = 4
-[set_trim mid_code]resume
-
-$main_reads
-[judge_reads pattern]
 let errors = pattern_errors
 
-* bit-line separation at SAE: bit 0 reads 0 on BL0, bit 1 reads 1 on BL4
+"
+    append text "* bit-line separation at SAE: bit 0 reads 0 on BL0, bit 1 reads 1 on BL4
 let separation_mv = 0
 let separation_mid_mv = 0
 let read_cycle = 0
@@ -147,9 +169,9 @@ while read_cycle lt 2
   let read_cycle = read_cycle + 1
 end
 
-* energy of the pattern, $pattern_count cycles of write-and-read pairs
-let pattern_start = tcycle
-let pattern_end = [expr {1 + $pattern_count}]*tcycle
+* energy of the pattern, 32 write-and-read pairs
+let pattern_start = $probe_count*tcycle
+let pattern_end = [expr {$probe_count + $pattern_count}]*tcycle
 meas tran pattern_charge integ i(vsupply) from=\$&pattern_start to=\$&pattern_end
 let energy_pair_pj = -1e12*pattern_charge*supply/[expr {$pattern_count / 2}]
 

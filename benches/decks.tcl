@@ -22,8 +22,8 @@ proc trim_sources {probe_cycles_per_code} {
             for {set i 0} {$i < $probe_cycles_per_code} {incr i} { lappend levels [expr {($code >> $bit) & 1}] }
         }
         lappend levels 0
-        append text "[pwl_source trim${bit}_probe trim${bit}_probe 0 $levels probe_on*vdd]\n"
-        append text "vtrim${bit}_code trim${bit}_code trim${bit}_probe dc 0\n"
+        append text "[pwl_source trim${bit}_probe trim${bit}_probe $levels vdd]\n"
+        append text "vtrim${bit}_code trim${bit}_code trim${bit}_probe_source dc 0\n"
         append text "rtrim$bit trim${bit}_code trim$bit 1k\n"
     }
     return $text
@@ -60,13 +60,11 @@ proc initial_conditions {cells rows columns} {
     return $text
 }
 
-# march: the trim probes in a first transient, then the pattern from a fresh start
-# after one idle cycle, so that the supply charge of the pattern leaves out the first
-# settling of the nodes without an initial value
+# march
 set probes [probe_cycles 1]
 set pattern [pattern_cycles $rows $positions]
 set separation [list [cycle R 0 0 0xA] [cycle R 0 0 0xA]]
-set main_cycles [concat [list [cycle N]] $pattern $separation [list [cycle N]]]
+set march_cycles [concat $probes $pattern $separation [list [cycle N]]]
 set cells {}
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
@@ -78,12 +76,11 @@ write_deck [file join $here march.sp] \
     {spice/sram64x4.sp spice/timing.sp spice/decoder.sp spice/column.sp spice/array.sp} \
     ".param tcycle={1/fclk} tedge={0.005/fclk}\n.csparam tcycle={1/fclk}" \
     "xdut $macro_pins sram64x4" \
-    $main_cycles \
+    $march_cycles \
     "[trim_sources 2]\n* supply\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n" \
     [initial_conditions $cells $rows $columns] \
-    [march_control [read_vectors $probes 0 probe] [read_vectors $pattern 1 pattern] \
-        [llength $probes] [llength $pattern] [llength $main_cycles]] \
-    $probes
+    [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
+        [llength $probes] [llength $pattern] [llength $march_cycles]] 1
 
 # retention
 set writes [lrange $pattern 0 [expr {$rows - 1}]]
