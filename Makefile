@@ -5,14 +5,17 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists clean
-all: netlists spice/array.sp benches/march.sp
+all: netlists spice/array.sp benches/march.sp spice/sram64x4_energy.sp
 
 # generated netlists and decks, committed beside their scripts
 spice/array.sp benches/array_column.sp: spice/array.tcl
 	tclsh spice/array.tcl
 
-benches/march.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl benches/write_control.tcl
+benches/march.sp benches/energy.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl benches/write_control.tcl
 	tclsh benches/decks.tcl
+
+spice/sram64x4_energy.sp: benches/energy.tcl spice/sram64x4.sp spice/timing.sp spice/decoder.sp
+	tclsh benches/energy.tcl
 
 netlists: $(NETLISTS)
 
@@ -34,3 +37,11 @@ test:
 .PHONY: vth
 vth:
 	tclsh benches/vth_length.tcl build/vth_length doc/vth_length.png
+
+# energy of the march pattern by block supply, tt 0.6 V 1 MHz (about 20 minutes)
+.PHONY: energy
+energy: all
+	signoff sim signoff/sram64x4.toml energy --corner tt --at fclk=1e6 -j 1 --out build/signoff/energy \
+	  | tee build/energy.log
+	@grep -E '^ *(energy_[a-z]+_pj|energy_pair_pj|errors|trim_code) *=' build/energy.log \
+	  || { echo "energy run printed no split"; exit 1; }

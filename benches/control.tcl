@@ -62,7 +62,7 @@ alter vtrim${bit}_code dc = \$&trim_level
 # The step is capped at a two-hundredth of the cycle in every macro deck. With a
 # fiftieth, the SAE edge moved by up to 18 ns and the bit lines at SAE by up to 10 mV
 # against runs at a hundredth and a two-hundredth (tt, 0.6 V, 1 MHz, 12 cycles).
-proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles} {
+proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles {blocks {}}} {
     set separation_cycle [expr {$probe_count + $pattern_count}]
     set pairs [expr {$probe_count / 2}]
     set text "let half = supply/2
@@ -80,7 +80,7 @@ while pair le pairs
   let pair = pair + 1
 end
 stop when time = \$&mid_code_start
-save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
+save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)[block_saves $blocks]
 tran \$&time_step \$&stop_time 0 \$&longest_step uic
 
 $probe_reads
@@ -187,7 +187,36 @@ echo \"separation_mv = \$&separation_mv\"
 echo \"separation_mid_mv = \$&separation_mid_mv\"
 echo \"energy_pair_pj = \$&energy_pair_pj\"
 echo \"idd_na = \$&idd_na\""
+    if {[llength $blocks]} { append text "\n[energy_split $blocks $probe_count $pattern_count]" }
     return $text
+}
+
+proc block_saves {blocks} {
+    set text ""
+    foreach block $blocks { append text " i(vblock_$block)" }
+    return $text
+}
+
+# Energy of the pattern on each block supply (a zero-volt source vblock_NAME from the
+# bench supply), and their sum, which is printed only when every block was measured.
+proc energy_split {blocks probe_count pattern_count} {
+    set pairs [expr {$pattern_count / 2}]
+    return "let pattern_start = $probe_count*tcycle
+let pattern_end = [expr {$probe_count + $pattern_count}]*tcycle
+let energy_sum_pj = 0
+let measured = 0
+foreach block $blocks
+  unlet block_charge
+  meas tran block_charge integ i(vblock_\$block) from=\$&pattern_start to=\$&pattern_end
+  let block_pj = 1e12*block_charge*supply/$pairs
+  let measured = measured + 1 + 0*block_charge
+  let energy_sum_pj = energy_sum_pj + block_pj
+  echo \"energy_{\$block}_pj = \$&block_pj\"
+  unlet block_pj
+end
+if measured eq [llength $blocks]
+  echo \"energy_sum_pj = \$&energy_sum_pj\"
+end"
 }
 
 proc retention_control {reads total_cycles} {

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Types out the decks benches/march.sp, benches/retention.sp and benches/write.sp.
+# Types out the decks benches/march.sp, benches/energy.sp, benches/retention.sp and benches/write.sp.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here stimulus.tcl]
@@ -81,6 +81,22 @@ write_deck [file join $here march.sp] \
     [initial_conditions $cells $rows $columns] \
     [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
         [llength $probes] [llength $pattern] [llength $march_cycles]] 1
+
+# energy: the march on the macro copy with a supply net for each block group
+# (spice/sram64x4_energy.sp, typed out by benches/energy.tcl)
+set blocks {boost delay dummy timing decoder column array}
+set block_sources "* block supplies, each a zero-volt source from the bench supply\n"
+foreach block $blocks { append block_sources "vblock_$block vdd vdd_$block dc 0\n" }
+write_deck [file join $here energy.sp] \
+    "sram64x4 energy by block: the march with a supply net for each block group" \
+    {spice/sram64x4_energy.sp spice/timing.sp spice/decoder.sp spice/column.sp spice/array.sp} \
+    ".param tcycle={1/fclk} tedge={0.005/fclk}\n.csparam tcycle={1/fclk}" \
+    "xdut [lrange $macro_pins 0 end-2] 0 vdd_[join $blocks " vdd_"] sram64x4_energy" \
+    $march_cycles \
+    "[trim_sources 2]\n* supply\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n$block_sources" \
+    [initial_conditions $cells $rows $columns] \
+    [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
+        [llength $probes] [llength $pattern] [llength $march_cycles] $blocks] 1
 
 # retention
 set writes [lrange $pattern 0 [expr {$rows - 1}]]

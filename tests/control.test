@@ -162,6 +162,73 @@ test march-missing-node {a stand-in without SAE gives an ngspice error, which vo
 } -result 1
 
 # ---------------------------------------------------------------------------
+# energy split: the march stand-in with a resistor on each block supply instead of
+# one on VDD. 10 uA for 2 us a pair at 0.6 V is 12 pJ.
+
+set energy_blocks {boost delay dummy timing decoder column array}
+set energy_loads {boost 60k delay 120k dummy 30k timing 600k decoder 20k column 300k array 6meg}
+
+proc energy_standin {} {
+    global energy_blocks energy_loads
+    set supplies "VDD[join [string toupper $energy_blocks] " VDD"]"
+    set text [string map [list "Q3 VDD VSS" "Q3 VSS $supplies" ".subckt sram64x4 " ".subckt sram64x4_energy "] \
+        [march_standin {} {}]]
+    set loads ""
+    foreach {block load} $energy_loads { append loads "rload_$block VDD[string toupper $block] VSS $load\n" }
+    string map [list "rload VDD VSS 60k\n" $loads] $text
+}
+
+proc energy_deck {name {skip {}}} {
+    global work all_cycles probe_cycles_list pattern_list energy_blocks
+    set standin [file join $work $name.standin.sp]
+    set out [open $standin w]
+    puts $out [energy_standin]
+    close $out
+    set sources ""
+    foreach block $energy_blocks {
+        if {$block ne $skip} { append sources "vblock_$block vdd vdd_$block dc 0\n" }
+    }
+    set deck [file join $work $name.deck.sp]
+    write_deck $deck "stand-in energy" [list $standin] \
+        ".param vdd=0.6 fclk=1e6\n.param tcycle={1/fclk} tedge={0.005/fclk}\n.csparam tcycle={1/fclk}" \
+        "xdut clk cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 0 vdd_[join $energy_blocks " vdd_"] sram64x4_energy" \
+        $all_cycles \
+        "[trim_sources_for_test]\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n$sources" \
+        "" \
+        [march_control [read_vectors $probe_cycles_list 0 probe] \
+             [read_vectors $pattern_list [llength $probe_cycles_list] pattern] \
+             [llength $probe_cycles_list] [llength $pattern_list] [llength $all_cycles] $energy_blocks] 1
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    return [run_deck $name $text]
+}
+
+proc energy_figures {output} {
+    global energy_blocks
+    set result [figures $output]
+    set values {}
+    foreach name [concat $energy_blocks sum pair] {
+        set key energy_${name}_pj
+        if {[dict exists $result $key]} {
+            lappend values [format %.2f [dict get $result $key]]
+        } else {
+            lappend values -
+        }
+    }
+    return $values
+}
+
+test energy-split {each block supply gives its own known energy, and the sum matches the march figure} -body {
+    energy_figures [energy_deck split]
+} -result {12.00 6.00 24.00 1.20 36.00 2.40 0.12 81.72 81.72}
+
+test energy-missing-supply {a block without its supply source prints no figure for it and no sum; the bench supply still reads the rest} -body {
+    set output [energy_deck missing_supply column]
+    list [regexp {Error: measure +block_charge .*no such vector} $output] [energy_figures $output]
+} -result {1 {12.00 6.00 24.00 1.20 36.00 - 0.12 - 79.32}}
+
+# ---------------------------------------------------------------------------
 # write: a stand-in whose WWL0 pulses to 1.7 VDDW - 20 mV in every write, so that
 # its peak follows the lowered VDDW over the search. A column-0 cell keeps the last
 # D0 written to its row, but takes a 1 only where the WWL peak of its write passed
