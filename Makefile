@@ -38,10 +38,11 @@ test:
 vth:
 	tclsh benches/vth_length.tcl build/vth_length doc/vth_length.png
 
-# energy of the march pattern by block supply, tt 0.6 V 1 MHz (about 20 minutes)
+# energy of the march pattern by block supply, tt 0.6 V 1 MHz (about 20 minutes alone)
+ENERGY_LOG = build/signoff/energy/spec/energy/tt_fclk_1000000.0/run.log
 .PHONY: energy
 energy: all
-	signoff sim signoff/sram64x4.toml energy --corner tt --at fclk=1e6 -j 1 --out build/signoff/energy \
-	  | tee build/energy.log
-	@grep -E '^ *(energy_[a-z]+_pj|energy_pair_pj|errors|trim_code) *=' build/energy.log \
-	  || { echo "energy run printed no split"; exit 1; }
+	rm -rf build/signoff/energy
+	signoff sim signoff/sram64x4.toml energy --corner tt --at fclk=1e6 -j 1 --out build/signoff/energy
+	@grep -E '^(errors|trim_code|energy_[a-z]+_pj) = ' $(ENERGY_LOG)
+	@grep -q '^energy_sum_pj = ' $(ENERGY_LOG) || { echo "energy run printed no sum"; exit 1; }

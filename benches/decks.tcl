@@ -85,15 +85,19 @@ write_deck [file join $here march.sp] \
 # energy: the march on the macro copy with a supply net for each block group
 # (spice/sram64x4_energy.sp, typed out by benches/energy.tcl)
 set blocks {boost delay dummy timing decoder column array}
-set block_sources "* block supplies, each a zero-volt source from the bench supply\n"
-foreach block $blocks { append block_sources "vblock_$block vdd vdd_$block dc 0\n" }
+# Each block takes the bench source through its own zero-volt source and 0.5 Ohm. Zero-volt
+# sources hung from a shared resistor made the transient about 25 times slower.
+set block_sources "* supply, one branch for each block\nvsupply supply_source 0 {vdd}\n"
+foreach block $blocks {
+    append block_sources "vblock_$block supply_source vdd_${block}_feed dc 0\nrblock_$block vdd_${block}_feed vdd_$block 0.5\n"
+}
 write_deck [file join $here energy.sp] \
     "sram64x4 energy by block: the march with a supply net for each block group" \
     {spice/sram64x4_energy.sp spice/timing.sp spice/decoder.sp spice/column.sp spice/array.sp} \
     ".param tcycle={1/fclk} tedge={0.005/fclk}\n.csparam tcycle={1/fclk}" \
     "xdut [lrange $macro_pins 0 end-2] 0 vdd_[join $blocks " vdd_"] sram64x4_energy" \
     $march_cycles \
-    "[trim_sources 2]\n* supply\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n$block_sources" \
+    "[trim_sources 2]\n$block_sources" \
     [initial_conditions $cells $rows $columns] \
     [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
         [llength $probes] [llength $pattern] [llength $march_cycles] $blocks] 1

@@ -186,14 +186,16 @@ proc energy_deck {name {skip {}}} {
     close $out
     set sources ""
     foreach block $energy_blocks {
-        if {$block ne $skip} { append sources "vblock_$block vdd vdd_$block dc 0\n" }
+        if {$block ne $skip} {
+            append sources "vblock_$block supply_source vdd_${block}_feed dc 0\nrblock_$block vdd_${block}_feed vdd_$block 0.5\n"
+        }
     }
     set deck [file join $work $name.deck.sp]
     write_deck $deck "stand-in energy" [list $standin] \
         ".param vdd=0.6 fclk=1e6\n.param tcycle={1/fclk} tedge={0.005/fclk}\n.csparam tcycle={1/fclk}" \
         "xdut clk cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 0 vdd_[join $energy_blocks " vdd_"] sram64x4_energy" \
         $all_cycles \
-        "[trim_sources_for_test]\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n$sources" \
+        "[trim_sources_for_test]\nvsupply supply_source 0 {vdd}\n$sources" \
         "" \
         [march_control [read_vectors $probe_cycles_list 0 probe] \
              [read_vectors $pattern_list [llength $probe_cycles_list] pattern] \
