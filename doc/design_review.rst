@@ -312,7 +312,10 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        line's MIM loads and the dummy decode.
      - blocks row 5
      - An energy budget by block that sums to 0.7 pJ.
-     - Not built yet. ``march`` at tt gives 2.75 pJ. Row 5 is pending.
+     - ``make energy`` splits ``march`` at tt by block supply, and its sum agrees
+       with energy_pair_pj. After the dummy-decode and delay-line cuts: 2.50 pJ,
+       of which boost leaves 0.84, delay stages 0.41, dummy decode 0.16, other
+       timing 0.48, other decoder 0.29, column 0.28, array 0.04. Row 5 is pending.
    * - 15. The access latch's set pulse came from delay stages whose delay
        depends on their history, under solver settings that changed answers.
      - blocks row 1 (function_tt)

@@ -265,16 +265,22 @@ xload_fen_idle NL2 VSS ROWB ROW VDD VSS tgate
 xload_wwlb_idle NL3 VDD ROWB ROW VDD VSS tgate
 
 * dummy word line, charged through a row mux from VDD
-xwl VDD WLD ROW ROWB VDD VSS tgate
+* The time constant is twice a real word line's (estimate), because the margin inverter trips
+* low at sf and must still fire after a real word line has reached 90 percent. A mux held on in
+* series halves the load that gives it, and the charge with it.
+xwl VDD WLD1 ROW ROWB VDD VSS tgate
+xwl_series WLD1 WLD VDD VSS VDD VSS tgate
 xwl_idle WLD VSS ROWB ROW VDD VSS tgate
-* Twice a real word line (estimate), because the margin inverter trips low at sf and must
-* still fire after a real word line has reached 90 percent.
-cwl WLD VSS 120f
+cwl WLD VSS 60f
 
-* A second dummy word line of four times the load is discharged through an idle mux, the slow edge at fs 0 C.
+* A second dummy word line, four times a real one in time constant, is discharged through an
+* idle mux, the slow edge at fs 0 C. Three muxes held on in series take the load to a quarter.
 xwl_fall VDD WLE ROWB ROW VDD VSS tgate
-xwl_fall_idle WLE VSS ROW ROWB VDD VSS tgate
-cwl_fall WLE VSS 240f
+xwl_fall_series0 WLE WLE1 VDD VSS VDD VSS tgate
+xwl_fall_series1 WLE1 WLE2 VDD VSS VDD VSS tgate
+xwl_fall_series2 WLE2 WLE3 VDD VSS VDD VSS tgate
+xwl_fall_idle WLE3 VSS ROW ROWB VDD VSS tgate
+cwl_fall WLE VSS 66f
 
 * margin stage, high once the first dummy is up and the second is down
 xmargin WLD M1 VDD VSS inv

@@ -103,7 +103,10 @@ xk12 TRIM1 TRIM2 K12 VDD VSS nor2
 * trimmed delay line, read tap after two stages
 xline1 LIN L1 K2 K0 K02 K1 K12 VDD VSS delay_stage
 xline2 L1 L2 K2 K0 K02 K1 K12 VDD VSS delay_stage
-xline3 L2 L3 K2 K0 K02 K1 K12 VDD VSS delay_stage
+* The stages after the read tap time only the write, so a read stops there.
+xlineg L2 WEP L2WB VDD VSS nand2
+xlinegn L2WB L2W VDD VSS inv
+xline3 L2W L3 K2 K0 K02 K1 K12 VDD VSS delay_stage
 xline4 L3 L4 K2 K0 K02 K1 K12 VDD VSS delay_stage
 xline5 L4 L5 K2 K0 K02 K1 K12 VDD VSS delay_stage
 xline6 L5 L6 K2 K0 K02 K1 K12 VDD VSS delay_stage

@@ -53,7 +53,7 @@ guard.
 |---|---|---|---|
 | pattern errors | tt 0.6 V 25 C, 1 MHz | 0 of 132 bits and 33 SAE checks | `march`, tt |
 | bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 599 mV | `march`, tt |
-| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.74 pJ | `march`, tt |
+| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.50 pJ | `march`, tt; by block in `make energy` |
 | standby current | tt 0.6 V 25 C | 16.6 nA | `march`, tt |
 | standby current | ff 0.65 V 70 C | 2.29 uA | `march`, ff, revision before the set-pulse fix |
 | retention | tt, hold at 0.40 V | 0 errors | `retention`, tt |

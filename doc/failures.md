@@ -20,6 +20,7 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **Word lines fell in 372 ns (WL) and 746 ns (WWL) at sf 0 C** because one NOR2 or inverter pre-driver fed the paralleled line drivers. Fix: three NOR2 in parallel and inv_x4 pre-drivers, now 183 ns and 212 ns.
 - **Decode-done came 101 ns before the new WL at sf 0 C** because the margin inverter trips low at sf. Fix: the dummy word line load was doubled to 120 fF, which gives 150 ns of margin but moves decode-done to 625 ns, over the 0.4 us budget. Open at sf 0 C.
 - **Decode-done 27 ns early at fs 0 C** in a bench that holds RP high while the address changes. Open, listed.
+- **Series dummy muxes delayed decode-done at sf 0 C.** To cut the dummy decode's charge, its two dummy word lines were driven through two and four row-gated muxes in series with a third and a quarter of the load. decode-done moved from 623 to 714 to 802 ns at sf 0 C, because the extra mux gates loaded ROW, whose pull-up is slow there. Fix: each dummy line keeps one row-gated mux and the series muxes are held on, so ROW sees its old load. With 60 fF and 66 fF the decoder bench gives decode-done 131 ns with a 10.8 ns margin at fs 0 C (130 and 10.0 before) and 626 ns with 188 ns at sf 0 C (623 and 185). The held-on muxes are slower at ss 0 C and tt, where decode-done moved from 530 to 613 ns and from 78 to 91 ns, with the margin up by the same amount.
 - **Decoder standby 878 nA at ff 0.65 V 70 C**, from 17 inv_x4 line drivers and static decode gates with 0.42/0.5 pfets. Open, listed with the standby row.
 
 ## Word-line boost
@@ -30,6 +31,7 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **An idle tgate to VSS faced the boost with its pfet.** Fix: nMOS-only idle pull-down.
 - **The line-sensed kick fired late at sf 0 C and the boost was short with a 10 x 10 um capacitor.** Fix: the header opens at the pulse start, the kick is timed on the header gate, and the capacitor is 16 x 16 um.
 - **Column half-select SNM collapsed with the boosted WWL (2.4 mV at tt).** MAW ties Q to X, whose junction leakage pulls a stored 1 down, and only the minimum nfet_01v8 MNN held Q high. Fix: MNN is nfet_01v8_lvt 2/0.5 (92.8 mV at tt). Still 0 mV at fs 0 C, open.
+- **A read word line without the kick reached only 0.25 V.** A boost leaf with a gate on its kick (header held on and no kick while WE is low) drove the WL line to VDD in reads, but WL5 reached 0.25 V at tt in the decoder bench and the bench failed at tt, ss, sf and fs. The row mux passes VDD poorly: its pfet_01v8 at L = 0.5 um has little overdrive with its source at VDD, and its nfet_01v8_lvt stops a threshold below VDD. The kick gives the pfet its drive. The gated leaf was withdrawn and WL stays boosted in reads. Open: a read without the boost needs a row mux that passes VDD and still holds off a boosted line.
 - **Write of 1 fails at sf 70 C, 0.55 V.** No trim code writes a 1 in the write bench. QF must rise through MPB, a pfet_01v8 at slow pMOS, before the loop closes. Open.
 
 ## Timing
@@ -54,4 +56,5 @@ Each entry is a failure met in simulation, with its cause and the fix. Open ones
 - **The write bench judged cells that were still resolving.** Judged at 0.98 of the cycle, a cell at fs 0 C read 350 mV on Q and later fell back to 0, and at ss 0 C the WWL was still high. Fix: each write is judged 0.2 cycles into the next one, Q must have reached 80 % of the supply, and WWL0 must be low at both ends of the window.
 - **The write bench lowered the boost leaves' supply, not the WWL.** The boosted WWL stayed above VDD over the whole search, so the printed margin was the supply drop, not the WWL drop below the supply that the specification defines. Fix: the bench records the WWL0 peak of each write and prints margin_mv as the supply minus the peak of the lowest passing write. The present design prints -239 mV at tt.
 - **The SNM bench held the bit line at VDD in column half-select.** A column-half-selected cell on a bit line written to 0 leaks X towards it through MAR, which costs 70 mV at tt. Fix: column half-select is taken with the bit line at the level of a write of 0 and of a write of 1, and snm_half_mv is the least of row half-select and the two.
+- **The energy deck ran about 25 times slower than the march.** With each block's supply a zero-volt source hung from the shared 0.5 Ohm, the first 100 ns at tt took 8,706 iterations at 309 timepoints against 274 at 46, and a whole run had reached only the first probe pair after 30 minutes. The cause was not traced. Fix: each block takes the bench source through its own zero-volt source and 0.5 Ohm, which ran the first 100 ns in 387 iterations.
 - **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the one at tt over 40 in CI, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed. With gmin at 1e-15 S, the step capped at a two-hundredth of the cycle and the write bench's longer search (2.2 to 4 minutes a run), `.ci/run` took 127 minutes with a 55-minute march allowance, and the march runs at fs 0.55 V and tt 0.50 V stopped there. Alone, or beside one or two other runs, those two runs take 28 and 39 minutes, and a write run takes 73 s alone and 78 to 88 s beside seven others: the six whole-macro runs at the start of CI, each 2.1 GB resident, slow each other about twofold, while the smaller write runs barely slow. Fix: the march allowance is 110 minutes, so that it stops only a hung run. With it, `.ci/run` on a clean clone took 86 minutes with no run stopped: the six first marches took 19 to 33 minutes at once, the write runs 19 to 90 s each and ended at 42 minutes, and the march at tt 0.50 V 100 kHz, which the order of the rows starts after them, took 44 minutes and set the end. The march deck is the same as in the 127-minute run, where the fs run went past 55 minutes and the write runs took 2.2 to 4 minutes; why that run was slower was not traced, and the machine had been restarted between the two.
