@@ -1,13 +1,10 @@
 #!/usr/bin/env tclsh
-# Types out spice/sram64x4_energy.sp and benches/energy.sp.
+# Types out spice/sram64x4_energy.sp, the macro with a supply net for each block group;
+# benches/decks.tcl types out the deck that runs it.
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-source [file join $here stimulus.tcl]
-source [file join $here control.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 # supply groups, with the instances of timing and decoder that sit on each
-set blocks {boost delay dummy timing decoder column array}
 set timing_groups {
     VDDBOOST {xwpr}
     VDDDELAY {xclrd xwd xline[1-6] xfl[1-6] xwg[1-3]}

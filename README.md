@@ -58,9 +58,9 @@ are in `signoff/pending` with their reasons.
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
 | function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 0 | yes | `march --corner tt --at fclk=1e6 --at vdd=0.6` |
-| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 599 / 602 mV | yes | same run |
-| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.74 pJ | no | same run |
-| standby_tt, tt 0.6 V 25 C | 200 nA | 16.6 nA | yes | same run |
+| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 598 / 602 mV | yes | same run |
+| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.50 pJ | no | same run |
+| standby_tt, tt 0.6 V 25 C | 200 nA | 16.9 nA | yes | same run |
 | march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 25, 5, 62, 2, 66 | no | CI run, `signoff run` |
 | bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 551, 562, 478, 543, 464 mV | yes | same runs |
 | standby_ff, ff 0.65 V 70 C | 3000 nA | 2316 nA | yes | CI run |
@@ -78,9 +78,58 @@ the stretch row write_margin_mid prints as not measured. At fs 0 C, 0.55 V no tr
 passed, and at tt 0.50 V only code 7 did; in both runs every read of the pattern missed two
 bits (33 and 32 reads), which is not yet traced. At ff 70 C, 0.55 V no probe passed either,
 and 29 reads missed two bits and 4 missed one.
-Figures above come from the schematic, each named by its command or by the CI run of this
-revision (`.ci/run` on a clean clone, whose log is the record of every row at every
-corner with mismatch).
+Figures above come from the schematic, each named by its command or by the CI run of the
+previous revision (`.ci/run` on a clean clone, whose log is the record of every row at every
+corner with mismatch). The first four rows are from a march run of this revision, after the
+energy cuts below. The CI figures are from the design before those cuts, and of them only
+march_055 at ss was run again: `march --corner ss --at vdd=0.55 --at fclk=250e3` gave 0
+errors and 561 mV of separation, where the same bench on the previous design gave 5 errors
+(two bits missed in cycles 36 and 38, one in cycle 56) and 562 mV. The other corners were not
+run again.
+
+## Energy by block
+
+`make energy` runs the march pattern on a copy of the macro in which each block group has
+its own supply branch (`spice/sram64x4_energy.sp`, typed out by `benches/energy.tcl` from
+the top level, timing and decoder netlists), and prints the pattern energy of each branch
+per write-and-read pair. Each branch is a zero-volt source and 0.5 Ohm from the bench
+source, so their sum is the march bench's energy_pair_pj from the same kind of run. The
+groups are the five boost leaves (four in the decoder and the write replica's), the 17
+delay stages with their MIM loads, the dummy decode, the rest of the timing block, the rest
+of the decoder, the column (precharge, muxes, write drivers and sense amplifiers, which
+charge the bit lines) and the array.
+
+The table is from `signoff sim signoff/sram64x4.toml energy --corner tt --at fclk=1e6`
+(`make energy`) on the schematic, tt 0.6 V 25 C 1 MHz, once on the previous revision's
+design and once on this one. Both runs read every word right at trim code 1.
+
+| Block | Before (pJ) | After (pJ) |
+|---|---|---|
+| boost leaves | 0.842 | 0.844 |
+| delay stages | 0.492 | 0.407 |
+| dummy decode | 0.314 | 0.157 |
+| other timing | 0.479 | 0.476 |
+| other decoder | 0.292 | 0.289 |
+| column | 0.284 | 0.285 |
+| array | 0.043 | 0.044 |
+| sum | 2.747 | 2.500 |
+| march bench, energy_pair_pj | 2.74 (CI run) | 2.499 |
+
+Two cuts were made. The dummy decode's word lines, 120 fF and 240 fF, each charged or
+discharged through one row mux in every access, are now 60 fF and 66 fF behind one and
+three held-on muxes in series, which keeps their time constants (Design failures, Decoder).
+The delay line's stages after the read tap (L3 to L6) now see L2 only in a write, so a read
+toggles two line stages instead of six. The decoder bench gave 0 errors at tt, ss, sf and
+fs and at sf 0 C after them, the timing bench 0 errors at tt, and the march at tt 0.6 V
+1 MHz 0 errors.
+
+The read word-line boost was tried and withdrawn, because the row mux does not pass VDD
+without it (Design failures, Word-line boost). The remaining levers are the kicks (six a
+pair, each about 0.14 pJ), the delay stages' 44 fF MIM loads, and the clocked input flops
+in the rest of the timing block. A smaller MIM load with the delay held needs about three
+times less starving current. The starving branches already sit at L = 16 um, and the
+smallest at the 0.42 um minimum width. A stage test found no nfet_01v8_lvt model at L =
+48 um, so a longer delay per farad takes stacked starving devices.
 
 ## Tools
 
@@ -94,6 +143,10 @@ everything that failed is listed in `signoff/pending`.
 The main job, the macro writing and reading its pattern at typical (20 minutes in CI):
 
     make && signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6
+
+The energy of the march pattern by block supply (about 20 minutes alone):
+
+    make energy
 
 The tests:
 
@@ -114,6 +167,7 @@ is from earlier single runs.
 |---|---|---|---|
 | march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 22 to 33 min at 0.55 V 250 kHz and 20 min at tt 1 MHz, six at once with two small runs beside; 24 min (ff 0.65 V 1 MHz) and 44 min (tt 0.50 V 100 kHz) beside one or two other runs | 2.2 GB (2.1 GB resident after loading) |
 | retention | whole macro, 57 cycles at 250 kHz | 16 min | 2.2 GB |
+| energy | whole macro, split supplies, as march | not run in CI; 37 min beside one other macro run | 2.1 GB resident |
 | write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 19 to 90 s (median 39 s at ss, 67 s at tt, 75 s at fs) | 0.8 GB |
 | snm | one cell, one boost leaf, two bit lines with their column parts | 3 to 9 s | under 0.2 GB |
 | decoder | decoder with line loads | 22 to 27 s | under 0.5 GB |
