@@ -5,14 +5,17 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists clean
-all: netlists spice/array.sp benches/march.sp build/layout/array.gds
+all: netlists spice/array.sp benches/march.sp spice/sram64x4_energy.sp build/layout/array.gds
 
 # generated netlists and decks, committed beside their scripts
 spice/array.sp spice/array_lvs.sp benches/array_column.sp: spice/array.tcl
 	tclsh spice/array.tcl
 
-benches/march.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl benches/write_control.tcl
+benches/march.sp benches/energy.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl benches/write_control.tcl
 	tclsh benches/decks.tcl
+
+spice/sram64x4_energy.sp: benches/energy.tcl spice/sram64x4.sp spice/timing.sp spice/decoder.sp
+	tclsh benches/energy.tcl
 
 netlists: $(NETLISTS)
 
@@ -53,3 +56,12 @@ build/layout/array.gds: layout/array.tcl
 .PHONY: layout-plot
 layout-plot: build/layout/array.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/array.gds doc/array_layout.png
+
+# energy of the march pattern by block supply, tt 0.6 V 1 MHz (about 20 minutes alone)
+ENERGY_LOG = build/signoff/energy/spec/energy/tt_fclk_1000000.0/run.log
+.PHONY: energy
+energy: all
+	rm -rf build/signoff/energy
+	signoff sim signoff/sram64x4.toml energy --corner tt --at fclk=1e6 -j 1 --out build/signoff/energy
+	@grep -E '^(errors|trim_code|energy_[a-z]+_pj) = ' $(ENERGY_LOG)
+	@grep -q '^energy_sum_pj = ' $(ENERGY_LOG) || { echo "energy run printed no sum"; exit 1; }

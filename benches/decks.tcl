@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Types out the decks benches/march.sp, benches/retention.sp and benches/write.sp.
+# Types out the decks benches/march.sp, benches/energy.sp, benches/retention.sp and benches/write.sp.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here stimulus.tcl]
@@ -81,6 +81,26 @@ write_deck [file join $here march.sp] \
     [initial_conditions $cells $rows $columns] \
     [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
         [llength $probes] [llength $pattern] [llength $march_cycles]] 1
+
+# energy: the march on the macro copy with a supply net for each block group
+# (spice/sram64x4_energy.sp, typed out by benches/energy.tcl)
+set blocks {boost delay dummy timing decoder column array}
+# Each block takes the bench source through its own zero-volt source and 0.5 Ohm. Zero-volt
+# sources hung from a shared resistor made the transient about 25 times slower.
+set block_sources "* supply, one branch for each block\nvsupply supply_source 0 {vdd}\n"
+foreach block $blocks {
+    append block_sources "vblock_$block supply_source vdd_${block}_feed dc 0\nrblock_$block vdd_${block}_feed vdd_$block 0.5\n"
+}
+write_deck [file join $here energy.sp] \
+    "sram64x4 energy by block: the march with a supply net for each block group" \
+    {spice/sram64x4_energy.sp spice/timing.sp spice/decoder.sp spice/column.sp spice/array.sp} \
+    ".param tcycle={1/fclk} tedge={0.005/fclk}\n.csparam tcycle={1/fclk}" \
+    "xdut [lrange $macro_pins 0 end-2] 0 vdd_[join $blocks " vdd_"] sram64x4_energy" \
+    $march_cycles \
+    "[trim_sources 2]\n$block_sources" \
+    [initial_conditions $cells $rows $columns] \
+    [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
+        [llength $probes] [llength $pattern] [llength $march_cycles] $blocks] 1
 
 # retention
 set writes [lrange $pattern 0 [expr {$rows - 1}]]
