@@ -41,7 +41,7 @@ vth:
 # block benches at the crossing corners, outside CI (about 15 minutes on two cores)
 .PHONY: crossings
 crossings: all
-	signoff sim benches/crossings.toml snm decoder column timing -j 2 --out build/crossings
+	signoff sim benches/crossings.toml snm decoder column timing --at fclk=250e3 -j 2 --out build/crossings
 
 # drawn array (GDS in build/layout/)
 .PHONY: layout
