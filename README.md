@@ -220,9 +220,21 @@ The tests:
     make test
 
 `make` netlists the leaf schematics into `build/xschem/`, types out the generated
-netlists and decks, and draws the array into `build/layout/`. `make vth` redraws `doc/vth_length.png`. CI runs `.ci/run`, which
+netlists and decks, and draws the array into `build/layout/`. CI runs `.ci/run`, which
 installs what it needs, builds, runs the tests and then `signoff run` on every
-configuration in `signoff/`.
+configuration in `signoff/` (the macro in `sram64x4.toml`, the drawn array in
+`array.toml`). Other targets run by hand:
+
+| Target | What it runs |
+|---|---|
+| `make energy` | the march pattern with one supply per block group, and the energy split (about 20 minutes) |
+| `make crossings` | the block benches (snm, decoder, column, timing) at the crossing corners of `benches/crossings.toml` |
+| `make layout-plot` | redraws `doc/array_layout.png` |
+| `make vth` | redraws `doc/vth_length.png` |
+
+The write-assist candidates are taken with the `window` bench, for example
+`signoff sim signoff/sram64x4.toml window --corner fs --at vdd=0.55 --at assist=1 --at depth=0.3 --samples 30`
+(Design review, Write-assist window).
 
 ## Run time and memory
 
