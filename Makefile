@@ -41,7 +41,9 @@ vth:
 # block benches at the crossing corners, outside CI (about 15 minutes on two cores)
 .PHONY: crossings
 crossings: all
-	signoff sim benches/crossings.toml snm decoder column timing --at fclk=250e3 -j 2 --out build/crossings
+	signoff sim benches/crossings.toml snm decoder column -j 2 --out build/crossings/blocks; blocks=$$?; \
+	signoff sim benches/crossings.toml timing --at fclk=250e3 -j 2 --out build/crossings/timing; timing=$$?; \
+	test $$blocks -eq 0 && test $$timing -eq 0
 
 # drawn array (GDS in build/layout/)
 .PHONY: layout

@@ -80,7 +80,8 @@ cdq1 DQ1 0 5f
 cdq2 DQ2 0 5f
 cdq3 DQ3 0 5f
 
-.tran {0.001*per} {6.5*per}
+* runs a little past the last checked edge at 6.5 periods, so that find at that edge stays inside the run
+.tran {0.001*per} {6.6*per}
 
 .control
 save v(clk) v(rp) v(wp) v(we) v(pchb) v(sae) v(rbl) v(xtim.done) v(vdd) v(period)
