@@ -659,3 +659,58 @@ mismatch gave ``margin_mv`` of -257.7 mV with bypass and -254.6 mV without, a 3 
 inside the search's 8 mV bracket. The drawn array's read bench is different: there,
 at ss 0 C, bypass moved ``separation_mv`` by up to 21 mV and made it follow the step
 ceiling, so ``signoff/array.toml`` runs without it (Design failures, Layout).
+
+Crossing runs
+-------------
+
+``make crossings`` runs the block benches at corners that the specification's ranges
+allow beside the locked ones (``benches/crossings.toml``): slow and cold with fast
+passives, fast and hot at the low supply with slow passives, sf at 0 C, fs at 70 C, and
+fast and hot at 0.65 V with slow passives. It is run by hand, outside CI. The figures
+below are from its runs of this revision, schematic, nominal devices, 0.55 V unless
+named, with ``timing`` at 250 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 22 22 18
+
+   * - Corner
+     - ``snm_half_mv``
+     - ``decoder`` errors, decode-done / margin (ns)
+     - ``column`` errors, separation (mV)
+     - ``timing`` errors
+   * - ss 0 C, low RC
+     - 149.1
+     - 0, 612.7 / 387.6
+     - 0, 554.5
+     - writes never end
+   * - ff 70 C, low supply, high RC
+     - 96.2
+     - 0, 49.8 / 13.7
+     - 0, 470.8
+     - 0
+   * - sf 0 C
+     - 191.6
+     - 0, 626.0 / 188.3
+     - 0, 555.6
+     - writes never end
+   * - fs 70 C
+     - 82.8
+     - 1 (WWLB never falls to 10 %)
+     - 9, 18.8
+     - 0
+   * - ff 70 C, 0.65 V, high RC
+     - 132.8
+     - 0, 35.4 / 7.8
+     - 0, 588.9
+     - 0
+
+Three blocks stop working there. At fs 70 C the column reads every 0 as 1. The bit line
+reading 1 stays at 0.51 V at SAE and a write of 0 leaves it at 160 mV, because the
+fast pMOS precharge and mux devices leak more than the slow nMOS read stack sinks
+(column supply current 284 nA against 0.2 to 93 nA at the other corners). The same
+corner holds WWLB above 10 % of the supply, and its half-select SNM of 82.8 mV is under
+the 90 mV of the row even before mismatch. At ss 0 C and sf 0 C the timing bench's
+writes do not end within the run, which is finding 16 at a corner with fast passives.
+Each is listed in ``signoff/pending`` under ``crossing_fs_hot`` and
+``crossing_cold_writes`` until it is mended.
