@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 all: netlists spice/array.sp benches/march.sp spice/sram64x4_energy.sp build/layout/array.gds
 
 # generated netlists and decks, committed beside their scripts
-spice/array.sp spice/array_lvs.sp benches/array_column.sp: spice/array.tcl
+spice/array.sp spice/array_lvs.sp benches/array_column.sp: spice/array.tcl build/xschem/bitcell.spice
 	tclsh spice/array.tcl
 
 benches/march.sp benches/energy.sp benches/retention.sp benches/write.sp: benches/decks.tcl benches/stimulus.tcl benches/control.tcl benches/write_control.tcl
@@ -44,6 +44,11 @@ crossings: all
 	signoff sim benches/crossings.toml snm decoder column -j 2 --out build/crossings/blocks; blocks=$$?; \
 	signoff sim benches/crossings.toml timing --at fclk=250e3 -j 2 --out build/crossings/timing; timing=$$?; \
 	test $$blocks -eq 0 && test $$timing -eq 0
+
+# march_055 and bitline_separation on the drawn array's extraction, outside CI (over an hour on five cores)
+.PHONY: extracted
+extracted: all
+	signoff sim benches/extracted.toml march --corner tt,ss,ff,sf,fs --at vdd=0.55 --at fclk=250e3 -j 5 --out build/signoff/extracted
 
 # drawn array (GDS in build/layout/)
 .PHONY: layout

@@ -42,7 +42,12 @@ proc initial_state {row column} {
 # cell starts in the state given. With .nodeset, gmin stepping lost every state: the
 # operating point of the whole macro left all cells at Q = 0.15 V after about four
 # minutes. Nodes without a value start at 0 V and settle within the first nanoseconds.
-proc initial_conditions {cells rows columns} {
+#
+# The drawn array's extraction names a cell's nets xcell_0_0_q, and the schematic array
+# is written out flat with the same names, so one macro deck runs on either. The write
+# deck's one-column array keeps its cells (xcell_0_0.q). ngspice 45 stopped with an .ic
+# syntax error on nodes that did not exist.
+proc initial_conditions {cells rows columns {flat 0}} {
     set text "* idle array lines\n"
     for {set row 0} {$row < $rows} {incr row} {
         append text ".ic v(xdut.wl$row)=0 v(xdut.fen$row)=0 v(xdut.wwlb$row)={vdd} v(xdut.xarray.vvss$row)={vdd}\n"
@@ -55,7 +60,8 @@ proc initial_conditions {cells rows columns} {
     foreach {cell q} $cells {
         set level [expr {$q ? "{vdd}" : 0}]
         set inverse [expr {$q ? 0 : "{vdd}"}]
-        append text ".ic v($cell.q)=$level v($cell.qf)=$level v($cell.qb)=$inverse\n"
+        set node [expr {$flat ? "${cell}_" : "$cell."}]
+        append text ".ic v(${node}q)=$level v(${node}qf)=$level v(${node}qb)=$inverse\n"
     }
     return $text
 }
@@ -78,7 +84,7 @@ write_deck [file join $here march.sp] \
     "xdut $macro_pins sram64x4" \
     $march_cycles \
     "[trim_sources 2]\n* supply\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n" \
-    [initial_conditions $cells $rows $columns] \
+    [initial_conditions $cells $rows $columns 1] \
     [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
         [llength $probes] [llength $pattern] [llength $march_cycles]] 1
 
@@ -98,7 +104,7 @@ write_deck [file join $here energy.sp] \
     "xdut [lrange $macro_pins 0 end-2] 0 vdd_[join $blocks " vdd_"] sram64x4_energy" \
     $march_cycles \
     "[trim_sources 2]\n$block_sources" \
-    [initial_conditions $cells $rows $columns] \
+    [initial_conditions $cells $rows $columns 1] \
     [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
         [llength $probes] [llength $pattern] [llength $march_cycles] $blocks] 1
 
@@ -129,7 +135,7 @@ vsupply supply_source 0 pwl(0 {vdd} {$low_start*tcycle} {vdd} {($low_start+1)*tc
 + {($low_end-1)*tcycle} {vret} {$low_end*tcycle} {vdd})
 rsupply supply_source vdd 0.5
 " \
-    [initial_conditions $cells $rows $columns] \
+    [initial_conditions $cells $rows $columns 1] \
     [retention_control [read_vectors $reads [expr {$rows + $hold_cycles}] read] [llength $retention_cycles]]
 
 # write: one data column (column 0, bit 0 at position 0) with the timing, decoder

@@ -27,7 +27,51 @@ proc range {name count} {
 # it leaves out.
 array set cell_pin_ff {WL 1.7 WWLB 0.8 WWL 2.3 VDDA 2.2 VSSA 2.2 BL 0.5}
 
-proc write_array {path title name data_columns {loads 1}} {
+# Devices of a subcircuit in an xschem netlist: its ports, and for each device its name,
+# nets and the rest of its line.
+proc read_subckt {path name} {
+    set in [open $path]
+    set text [regsub -all {\n\+} [read $in] " "]
+    close $in
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)" $line -> ports]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            return [list $ports $devices]
+        } elseif {$inside && [regexp {^[Xx]} $line]} {
+            set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+            set first [lsearch -glob $words *=*]
+            if {$first < 3} { error "read_subckt: unread device line in $path: $line" }
+            lappend devices [list [lindex $words 0] [lrange $words 1 $first-2] [join [lrange $words $first-1 end]]]
+        }
+    }
+    error "read_subckt: no subcircuit $name in $path"
+}
+
+# One cell written out device by device, with its inner nets named cell_net as the
+# drawn array's extraction names them, so a deck's .ic and probes reach both netlists.
+proc flat_cell {cell nets} {
+    global bitcell
+    lassign $bitcell ports devices
+    set map [dict create]
+    foreach port $ports net $nets { dict set map [string toupper $port] $net }
+    set lines {}
+    foreach device $devices {
+        lassign $device device_name device_nets rest
+        set named {}
+        foreach net $device_nets {
+            set key [string toupper $net]
+            lappend named [expr {[dict exists $map $key] ? [dict get $map $key] : "${cell}_[string tolower $net]"}]
+        }
+        lappend lines "${cell}_[string tolower [string range $device_name 1 end]] [join $named] $rest"
+    }
+    return [join $lines \n]
+}
+
+proc write_array {path title name data_columns {loads 1} {flat 0}} {
     global rows columns positions bitline_ff wordline_ff position_ff cell_pin_ff
     set out [open $path w]
     puts $out "* $title"
@@ -44,7 +88,12 @@ proc write_array {path title name data_columns {loads 1}} {
         puts $out "* row $row"
         foreach column $data_columns {
             set position [expr {$column % $positions}]
-            puts $out "xcell_${row}_$column BL$column WL$row WWLB$row WWL$position VVSS$row VDDA$position VDD VSS VSSA$position bitcell"
+            set nets "BL$column WL$row WWLB$row WWL$position VVSS$row VDDA$position VDD VSS VSSA$position"
+            if {$flat} {
+                puts $out [flat_cell xcell_${row}_$column $nets]
+            } else {
+                puts $out "xcell_${row}_$column $nets bitcell"
+            }
         }
         puts $out "xreplica_$row RBL WL$row VVSS$row VDD VSS bitcell_replica"
         puts $out "xfooter_$row FEN$row VVSS$row VDD VSS footer"
@@ -96,10 +145,11 @@ proc write_array {path title name data_columns {loads 1}} {
 }
 
 set here [file dirname [file normalize [info script]]]
+set bitcell [read_subckt [file join [file dirname $here] build xschem bitcell.spice] bitcell]
 set all_columns {}
 for {set column 0} {$column < $columns} {incr column} { lappend all_columns $column }
 write_array [file join $here array.sp] \
-    "sram64x4 array: 16 x 16 bitcell, replica column on RBL, one footer a row" array $all_columns
+    "sram64x4 array: 16 x 16 bitcell written out flat, replica column on RBL, one footer a row" array $all_columns 1 1
 write_array [file join [file dirname $here] benches array_column.sp] \
     "write-bench array: data column 0, replica column and footers, loads of the other columns" array_column {0}
 write_array [file join $here array_lvs.sp] \

@@ -229,6 +229,7 @@ configuration in `signoff/` (the macro in `sram64x4.toml`, the drawn array in
 |---|---|
 | `make energy` | the march pattern with one supply per block group, and the energy split (about 20 minutes) |
 | `make crossings` | the block benches (snm, decoder, column, timing) at the crossing corners of `benches/crossings.toml` |
+| `make extracted` | the march at 0.55 V 250 kHz at the five corners on the drawn array's extraction (`benches/extracted.toml`) |
 | `make layout-plot` | redraws `doc/array_layout.png` |
 | `make vth` | redraws `doc/vth_length.png` |
 
