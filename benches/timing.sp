@@ -51,6 +51,30 @@ rtrim2 TS2 TRIM2 10k
 xtim CLK CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 RBL
 + AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 RP WP WE PCHB SAE VDD 0 timing
 
+* row and position decoder, so that the bench sees the word lines themselves
+xdec AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 RP WP WE
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15
++ FEN0 FEN1 FEN2 FEN3 FEN4 FEN5 FEN6 FEN7 FEN8 FEN9 FEN10 FEN11 FEN12 FEN13 FEN14 FEN15
++ WWL0 WWL1 WWL2 WWL3 CS0 CS1 CS2 CS3 VDD VDD 0 decoder
+
+* line loads of the two addressed rows (9 and 6) and positions (1 and 2), as in the array:
+* 16 cells and 13.5 fF of wire on a row line, 64 cells and 49.5 fF on a position line
+cwl6 WL6 0 41f
+cwl9 WL9 0 41f
+cwwlb6 WWLB6 0 26f
+cwwlb9 WWLB9 0 26f
+xfoot6 FEN6 VVSS6 VDD 0 footer
+xfoot9 FEN9 VVSS9 VDD 0 footer
+cfen6 FEN6 0 14f
+cfen9 FEN9 0 14f
+cvvss6 VVSS6 0 41f
+cvvss9 VVSS9 0 41f
+cwwl1 WWL1 0 197f
+cwwl2 WWL2 0 197f
+ccs1 CS1 0 15f
+ccs2 CS2 0 15f
+
 * replica bit line: precharge, one addressed replica row with its footer, three idle rows
 xpre PCHB RBL VDD 0 precharge
 xrwl0 RP RPN VDD 0 inv
@@ -85,6 +109,7 @@ cdq3 DQ3 0 5f
 
 .control
 save v(clk) v(rp) v(wp) v(we) v(pchb) v(sae) v(rbl) v(xtim.done) v(vdd) v(period)
++ v(wl6) v(wl9) v(wwl1) v(wwl2)
 let errors = 0
 let pass = 0
 foreach code 4 0 7
@@ -142,6 +167,42 @@ foreach code 4 0 7
     end
   end
 
+  * time left in the cycle after the last of the pulses and word lines has fallen
+  let left_write_pct = 100
+  let left_read_pct = 100
+  foreach k 1 2 4 5
+    let ta = ($k + 0.5)*tp
+    let tb = ($k + 1.5)*tp
+    let last = ta
+    foreach sig rp wp sae wl6 wl9 wwl1 wwl2
+      let level = -1
+      meas tran level find v($sig) at=$&tb
+      meas tran peak max v($sig) from=$&ta to=$&tb
+      if level gt vh
+        let last = tb
+      else
+        if peak gt vh
+          let tf = -1
+          meas tran tf when v($sig)=$&vh fall=last from=$&ta to=$&tb
+          if tf gt last
+            let last = tf
+          end
+        end
+      end
+    end
+    let left = 100*(tb - last)/tp
+    let write = ($k eq 1) + ($k eq 4)
+    if write gt 0
+      if left lt left_write_pct
+        let left_write_pct = left
+      end
+    else
+      if left lt left_read_pct
+        let left_read_pct = left
+      end
+    end
+  end
+
   * read cycles
   foreach k 2 5
     let ta = ($k + 0.5)*tp
@@ -191,11 +252,13 @@ foreach code 4 0 7
   end
 
   if pass = 0
-    print rp_ns wp_ns we_ns sae_after_rbl_ns decode_done_ns
+    print rp_ns wp_ns we_ns sae_after_rbl_ns decode_done_ns left_read_pct left_write_pct
   end
   let rp_ns_code{$code} = rp_ns
   let wp_ns_code{$code} = wp_ns
-  print rp_ns_code{$code} wp_ns_code{$code}
+  let left_read_pct_code{$code} = left_read_pct
+  let left_write_pct_code{$code} = left_write_pct
+  print rp_ns_code{$code} wp_ns_code{$code} left_read_pct_code{$code} left_write_pct_code{$code}
   let pass = pass + 1
 end
 print errors

@@ -10,35 +10,86 @@ xck1 CKN CK VDD VSS inv_x4
 * input flops
 xfcen CEN CK CENQ ENQ VDD VSS dff
 xfwen WEN CK RDQ WRQ VDD VSS dff
-xfa0 A0 CK AQ0 AQB0 VDD VSS dff
-xfa1 A1 CK AQ1 AQB1 VDD VSS dff
-xfa2 A2 CK AQ2 AQB2 VDD VSS dff
-xfa3 A3 CK AQ3 AQB3 VDD VSS dff
-xfa4 A4 CK AQ4 AQB4 VDD VSS dff
-xfa5 A5 CK AQ5 AQB5 VDD VSS dff
+xfa0 A0 CK AP0 APB0 VDD VSS dff
+xfa1 A1 CK AP1 APB1 VDD VSS dff
+xfa2 A2 CK AP2 APB2 VDD VSS dff
+xfa3 A3 CK AP3 APB3 VDD VSS dff
+xfa4 A4 CK AP4 APB4 VDD VSS dff
+xfa5 A5 CK AP5 APB5 VDD VSS dff
 xfd0 D0 CK DQ0 DQB0 VDD VSS dff
 xfd1 D1 CK DQ1 DQB1 VDD VSS dff
 xfd2 D2 CK DQ2 DQB2 VDD VSS dff
 xfd3 D3 CK DQ3 DQB3 VDD VSS dff
 
-* Every state latch is cleared for one full-current delay stage after each CLK rise, so an
-* access whose ending event never comes (RBL stuck high, replica stuck) ends at the next edge.
-xclrd CK CKS VDD VDD VDD VDD VDD VDD VSS delay_stage
+* Every state latch is cleared for one delay stage after each CLK rise, so an access whose
+* ending event never comes (RBL stuck high, replica stuck) ends at the next edge.
+* The stage runs at the code-7 current. At full current the clear lasted 25 ns at sf 70 C,
+* too short for the slow pMOS of the latches, and a read latch set at power-up never cleared.
+xclrd CK CKS VSS VSS VSS VSS VSS VDD VSS delay_stage
 xclrn CKS CKSB VDD VSS inv
 xclr CK CKSB CLRN VDD VSS nand2
 xclr1 CLRN CLRP VDD VSS inv
 xclr2 CLRP CLRB VDD VSS inv_x4
 
-* START waits six gates, longer than clock to Q, so the address flops have switched
+* idle once RP, WP, WE and the replica word line are down
+* Two full-current stages after RP and WP cover the fall of the row word line, which nothing
+* here senses (205 ns after RP at ss 0 C). They delay only the rising edge, so a new access
+* closes the hold at once.
+xidle0 RP WP IDLE0 VDD VSS nor2
+xidled0 IDLE0 IDLE1 VDD VDD VDD VDD VDD VDD VSS delay_stage
+xidled1 IDLE1 IDLE2 VDD VDD VDD VDD VDD VDD VSS delay_stage
+xwprn WPR WPRN VDD VSS inv
+xhold IDLE2 WPRN WEN1 HOLD VDD VSS nand3
+xopen HOLD OPEN VDD VSS inv_x4
+
+* address hold
+* A latch behind each address flop stays shut while the previous access is still on its lines,
+* so a spilled access is cleared before the new row decodes. After an access that ended in its
+* cycle the latch is already open at the clock edge.
+xal0 AP0 AL0 OPEN HOLD VDD VSS tgate
+xal0n AL0 ALB0 VDD VSS inv
+xal0o ALB0 AQ0 VDD VSS inv_x4
+xal0k AQ0 AL0 HOLD OPEN VDD VSS tgate
+xal1 AP1 AL1 OPEN HOLD VDD VSS tgate
+xal1n AL1 ALB1 VDD VSS inv
+xal1o ALB1 AQ1 VDD VSS inv_x4
+xal1k AQ1 AL1 HOLD OPEN VDD VSS tgate
+xal2 AP2 AL2 OPEN HOLD VDD VSS tgate
+xal2n AL2 ALB2 VDD VSS inv
+xal2o ALB2 AQ2 VDD VSS inv_x4
+xal2k AQ2 AL2 HOLD OPEN VDD VSS tgate
+xal3 AP3 AL3 OPEN HOLD VDD VSS tgate
+xal3n AL3 ALB3 VDD VSS inv
+xal3o ALB3 AQ3 VDD VSS inv_x4
+xal3k AQ3 AL3 HOLD OPEN VDD VSS tgate
+xal4 AP4 AL4 OPEN HOLD VDD VSS tgate
+xal4n AL4 ALB4 VDD VSS inv
+xal4o ALB4 AQ4 VDD VSS inv_x4
+xal4k AQ4 AL4 HOLD OPEN VDD VSS tgate
+xal5 AP5 AL5 OPEN HOLD VDD VSS tgate
+xal5n AL5 ALB5 VDD VSS inv
+xal5o ALB5 AQ5 VDD VSS inv_x4
+xal5k AQ5 AL5 HOLD OPEN VDD VSS tgate
+
+* START waits eight gates, six for clock to Q and two for the hold latch
+* At fs 0 C the clear of GO sets START instead, 11 ns ahead of the new address (5 to 17 ns
+* ahead with six gates and no latch).
 xskd0 CK CKD1 VDD VSS inv
 xskd1 CKD1 CKD2 VDD VSS inv
 xskd2 CKD2 CKD3 VDD VSS inv
 xskd3 CKD3 CKD4 VDD VSS inv
 xskd4 CKD4 CKD5 VDD VSS inv
 xskd5 CKD5 CKD6 VDD VSS inv
-xstart CKD6 ENQ STARTB VDD VSS nand2
-xstartn STARTB START VDD VSS inv
+xskd6 CKD6 CKD7 VDD VSS inv
+xskd7 CKD7 CKD8 VDD VSS inv
+xstart CKD8 ENQ OPEN STARTB VDD VSS nand3
+xstartn STARTB GO START VDD VSS nor2
 xdecode START DONE VDD VSS decode_dummy
+
+* START fires once a cycle: GO is set by DONE and cleared at the clock edge, so the hold
+* opening again after the access cannot start a second one
+xgo0 DN1 GOB GO VDD VSS nand2
+xgo1 GO CLRB GOB VDD VSS nand2
 
 * decode-done set pulse
 * DP is held until the access latch and the read or write latch have flipped on their
@@ -76,19 +127,29 @@ xwen1 WEQ WEN1 VDD VSS inv
 xweo WEN1 WE VDD VSS inv_x4
 xwep WEQB WEP VDD VSS inv
 
-* WP starts once WWLB has had time to fall
-xwd WEP WED VDD VDD VDD VDD VDD VDD VSS delay_stage
-xwp WEP WED WENDB WPB VDD VSS nand3
-xwpo WPB WP VDD VSS inv_x4
+* WP starts with WE, because the boost leaf and the row mux hold WWL 85 ns or more behind WWLB
+* Two drivers for WP's eight gate loads shorten both ends of the write at ss 0 C.
+xwp WEP WENDB WPB VDD VSS nand2
+xwpo0 WPB WP VDD VSS inv_x4
+xwpo1 WPB WP VDD VSS inv_x4
 
 * replica column sense
 xdet RBL DET VDD VSS rbl_detect
 xlinr DET ACTP RDQ LINRB VDD VSS nand3
 
-* write replicas, on a boosted word-line copy
-xwpr WPB WPR VBR VDD VSS boost
-* estimated load of a WWL position line, so the replica sees a real edge and boost
-cwpr WPR VSS 100f
+* write replica word line, built as one of the three leaves and muxes of a WWL position
+* The replica's line takes the data lines' driver, leaf, line and mux, so WP cannot end
+* before a data cell's WWL has settled (439 ns at sf 0 C through the row mux).
+xwprb WP WPRB VDD VSS inv_x4
+xwpr WPRB LWR VBR VDD VSS boost
+* a third of the decoder's LWWL: four muxes and 4.2 fF of wire
+xwprm LWR WPR VDD VSS VDD VSS boost_mux
+xwprm_idle0 LWR NCR0 VSS VDD VDD VSS boost_mux
+xwprm_idle1 LWR NCR1 VSS VDD VDD VSS boost_mux
+xwprm_idle2 LWR NCR2 VSS VDD VDD VSS boost_mux
+cwprl LWR VSS 4.2f
+* a third of a WWL position line: 64 cells at 2.3 fF and 49.5 fF of wire, less the replicas' own
+cwpr WPR VSS 58f
 xwrep WPR WPR WE WEN1 VDD WDONE VDD VSS write_replica
 xlinw WDONE WEP LINWB VDD VSS nand2
 xlin LINRB LINWB LIN VDD VSS nand2
@@ -100,16 +161,11 @@ xk2 TRIM2 K2 VDD VSS inv
 xk02 TRIM0 TRIM2 K02 VDD VSS nor2
 xk12 TRIM1 TRIM2 K12 VDD VSS nor2
 
-* trimmed delay line, read tap after two stages
+* trimmed delay line, two stages for the read and the write alike
+* The write replica already waits for the data cells' own word-line edge, so two stages of
+* guard fit the write into 80 % of the 250 kHz cycle at ss 0 C (six did not).
 xline1 LIN L1 K2 K0 K02 K1 K12 VDD VSS delay_stage
 xline2 L1 L2 K2 K0 K02 K1 K12 VDD VSS delay_stage
-* The stages after the read tap time only the write, so a read stops there.
-xlineg L2 WEP L2WB VDD VSS nand2
-xlinegn L2WB L2W VDD VSS inv
-xline3 L2W L3 K2 K0 K02 K1 K12 VDD VSS delay_stage
-xline4 L3 L4 K2 K0 K02 K1 K12 VDD VSS delay_stage
-xline5 L4 L5 K2 K0 K02 K1 K12 VDD VSS delay_stage
-xline6 L5 L6 K2 K0 K02 K1 K12 VDD VSS delay_stage
 
 * sense enable, held until the access latch clears
 xsae L2 ACTP RDQ SAEB VDD VSS nand3
@@ -122,13 +178,13 @@ xsd2 SD2 RSTRB VDD VSS inv
 xendr RSTRB RPQ ENDR VDD VSS nor2
 
 * write floor, six stages at the mid-code current whatever the trim
-xfl1 WED F1 VSS VDD VSS VDD VSS VDD VSS delay_stage
+xfl1 WEP F1 VSS VDD VSS VDD VSS VDD VSS delay_stage
 xfl2 F1 F2 VSS VDD VSS VDD VSS VDD VSS delay_stage
 xfl3 F2 F3 VSS VDD VSS VDD VSS VDD VSS delay_stage
 xfl4 F3 F4 VSS VDD VSS VDD VSS VDD VSS delay_stage
 xfl5 F4 F5 VSS VDD VSS VDD VSS VDD VSS delay_stage
 xfl6 F5 F6 VSS VDD VSS VDD VSS VDD VSS delay_stage
-xwend L6 F6 WENDB VDD VSS nand2
+xwend L2 F6 WENDB VDD VSS nand2
 
 * write end: WE falls three full-current stages after WP, so WL and WWL are down first
 xwen WENDB WEND VDD VSS inv
