@@ -327,12 +327,29 @@ gives the runs of this revision (schematic, 0.55 V unless named).
    * - 16. A spilled access at ss 0 C can leave the old row's line boosted while
        the new row's WWLB falls.
      - blocks row 1 at ss 0 C
-     - Accesses that end within the cycle at every corner.
-     - Not fixed. ``write`` at ss 0 C shows the overrun. march_055 is pending.
+     - Writes that end within the cycle: WP starts with WE and the guard after the
+       write replicas is two trimmed stages. A latch behind each address flop stays
+       shut until RP, WP, WE and the replicas' word line are down, and START waits
+       for it, so a spilled access is cleared before the new row decodes.
+     - ``timing`` at 0.55 V, 250 kHz, 0 errors at each corner. Time left in the cycle
+       after the last of WL, WWL, RP, WP and SAE falls, write and read at code 4:
+       22.3 and 44.7 % at ss 0 C (19.2 and 41.6 % at code 7, so code 7 at ss 0 C
+       is still open), 79.6 and 85.1 % at tt,
+       82.9 and 85.3 % at sf 70 C, 92.8 and 94.3 % at ff 70 C, 51.5 and 75.9 % at
+       fs 0 C. ``march`` at ss 0 C, 0.55 V, 250 kHz: 0 errors at trim code 0, separation
+       561.5 mV. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, energy_pair_pj 2.56
+       (2.50 before). A copy of ``timing`` at ss 0 C and 400 kHz with a write of row 9
+       spilling into a read of row 6: the new address reached the decoder 748 ns after
+       the edge, after WWL1 of the write fell at 558 ns (without the hold, WL6 rose at
+       366 ns, before WWL1 fell at 381 ns).
    * - 17. The write replica's word line bypasses the data lines' row mux.
      - degrades rows 1 and 3 at sf
-     - The replica sees the same driver and mux path.
-     - Not fixed, listed in ``signoff/pending`` with march_055 and write_margin.
+     - The replicas' line is a third of a position: a boost leaf driven from WP,
+       one open and three idle ``boost_mux`` on its line, and a third of a WWL's
+       load behind the open one.
+     - A copy of ``timing`` that saved the replicas' line, ss 0 C, code 4: it rose
+       within 1 ns of WWL1 of the addressed position and fell 6 ns before it.
+       ``write`` and ``march`` at sf and the crossing run at sf 0 C were not run.
    * - 18 to 21. A negative inverter-A source rail set by a kick depends on the
        stored data, a diode clamp cannot hold it, the window at fs 0 C is a few
        millivolts, and the plate's return lifts the rail above ground.
