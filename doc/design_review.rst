@@ -349,7 +349,10 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        load behind the open one.
      - A copy of ``timing`` that saved the replicas' line, ss 0 C, code 4: it rose
        within 1 ns of WWL1 of the addressed position and fell 6 ns before it.
-       ``write`` and ``march`` at sf and the crossing run at sf 0 C were not run.
+       ``write`` and ``march`` at sf were not run. The crossing run of ``timing`` at
+       sf 0 C, 250 kHz ends every write now (it found no write end before), with
+       13.9 % of the cycle left at code 4, but PCHB returns after the next edge at
+       codes 4 and 7 (22 faults), so sf 0 C stays open (Design failures, Timing).
    * - 18 to 21. A negative inverter-A source rail set by a kick depends on the
        stored data, a diode clamp cannot hold it, the window at fs 0 C is a few
        millivolts, and the plate's return lifts the rail above ground.
