@@ -338,7 +338,8 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        82.9 and 85.3 % at sf 70 C, 92.8 and 94.3 % at ff 70 C, 51.5 and 75.9 % at
        fs 0 C. ``march`` at ss 0 C, 0.55 V, 250 kHz: 0 errors at trim code 0, separation
        561.5 mV. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, energy_pair_pj 2.56
-       (2.50 before). A copy of ``timing`` at ss 0 C and 400 kHz with a write of row 9
+       (2.50 before). ``write`` at ss 0 C, 2 samples: a 1 written within the cycle,
+       margin_mv -314 and -304 mV. A copy of ``timing`` at ss 0 C and 400 kHz with a write of row 9
        spilling into a read of row 6: the new address reached the decoder 748 ns after
        the edge, after WWL1 of the write fell at 558 ns (without the hold, WL6 rose at
        366 ns, before WWL1 fell at 381 ns).
@@ -349,7 +350,8 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        load behind the open one.
      - A copy of ``timing`` that saved the replicas' line, ss 0 C, code 4: it rose
        within 1 ns of WWL1 of the addressed position and fell 6 ns before it.
-       ``write`` and ``march`` at sf were not run. The crossing run of ``timing`` at
+       ``write`` at sf 70 C, 2 samples: margin_mv -228 and -190 mV at code 0.
+       ``march`` at sf was not run. The crossing run of ``timing`` at
        sf 0 C, 250 kHz ends every write now (it found no write end before), with
        13.9 % of the cycle left at code 4, but PCHB returns after the next edge at
        codes 4 and 7 (22 faults), so sf 0 C stays open (Design failures, Timing).

@@ -81,7 +81,7 @@ window).
 - **Trim barely moved the stage delay.** The input nMOS limited the discharge and the starving node sat at 4 mV. Fix: input 2.0/0.5 and starving devices at L = 16 um.
 
 - **Writes of 0 lost in the pattern at tt 0.6 V 1 MHz.** In the first pattern pass the writes of rows 4, 5, 8 and 9 (cycles 41, 43, 49, 51) raised PCHB to 0.46 V, and it fell back to 0 within about 50 ns while WE stayed high. The access latch was set and cleared again, the precharge stayed on against the write driver, BL0 reached only 0.53 V, and the cells kept their 1s (12 errors). A run that differed only in the probe cycles gave 2 errors, so the race was marginal. Cause, from a 52-cycle run with the timing block's nodes saved: DND, two delay stages after DONE, started to rise about 25 ns early in those cycles, because a delay stage's delay depends on its recent history. The set pulse DP held SETAB low for about 16 ns instead of 40, and the latch fell back before it regenerated. Fix: DP is held until the access latch's feedback side ACTB has fallen and the read or write latch has flipped, and a small latch (ACK) then ends it until DONE falls. The timing bench at tt and the march at tt, 0.6 V, 1 MHz now give 0 errors.
-- **Accesses at ss 0 C, 0.55 V spilled into the next cycle.** In the write bench WE rose 940 ns after CLK and the boosted WWL stayed up until 4.2 us after it, so the write of cycle 0 completed only in cycle 1 and the write of cycle 1 was lost. The crossing run of `timing` at 250 kHz found no end of the writes at ss 0 C and sf 0 C. Cause, from the timing bench at ss 0 C, 0.55 V, code 4: WE rose 0.99 us after the clock edge, WP a full-current delay stage later at 1.28 us, the write replicas had switched at 2.44 us, and the six trimmed stages after them and the six-stage floor took WP down only at 3.92 us. WE, three stages later still, fell only when the next edge cleared it. Fix: WP starts with WE, the write's guard after the replicas is the read's two trimmed stages (L3 to L6 are gone), and WP has two drivers. The replicas now see the data lines' own word-line edge (below), so the guard no longer has to cover it. With the address hold below, `timing` at ss 0 C, 0.55 V, 250 kHz leaves 22.3 % of the cycle after the last of WL, WWL, RP, WP and SAE falls in a write at code 4 (25.4 % at code 0, 19.2 % at code 7) and 44.7 % in a read, with 0 errors. Open at code 7, which misses the fifth of the cycle by 0.8 % of it.
+- **Accesses at ss 0 C, 0.55 V spilled into the next cycle.** In the write bench WE rose 940 ns after CLK and the boosted WWL stayed up until 4.2 us after it, so the write of cycle 0 completed only in cycle 1 and the write of cycle 1 was lost. The crossing run of `timing` at 250 kHz found no end of the writes at ss 0 C and sf 0 C. Cause, from the timing bench at ss 0 C, 0.55 V, code 4: WE rose 0.99 us after the clock edge, WP a full-current delay stage later at 1.28 us, the write replicas had switched at 2.44 us, and the six trimmed stages after them and the six-stage floor took WP down only at 3.92 us. WE, three stages later still, fell only when the next edge cleared it. Fix: WP starts with WE, the write's guard after the replicas is the read's two trimmed stages (L3 to L6 are gone), and WP has two drivers. The replicas now see the data lines' own word-line edge (below), so the guard no longer has to cover it. With the address hold below, `timing` at ss 0 C, 0.55 V, 250 kHz leaves 22.3 % of the cycle after the last of WL, WWL, RP, WP and SAE falls in a write at code 4 (25.4 % at code 0, 19.2 % at code 7) and 44.7 % in a read, with 0 errors. Open at code 7, which misses the fifth of the cycle by 0.8 % of it. The write bench at ss 0 C with 2 samples now writes a 1 within the cycle (margin_mv -314 and -304 mV at trim codes 0 and 2), where no sample wrote one before.
 - **Writes at sf 0 C still end late.** The crossing run of `timing` at sf 0 C, 0.55 V, 250 kHz now ends every write, but WP is 1.82 us long at code 4, because the replicas write slowly through the slow pMOS and wait for the data lines' 439 ns word-line edge, and WE falls three full-current stages (0.78 us) after WP. WL, WWL and WP are down with 13.9 % of the cycle left at code 4 (15.2 % at code 0, 12.4 % at code 7), and at codes 4 and 7 PCHB returns just after the next edge, which the bench counts as faults (22 in all, none at code 0). Reads leave 32 to 35 %. Open: the second phase could start when the replicas' word line has fallen, in place of the three stages.
 - **The write replica's word line bypassed the row mux.** The replicas took WL and WWL from their own boost leaf straight onto a 100 fF estimate, while a data cell's WWL comes from three boost leaves on the shared line LWWL through three pfet row muxes (boost_mux), which settle in 439 ns at sf 0 C, so WP could end before the data cell's write. Fix: the replicas' line is one third of a position, as each of its three leaves sees it: a boost leaf driven from WP by its own inv_x4, a line with one open and three idle boost_mux and 4.2 fF, and 58 fF behind the open mux (a third of 64 cells at 2.3 fF and 49.5 fF of wire, less the replicas' own pins). In a copy of the timing bench that saved the replicas' line, at ss 0 C and code 4, it rose within 1 ns of the data line WWL1 (1323 and 1324 ns after the clock edge) and fell 6 ns before it.
 - **The clock-edge clear was too short at sf 70 C.** At full current its delay stage gave a clear of 25 ns, in which the read latch's slow pMOS raised RPQB only to 0.35 V, so a read latch left set by the operating point never cleared. With the address hold below, RP stuck high also held the decode, and `timing` at sf 70 C, 0.55 V saw RP high at every clock edge. Fix: the clear's stage runs at the code-7 current, about twice as long, and the same run gave 0 errors.
