@@ -79,12 +79,14 @@ Findings of the first review
      - blocks every macro row
      - One macro load per condition, trim probes inside one transient, then
        ``alter`` and the pattern; ``-j`` from the measured peak memory. The decks
-       start from ``.ic`` with ``uic`` (load 15 s), the march stops its clock over
-       the probe cycles after the first pass, the write bench stops after its last
-       step, and the march bench stops a run at 40 minutes.
-     - README table of run time and peak memory. Still open: the march runs at
-       0.55 V and 250 kHz take over 40 minutes at tt and 56 to over 60 at ss, sf and
-       fs, so CI stops them and their rows are listed.
+       start from ``.ic`` with ``uic`` (load 15 s), the march ends its probes at the
+       first passing pair and moves the pattern up after it with ``alter`` on the
+       pins' PWL points, in one transient, and the write bench stops after its last
+       step. No run is stopped by an allowance.
+     - README table of run time and peak memory. The earlier end of the probes cut a
+       march's simulated time by 14 to 17 % when a code passes. Still open: CI takes
+       over the 60 minutes of its target, because the pattern alone is 67 of the
+       march's cycles.
 
 Cases of the second review
 --------------------------
