@@ -84,7 +84,7 @@ xr12 bl12 wlr 0 vdd vvss 0 cell_path
 xrr rbl wlr 0 vdd vvss 0 cell_path
 
 .control
-save v(vdd) v(bl0) v(bl1) v(bl4) v(bl5) v(bl8) v(bl9) v(bl12) v(bl13) v(rbl) v(q0) v(q1) v(q2) v(q3) v(qw1) v(qw5) v(sae) i(vdd)
+save v(vdd) v(wlr) v(pchb) v(bl0) v(bl1) v(bl4) v(bl5) v(bl8) v(bl9) v(bl12) v(bl13) v(rbl) v(q0) v(q1) v(q2) v(q3) v(qw1) v(qw5) v(sae) i(vdd)
 tran 2n 8u
 
 let supply = v(vdd)[0]
@@ -122,6 +122,20 @@ if separation_b < separation_a
 end
 let rbl_at_sae_mv = v_rbl * 1000
 
+* read and precharge timing
+* The bit line reading 1 is timed from the word line to 150 mV below the supply, and the bit
+* line written 0 from the precharge edge to 90 % of the supply.
+meas tran t_wlr when v(wlr)=$&supply*0.5 rise=1
+let read_level = supply - 0.15
+meas tran t_read when v(bl1)=$&read_level fall=1 from=2.5u to=3u
+meas tran t_pchb when v(pchb)=$&supply*0.5 fall=1
+meas tran t_restore when v(bl1)=$&supply*0.9 rise=1 from=1.9u to=2.5u
+if (t_wlr < 2.5u) | (t_read < 2.5u) | (t_pchb < 1.9u) | (t_restore < 1.9u)
+  let missing = 1
+end
+let read_ns = (t_read - t_wlr) * 1e9
+let restore_ns = (t_restore - t_pchb) * 1e9
+
 let sense_errors = 0
 let k = 0
 while k < 4
@@ -156,6 +170,8 @@ echo "write_bl_high_droop_mv = $&write_bl_high_droop_mv"
 echo "write_q1_mv = $&write_q1_mv"
 echo "separation_mv = $&separation_mv"
 echo "rbl_at_sae_mv = $&rbl_at_sae_mv"
+echo "read_ns = $&read_ns"
+echo "restore_ns = $&restore_ns"
 echo "sense_errors = $&sense_errors"
 echo "idd_column_na = $&idd_column_na"
 echo "missing_measures = $&missing"

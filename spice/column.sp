@@ -34,47 +34,69 @@ xpch15 PCHB BL15 VDD VSS precharge
 xpch_rbl PCHB RBL VDD VSS precharge
 cwire_pchb PCHB VSS 13.5f
 
+* Every mux is two transmission gates in series. An off pair leaks about 80 nA at fs 70 C
+* against 240 nA for one gate, so a neighbour reading 1 no longer drags down the bit line
+* reading 0 through the shared sense node.
+
 * bit 0, sense node precharged too so that it shares no charge with the next bit line
-xmux0 BL0 SN0 CS0 CSB0 VDD VSS tgate
-xmux1 BL1 SN0 CS1 CSB1 VDD VSS tgate
-xmux2 BL2 SN0 CS2 CSB2 VDD VSS tgate
-xmux3 BL3 SN0 CS3 CSB3 VDD VSS tgate
+xmux0 BL0 MUX0 CS0 CSB0 VDD VSS tgate
+xmux0_stack MUX0 SN0 CS0 CSB0 VDD VSS tgate
+xmux1 BL1 MUX1 CS1 CSB1 VDD VSS tgate
+xmux1_stack MUX1 SN0 CS1 CSB1 VDD VSS tgate
+xmux2 BL2 MUX2 CS2 CSB2 VDD VSS tgate
+xmux2_stack MUX2 SN0 CS2 CSB2 VDD VSS tgate
+xmux3 BL3 MUX3 CS3 CSB3 VDD VSS tgate
+xmux3_stack MUX3 SN0 CS3 CSB3 VDD VSS tgate
 xpch_sn0 PCHB SN0 VDD VSS precharge
 xwrite0 DQ0 WE SN0 VDD VSS write_driver
 xsense0 SN0 SAE Q0 VDD VSS sense
 cwire_sn0 SN0 VSS 3.2f
 
 * bit 1
-xmux4 BL4 SN1 CS0 CSB0 VDD VSS tgate
-xmux5 BL5 SN1 CS1 CSB1 VDD VSS tgate
-xmux6 BL6 SN1 CS2 CSB2 VDD VSS tgate
-xmux7 BL7 SN1 CS3 CSB3 VDD VSS tgate
+xmux4 BL4 MUX4 CS0 CSB0 VDD VSS tgate
+xmux4_stack MUX4 SN1 CS0 CSB0 VDD VSS tgate
+xmux5 BL5 MUX5 CS1 CSB1 VDD VSS tgate
+xmux5_stack MUX5 SN1 CS1 CSB1 VDD VSS tgate
+xmux6 BL6 MUX6 CS2 CSB2 VDD VSS tgate
+xmux6_stack MUX6 SN1 CS2 CSB2 VDD VSS tgate
+xmux7 BL7 MUX7 CS3 CSB3 VDD VSS tgate
+xmux7_stack MUX7 SN1 CS3 CSB3 VDD VSS tgate
 xpch_sn1 PCHB SN1 VDD VSS precharge
 xwrite1 DQ1 WE SN1 VDD VSS write_driver
 xsense1 SN1 SAE Q1 VDD VSS sense
 cwire_sn1 SN1 VSS 3.2f
 
 * bit 2
-xmux8 BL8 SN2 CS0 CSB0 VDD VSS tgate
-xmux9 BL9 SN2 CS1 CSB1 VDD VSS tgate
-xmux10 BL10 SN2 CS2 CSB2 VDD VSS tgate
-xmux11 BL11 SN2 CS3 CSB3 VDD VSS tgate
+xmux8 BL8 MUX8 CS0 CSB0 VDD VSS tgate
+xmux8_stack MUX8 SN2 CS0 CSB0 VDD VSS tgate
+xmux9 BL9 MUX9 CS1 CSB1 VDD VSS tgate
+xmux9_stack MUX9 SN2 CS1 CSB1 VDD VSS tgate
+xmux10 BL10 MUX10 CS2 CSB2 VDD VSS tgate
+xmux10_stack MUX10 SN2 CS2 CSB2 VDD VSS tgate
+xmux11 BL11 MUX11 CS3 CSB3 VDD VSS tgate
+xmux11_stack MUX11 SN2 CS3 CSB3 VDD VSS tgate
 xpch_sn2 PCHB SN2 VDD VSS precharge
 xwrite2 DQ2 WE SN2 VDD VSS write_driver
 xsense2 SN2 SAE Q2 VDD VSS sense
 cwire_sn2 SN2 VSS 3.2f
 
 * bit 3
-xmux12 BL12 SN3 CS0 CSB0 VDD VSS tgate
-xmux13 BL13 SN3 CS1 CSB1 VDD VSS tgate
-xmux14 BL14 SN3 CS2 CSB2 VDD VSS tgate
-xmux15 BL15 SN3 CS3 CSB3 VDD VSS tgate
+xmux12 BL12 MUX12 CS0 CSB0 VDD VSS tgate
+xmux12_stack MUX12 SN3 CS0 CSB0 VDD VSS tgate
+xmux13 BL13 MUX13 CS1 CSB1 VDD VSS tgate
+xmux13_stack MUX13 SN3 CS1 CSB1 VDD VSS tgate
+xmux14 BL14 MUX14 CS2 CSB2 VDD VSS tgate
+xmux14_stack MUX14 SN3 CS2 CSB2 VDD VSS tgate
+xmux15 BL15 MUX15 CS3 CSB3 VDD VSS tgate
+xmux15_stack MUX15 SN3 CS3 CSB3 VDD VSS tgate
 xpch_sn3 PCHB SN3 VDD VSS precharge
 xwrite3 DQ3 WE SN3 VDD VSS write_driver
 xsense3 SN3 SAE Q3 VDD VSS sense
 cwire_sn3 SN3 VSS 3.2f
 
-* The replica bit line sees one mux of its own, held off, to match a data bit line.
-xmux_rbl RBL VDD VSS VDD VDD VSS tgate
+* The replica bit line sees a mux pair of its own, held off, to match a data bit line in load
+* and leakage.
+xmux_rbl RBL MUXR VSS VDD VDD VSS tgate
+xmux_rbl_stack MUXR VDD VSS VDD VDD VSS tgate
 
 .ends column

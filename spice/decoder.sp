@@ -112,6 +112,11 @@ xline_wwlb1 WEH LWWLB VDD VSS inv_x4
 xline_wwlb2 WEH LWWLB VDD VSS inv_x4
 xline_wwlb3 WEH LWWLB VDD VSS inv_x4
 xline_wwlb4 WEH LWWLB VDD VSS inv_x4
+* Three more line drivers hold LWWLB near 20 mV in a write at fs 70 C, against the
+* leakage of the 15 off row muxes.
+xline_wwlb5 WEH LWWLB VDD VSS inv_x4
+xline_wwlb6 WEH LWWLB VDD VSS inv_x4
+xline_wwlb7 WEH LWWLB VDD VSS inv_x4
 xline_rpwe RP WE RPWEB VDD VSS nor2
 xline_cs0 RPWEB LCS VDD VSS inv_x4
 xline_wpb0 WP WPB VDD VSS inv_x4
@@ -132,86 +137,104 @@ cwire_lcs LCS VSS 12.7f
 cwire_weh WEH VSS 12.7f
 
 * row outputs; WL muxes face the boosted line, so they use boost_mux (no pfet to VSS)
+* The WWLB idle mux is two gates in series. One off gate leaked 220 nA into the selected
+* WWLB at fs 70 C and held it at 87 mV, above a tenth of the supply.
 xwl0 LWL WL0 ROW0 ROWB0 VDD VSS boost_mux
 xfen0 LFEN FEN0 ROW0 ROWB0 VDD VSS tgate
 xfen0_idle FEN0 VSS ROWB0 ROW0 VDD VSS tgate
 xwwlb0 LWWLB WWLB0 ROW0 ROWB0 VDD VSS tgate
-xwwlb0_idle WWLB0 VDD ROWB0 ROW0 VDD VSS tgate
+xwwlb0_idle WWLB0 WWLBH0 ROWB0 ROW0 VDD VSS tgate
+xwwlb0_idle_stack WWLBH0 VDD ROWB0 ROW0 VDD VSS tgate
 xwl1 LWL WL1 ROW1 ROWB1 VDD VSS boost_mux
 xfen1 LFEN FEN1 ROW1 ROWB1 VDD VSS tgate
 xfen1_idle FEN1 VSS ROWB1 ROW1 VDD VSS tgate
 xwwlb1 LWWLB WWLB1 ROW1 ROWB1 VDD VSS tgate
-xwwlb1_idle WWLB1 VDD ROWB1 ROW1 VDD VSS tgate
+xwwlb1_idle WWLB1 WWLBH1 ROWB1 ROW1 VDD VSS tgate
+xwwlb1_idle_stack WWLBH1 VDD ROWB1 ROW1 VDD VSS tgate
 xwl2 LWL WL2 ROW2 ROWB2 VDD VSS boost_mux
 xfen2 LFEN FEN2 ROW2 ROWB2 VDD VSS tgate
 xfen2_idle FEN2 VSS ROWB2 ROW2 VDD VSS tgate
 xwwlb2 LWWLB WWLB2 ROW2 ROWB2 VDD VSS tgate
-xwwlb2_idle WWLB2 VDD ROWB2 ROW2 VDD VSS tgate
+xwwlb2_idle WWLB2 WWLBH2 ROWB2 ROW2 VDD VSS tgate
+xwwlb2_idle_stack WWLBH2 VDD ROWB2 ROW2 VDD VSS tgate
 xwl3 LWL WL3 ROW3 ROWB3 VDD VSS boost_mux
 xfen3 LFEN FEN3 ROW3 ROWB3 VDD VSS tgate
 xfen3_idle FEN3 VSS ROWB3 ROW3 VDD VSS tgate
 xwwlb3 LWWLB WWLB3 ROW3 ROWB3 VDD VSS tgate
-xwwlb3_idle WWLB3 VDD ROWB3 ROW3 VDD VSS tgate
+xwwlb3_idle WWLB3 WWLBH3 ROWB3 ROW3 VDD VSS tgate
+xwwlb3_idle_stack WWLBH3 VDD ROWB3 ROW3 VDD VSS tgate
 xwl4 LWL WL4 ROW4 ROWB4 VDD VSS boost_mux
 xfen4 LFEN FEN4 ROW4 ROWB4 VDD VSS tgate
 xfen4_idle FEN4 VSS ROWB4 ROW4 VDD VSS tgate
 xwwlb4 LWWLB WWLB4 ROW4 ROWB4 VDD VSS tgate
-xwwlb4_idle WWLB4 VDD ROWB4 ROW4 VDD VSS tgate
+xwwlb4_idle WWLB4 WWLBH4 ROWB4 ROW4 VDD VSS tgate
+xwwlb4_idle_stack WWLBH4 VDD ROWB4 ROW4 VDD VSS tgate
 xwl5 LWL WL5 ROW5 ROWB5 VDD VSS boost_mux
 xfen5 LFEN FEN5 ROW5 ROWB5 VDD VSS tgate
 xfen5_idle FEN5 VSS ROWB5 ROW5 VDD VSS tgate
 xwwlb5 LWWLB WWLB5 ROW5 ROWB5 VDD VSS tgate
-xwwlb5_idle WWLB5 VDD ROWB5 ROW5 VDD VSS tgate
+xwwlb5_idle WWLB5 WWLBH5 ROWB5 ROW5 VDD VSS tgate
+xwwlb5_idle_stack WWLBH5 VDD ROWB5 ROW5 VDD VSS tgate
 xwl6 LWL WL6 ROW6 ROWB6 VDD VSS boost_mux
 xfen6 LFEN FEN6 ROW6 ROWB6 VDD VSS tgate
 xfen6_idle FEN6 VSS ROWB6 ROW6 VDD VSS tgate
 xwwlb6 LWWLB WWLB6 ROW6 ROWB6 VDD VSS tgate
-xwwlb6_idle WWLB6 VDD ROWB6 ROW6 VDD VSS tgate
+xwwlb6_idle WWLB6 WWLBH6 ROWB6 ROW6 VDD VSS tgate
+xwwlb6_idle_stack WWLBH6 VDD ROWB6 ROW6 VDD VSS tgate
 xwl7 LWL WL7 ROW7 ROWB7 VDD VSS boost_mux
 xfen7 LFEN FEN7 ROW7 ROWB7 VDD VSS tgate
 xfen7_idle FEN7 VSS ROWB7 ROW7 VDD VSS tgate
 xwwlb7 LWWLB WWLB7 ROW7 ROWB7 VDD VSS tgate
-xwwlb7_idle WWLB7 VDD ROWB7 ROW7 VDD VSS tgate
+xwwlb7_idle WWLB7 WWLBH7 ROWB7 ROW7 VDD VSS tgate
+xwwlb7_idle_stack WWLBH7 VDD ROWB7 ROW7 VDD VSS tgate
 xwl8 LWL WL8 ROW8 ROWB8 VDD VSS boost_mux
 xfen8 LFEN FEN8 ROW8 ROWB8 VDD VSS tgate
 xfen8_idle FEN8 VSS ROWB8 ROW8 VDD VSS tgate
 xwwlb8 LWWLB WWLB8 ROW8 ROWB8 VDD VSS tgate
-xwwlb8_idle WWLB8 VDD ROWB8 ROW8 VDD VSS tgate
+xwwlb8_idle WWLB8 WWLBH8 ROWB8 ROW8 VDD VSS tgate
+xwwlb8_idle_stack WWLBH8 VDD ROWB8 ROW8 VDD VSS tgate
 xwl9 LWL WL9 ROW9 ROWB9 VDD VSS boost_mux
 xfen9 LFEN FEN9 ROW9 ROWB9 VDD VSS tgate
 xfen9_idle FEN9 VSS ROWB9 ROW9 VDD VSS tgate
 xwwlb9 LWWLB WWLB9 ROW9 ROWB9 VDD VSS tgate
-xwwlb9_idle WWLB9 VDD ROWB9 ROW9 VDD VSS tgate
+xwwlb9_idle WWLB9 WWLBH9 ROWB9 ROW9 VDD VSS tgate
+xwwlb9_idle_stack WWLBH9 VDD ROWB9 ROW9 VDD VSS tgate
 xwl10 LWL WL10 ROW10 ROWB10 VDD VSS boost_mux
 xfen10 LFEN FEN10 ROW10 ROWB10 VDD VSS tgate
 xfen10_idle FEN10 VSS ROWB10 ROW10 VDD VSS tgate
 xwwlb10 LWWLB WWLB10 ROW10 ROWB10 VDD VSS tgate
-xwwlb10_idle WWLB10 VDD ROWB10 ROW10 VDD VSS tgate
+xwwlb10_idle WWLB10 WWLBH10 ROWB10 ROW10 VDD VSS tgate
+xwwlb10_idle_stack WWLBH10 VDD ROWB10 ROW10 VDD VSS tgate
 xwl11 LWL WL11 ROW11 ROWB11 VDD VSS boost_mux
 xfen11 LFEN FEN11 ROW11 ROWB11 VDD VSS tgate
 xfen11_idle FEN11 VSS ROWB11 ROW11 VDD VSS tgate
 xwwlb11 LWWLB WWLB11 ROW11 ROWB11 VDD VSS tgate
-xwwlb11_idle WWLB11 VDD ROWB11 ROW11 VDD VSS tgate
+xwwlb11_idle WWLB11 WWLBH11 ROWB11 ROW11 VDD VSS tgate
+xwwlb11_idle_stack WWLBH11 VDD ROWB11 ROW11 VDD VSS tgate
 xwl12 LWL WL12 ROW12 ROWB12 VDD VSS boost_mux
 xfen12 LFEN FEN12 ROW12 ROWB12 VDD VSS tgate
 xfen12_idle FEN12 VSS ROWB12 ROW12 VDD VSS tgate
 xwwlb12 LWWLB WWLB12 ROW12 ROWB12 VDD VSS tgate
-xwwlb12_idle WWLB12 VDD ROWB12 ROW12 VDD VSS tgate
+xwwlb12_idle WWLB12 WWLBH12 ROWB12 ROW12 VDD VSS tgate
+xwwlb12_idle_stack WWLBH12 VDD ROWB12 ROW12 VDD VSS tgate
 xwl13 LWL WL13 ROW13 ROWB13 VDD VSS boost_mux
 xfen13 LFEN FEN13 ROW13 ROWB13 VDD VSS tgate
 xfen13_idle FEN13 VSS ROWB13 ROW13 VDD VSS tgate
 xwwlb13 LWWLB WWLB13 ROW13 ROWB13 VDD VSS tgate
-xwwlb13_idle WWLB13 VDD ROWB13 ROW13 VDD VSS tgate
+xwwlb13_idle WWLB13 WWLBH13 ROWB13 ROW13 VDD VSS tgate
+xwwlb13_idle_stack WWLBH13 VDD ROWB13 ROW13 VDD VSS tgate
 xwl14 LWL WL14 ROW14 ROWB14 VDD VSS boost_mux
 xfen14 LFEN FEN14 ROW14 ROWB14 VDD VSS tgate
 xfen14_idle FEN14 VSS ROWB14 ROW14 VDD VSS tgate
 xwwlb14 LWWLB WWLB14 ROW14 ROWB14 VDD VSS tgate
-xwwlb14_idle WWLB14 VDD ROWB14 ROW14 VDD VSS tgate
+xwwlb14_idle WWLB14 WWLBH14 ROWB14 ROW14 VDD VSS tgate
+xwwlb14_idle_stack WWLBH14 VDD ROWB14 ROW14 VDD VSS tgate
 xwl15 LWL WL15 ROW15 ROWB15 VDD VSS boost_mux
 xfen15 LFEN FEN15 ROW15 ROWB15 VDD VSS tgate
 xfen15_idle FEN15 VSS ROWB15 ROW15 VDD VSS tgate
 xwwlb15 LWWLB WWLB15 ROW15 ROWB15 VDD VSS tgate
-xwwlb15_idle WWLB15 VDD ROWB15 ROW15 VDD VSS tgate
+xwwlb15_idle WWLB15 WWLBH15 ROWB15 ROW15 VDD VSS tgate
+xwwlb15_idle_stack WWLBH15 VDD ROWB15 ROW15 VDD VSS tgate
 
 * position outputs, three boost_mux in parallel for each WWL
 xwwl0_0 LWWL WWL0 SEL0 SELB0 VDD VSS boost_mux
@@ -255,14 +278,15 @@ xpre_load0 S2 VSS NC1 VDD VSS nand2
 xpre_load1 S2 VSS NC2 VDD VSS nand2
 xpre_load2 S2 VSS NC3 VDD VSS nand2
 
-* row gate and select with the six muxes of a row as load
+* row gate and select with the seven muxes of a row as load
 xrow S2 VDD ROWB VDD VSS nand2
 xrow_n ROWB ROW VDD VSS inv
 xload_wl VSS NL1 ROW ROWB VDD VSS tgate
 xload_fen VSS NL2 ROW ROWB VDD VSS tgate
 xload_wwlb VDD NL3 ROW ROWB VDD VSS tgate
 xload_fen_idle NL2 VSS ROWB ROW VDD VSS tgate
-xload_wwlb_idle NL3 VDD ROWB ROW VDD VSS tgate
+xload_wwlb_idle NL3 NL4 ROWB ROW VDD VSS tgate
+xload_wwlb_idle_stack NL4 VDD ROWB ROW VDD VSS tgate
 
 * dummy word line, charged through a row mux from VDD
 * The time constant is twice a real word line's (estimate), because the margin inverter trips

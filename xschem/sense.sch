@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 20 1000 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {output latch, settles before SAE falls} 40 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=MNS1
 L=0.5
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -242,9 +242,9 @@ C {devices/lab_pin.sym} 20 1220 0 0 {name=ls10 sig_type=std_logic lab=SNB}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=ls11 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=ls12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1250 0 0 {name=ls13 sig_type=std_logic lab=VSS}
-T {restoring inverter, trips near mid-supply, far from the bit line droop} 40 1300 0 0 0.2 0.2 {}
+T {restoring inverter, trips at 0.40 V at fs 70 C and 0.19 V at sf 0 C, below the drooped bit line reading 0} 40 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1250 0 0 {name=MPS1
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 320 1280 0 0 {name=ls20 sig_type=std_logic lab=SNB}
 C {devices/lab_pin.sym} 280 1250 0 0 {name=ls21 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 320 1220 0 0 {name=ls22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 1250 0 0 {name=ls23 sig_type=std_logic lab=VDD}
-T {restoring inverter pull-up, as inv} 340 1300 0 0 0.2 0.2 {}
+T {restoring inverter pull-up, L 1 to keep the trip point low at fast pMOS} 340 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1250 0 0 {name=MNS2
 L=0.5
 W=0.42

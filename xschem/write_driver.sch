@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {late release is harmless, L 1 for leakage} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MPD
-L=0.35
+L=1
 W=1.26
 nf=1
 mult=1
@@ -73,9 +73,9 @@ C {devices/lab_pin.sym} 20 280 0 0 {name=l17 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l18 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {holds the bit line at VDD while a 1 is written} 40 300 0 0 0.2 0.2 {}
+T {holds the bit line at VDD while a 1 is written, L 1 so that it leaks 9 nA onto a read at fs 70 C} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MPE
-L=0.35
+L=1
 W=1.26
 nf=1
 mult=1
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 320 280 0 0 {name=l21 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l22 sig_type=std_logic lab=WEB}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l23 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {holds the bit line at VDD while a 1 is written} 340 300 0 0 0.2 0.2 {}
+T {off in a read, L 1 for the same leakage as MPD} 340 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=MNE
 L=0.5
 W=2.52
