@@ -353,6 +353,20 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        so the trip sits near mid-supply.
      - ``march`` at tt and at fs 0 C (0.55 V, 250 kHz): 0 errors at trim code 0,
        separation 550 and 402 mV. Before the fix: 25 and 66 errors in the CI run.
+   * - 23. At fs 70 C and 0.55 V (crossing run), lvt pfets at L = 0.35 um leak
+       about what a cell reads (241 nA against 255 nA), so a bit line reading 1
+       stayed at 0.51 V, a written 0 at 160 mV and the selected WWLB at 87 mV.
+     - blocks rows 1 and 4 at fs 70 C
+     - Precharge at L = 0.5 um, write-driver pull-ups at L = 1 um, column muxes and
+       the WWLB idle mux as series pairs, eight LWWLB drivers, and a restoring
+       inverter in the sense amplifier that trips at 0.40 V at fs 70 C.
+     - ``column`` and ``decoder`` in ``benches/crossings.toml`` at fs 70 C: 0
+       errors, separation 461 mV (9 and 1 errors, 18.8 mV before). Both give 0
+       errors at the five locked corners at 0.55 V, tt 0.6 V, ff 0.65 V and the
+       other crossings. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, 2.55 pJ a pair,
+       16.7 nA standby. Nominal ``snm`` falls by 8.5 mV at fs 0 C and 8.2 mV at ff
+       70 C, because a written 0 now sits lower (Design failures, Column and sense
+       amplifier).
 
 Write-assist window
 -------------------

@@ -52,6 +52,9 @@ window).
 - **Sense amplifier read 1 at SN = VDD (tt, sf 0 C)** with the cross-coupled nfets stacked above the input pair, because the extra input width also loaded that node. Fix: inputs on the output nodes, latch pair on a shared tail.
 - **Next read disturbed after reading a 1.** With no precharge on the sense node, it stayed low after a 1 and pulled the next selected bit line (reading 0) down 117 mV at tt, which read as 1. Fix: a precharge pfet on each sense node.
 - **Reads of 0 fail at fs 0 C, and at tt at 0.55 V.** The single-ended amplifier compared the sense node with VDD on a 4:1 input ratio, so in subthreshold it tripped only 40 to 50 mV below VDD. A bit line reading 0 droops about 15 mV when MAR shares charge with X and another 20 mV from SAE's kick through the input gate, so reads of 0 came out as 1: 25 pattern errors at tt 0.55 V 250 kHz in the CI run, 39 in a rerun that saved more nodes, and every read at fs 0 C, ff 70 C 0.55 V and tt 0.50 V. The cells held the right data throughout (the rerun's cell nodes). Fix: two inverters restore the sense node to full swing before the input device (SNF), so the trip sits near mid-supply while a bit line reading 1 falls to within tens of millivolts of 0 V. `march` at tt and fs 0 C, 0.55 V, 250 kHz then gave 0 errors at trim code 0.
+- **Bit line reading 1 stuck near VDD at fs 70 C, 0.55 V (crossing run).** Every pfet_01v8_lvt at L = 0.35 um on a bit line or sense node leaked with its gate at VDD, 241 nA for 0.84 um at fs 70 C, against 255 nA through MAR and MRB of a cell reading 1 (operating point, kit models). A selected bit line saw its own precharge and the sense node's, three off mux pfets and the write driver's 1.26/0.35 pull-up, so the bit line reading 1 stayed at 0.51 V, a written 0 stayed at 160 mV, and the column bench gave 9 errors with 18.8 mV of separation. Fix: the precharge pfet at L = 0.5 um (45 nA), the write driver's pull-up pair at L = 1 um (9 nA), and every mux as two transmission gates in series (about 80 nA for an off pair). The replica bit line's dummy mux is a pair too, so it leaks like a data bit line. The precharge now restores a written-0 bit line in 137 ns at sf 0 C (42 ns before) and in 60 ns at ss 0 C (24 ns).
+- **Every read at fs 70 C came out 1 once that leakage was gone.** The sense node reading 0 sat at 0.44 V at SAE, below the 0.45 V trip of the restoring inverter at fast pMOS. Fix: that inverter's nfet is 0.84/0.5 and its pfet 0.42/1, so it trips at 0.40 V at fs 70 C and 0.19 V at sf 0 C. The column bench then gives 0 errors and 461 mV of separation at fs 70 C, and 0 errors at every locked corner and the other crossings, with separation between 511 mV (ff 70 C, 0.55 V) and 612 mV (ff 0.65 V).
+- **A written 0 now sits lower, and column half-select SNM pays for it.** Nominal snm_half_mv at 0.55 V fell from 96.3 to 88.1 mV at ff 70 C and from 83.5 to 75.0 mV at fs 0 C, with the written-0 bit line at 1.3 and 0.8 mV instead of 11.3 and 11.4 mV, and at fs 70 C from 82.8 to 47.4 mV (bit line at 9.5 mV instead of 109 mV). The old figures leaned on the leakage that held the bit line up. Open, with the write assist and row 2.
 
 ## Decoder
 
@@ -60,6 +63,7 @@ window).
 - **Decode-done 27 ns early at fs 0 C** in a bench that holds RP high while the address changes. Open, listed.
 - **Series dummy muxes delayed decode-done at sf 0 C.** To cut the dummy decode's charge, its two dummy word lines were driven through two and four row-gated muxes in series with a third and a quarter of the load. decode-done moved from 623 to 714 to 802 ns at sf 0 C, because the extra mux gates loaded ROW, whose pull-up is slow there. Fix: each dummy line keeps one row-gated mux and the series muxes are held on, so ROW sees its old load. With 60 fF and 66 fF the decoder bench gives decode-done 131 ns with a 10.8 ns margin at fs 0 C (130 and 10.0 before) and 626 ns with 188 ns at sf 0 C (623 and 185). The held-on muxes are slower at ss 0 C and tt, where decode-done moved from 530 to 613 ns and from 78 to 91 ns, with the margin up by the same amount.
 - **Decoder standby 878 nA at ff 0.65 V 70 C**, from 17 inv_x4 line drivers and static decode gates with 0.42/0.5 pfets. Open, listed with the standby row.
+- **Selected WWLB held at 87 mV in a write at fs 70 C, 0.55 V (crossing run), above a tenth of the supply.** The row's idle mux leaked 219 nA from VDD through its pfet into WWLB, the row mux passed it to LWWLB with a 47 mV drop, and LWWLB itself sat at 40 mV against the 15 off row muxes, which leaked 209 nA each. Fix: the idle mux is two tgates in series, and LWWLB has eight inv_x4 drivers instead of five, so WWLB falls to 30 mV. The dummy decode carries the extra idle gate on its ROW load. The decoder bench gives 0 errors at fs 70 C, at the locked corners and at the other crossings. The decode margin at fs 0 C is 9.5 ns (10.8 before), and WWLB falls in 203 ns at ss 0 C (192 before), because WEH drives three more inverters.
 
 ## Word-line boost
 
