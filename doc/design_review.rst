@@ -305,10 +305,11 @@ gives the runs of this revision (schematic, 0.55 V unless named).
      - Column half-select is taken with the bit line where the column's own
        precharge, mux and write driver leave it in a write of 0 and of 1;
        ``snm_half_mv`` is the least of row half-select and the two.
-     - ``snm`` nominal: 123.7 mV at tt, 149.1 at ss, 83.5 at fs, 160.0 at sf,
-       96.3 at ff, each set by the bit line at 0. With 50 samples the mean minus
-       3 sigma is 96.0 mV at tt, 120.7 at ss, 69.3 at ff, 133.5 at sf and 54.6 at
-       fs. Row 2 is pending.
+     - ``snm`` nominal: 123.5 mV at tt, 149.1 at ss, 75.0 at fs, 160.0 at sf,
+       88.1 at ff, each set by the bit line at 0. With 50 samples the mean minus
+       3 sigma is 95.8 mV at tt, 120.7 at ss, 61.6 at ff, 133.5 at sf and 47.4 at
+       fs (96.0, 120.7, 69.3, 133.5 and 54.6 before the column's leakage fix of
+       row 23). Row 2 is pending.
    * - 14. Energy per pair 2.67 to 2.98 pJ, mostly the boost leaves, the delay
        line's MIM loads and the dummy decode.
      - blocks row 5
