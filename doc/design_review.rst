@@ -366,7 +366,9 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        errors at the five locked corners at 0.55 V, tt 0.6 V, ff 0.65 V and the
        other crossings. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, 2.55 pJ a pair,
        16.7 nA standby. ``march`` at fs 0 C (0.55 V, 250 kHz): 0 errors at trim
-       code 0, separation 506 mV (402 mV in row 22). Nominal ``snm`` falls by 8.5 mV at fs 0 C and 8.2 mV at ff
+       code 0, separation 506 mV (402 mV in row 22), and at ff 70 C (0.55 V,
+       250 kHz) 0 errors, separation 513 mV. ``make energy`` puts the 0.05 pJ
+       increase in the decoder (0.309 pJ), column (0.296) and array (0.050). Nominal ``snm`` falls by 8.5 mV at fs 0 C and 8.2 mV at ff
        70 C, because a written 0 now sits lower (Design failures, Column and sense
        amplifier).
 
