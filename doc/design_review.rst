@@ -307,10 +307,11 @@ gives the runs of this revision (schematic, 0.55 V unless named).
      - Column half-select is taken with the bit line where the column's own
        precharge, mux and write driver leave it in a write of 0 and of 1;
        ``snm_half_mv`` is the least of row half-select and the two.
-     - ``snm`` nominal: 123.7 mV at tt, 149.1 at ss, 83.5 at fs, 160.0 at sf,
-       96.3 at ff, each set by the bit line at 0. With 50 samples the mean minus
-       3 sigma is 96.0 mV at tt, 120.7 at ss, 69.3 at ff, 133.5 at sf and 54.6 at
-       fs. Row 2 is pending.
+     - ``snm`` nominal: 123.5 mV at tt, 149.1 at ss, 75.0 at fs, 160.0 at sf,
+       88.1 at ff, each set by the bit line at 0. With 50 samples the mean minus
+       3 sigma is 95.8 mV at tt, 120.7 at ss, 61.6 at ff, 133.5 at sf and 47.4 at
+       fs (96.0, 120.7, 69.3, 133.5 and 54.6 before the column's leakage fix of
+       row 23). Row 2 is pending.
    * - 14. Energy per pair 2.67 to 2.98 pJ, mostly the boost leaves, the delay
        line's MIM loads and the dummy decode.
      - blocks row 5
@@ -377,6 +378,23 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        so the trip sits near mid-supply.
      - ``march`` at tt and at fs 0 C (0.55 V, 250 kHz): 0 errors at trim code 0,
        separation 550 and 402 mV. Before the fix: 25 and 66 errors in the CI run.
+   * - 23. At fs 70 C and 0.55 V (crossing run), lvt pfets at L = 0.35 um leak
+       about what a cell reads (241 nA against 255 nA), so a bit line reading 1
+       stayed at 0.51 V, a written 0 at 160 mV and the selected WWLB at 87 mV.
+     - blocks rows 1 and 4 at fs 70 C
+     - Precharge at L = 0.5 um, write-driver pull-ups at L = 1 um, column muxes and
+       the WWLB idle mux as series pairs, eight LWWLB drivers, and a restoring
+       inverter in the sense amplifier that trips at 0.40 V at fs 70 C.
+     - ``column`` and ``decoder`` in ``benches/crossings.toml`` at fs 70 C: 0
+       errors, separation 461 mV (9 and 1 errors, 18.8 mV before). Both give 0
+       errors at the five locked corners at 0.55 V, tt 0.6 V, ff 0.65 V and the
+       other crossings. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, 2.55 pJ a pair,
+       16.7 nA standby. ``march`` at fs 0 C (0.55 V, 250 kHz): 0 errors at trim
+       code 0, separation 506 mV (402 mV in row 22), and at ff 70 C (0.55 V,
+       250 kHz) 0 errors, separation 513 mV. ``make energy`` puts the 0.05 pJ
+       increase in the decoder (0.309 pJ), column (0.296) and array (0.050). Nominal ``snm`` falls by 8.5 mV at fs 0 C and 8.2 mV at ff
+       70 C, because a written 0 now sits lower (Design failures, Column and sense
+       amplifier).
 
 Write-assist window
 -------------------
