@@ -701,6 +701,13 @@ mismatch gave ``margin_mv`` of -257.7 mV with bypass and -254.6 mV without, a 3 
 inside the search's 8 mV bracket. The drawn array's read bench is different: there,
 at ss 0 C, bypass moved ``separation_mv`` by up to 21 mV and made it follow the step
 ceiling, so ``signoff/array.toml`` runs without it (Design failures, Layout).
+The whole macro on the drawn array's extraction (``benches/extracted.toml``) was then run
+at ss 0 C, 0.55 V, 250 kHz with and without bypass, on the design before the timing and
+column changes of this revision. Both read every word right at trim code 0, with
+separation 560.8 and 560.5 mV, mid-code separation 560.9 and 560.6 mV and energy
+2.225 and 2.221 pJ a pair. The standby current, under 1 nA at that corner, read 0.53 and
+0.32 nA, and it moves by a quarter between windows of one run. Bypass saved only 7 % of
+the run time there (80 against 86 minutes), and it stays in the macro's configuration.
 
 Crossing runs
 -------------
@@ -710,49 +717,51 @@ allow beside the locked ones (``benches/crossings.toml``): slow and cold with fa
 passives, fast and hot at the low supply with slow passives, sf at 0 C, fs at 70 C, and
 fast and hot at 0.65 V with slow passives. It is run by hand, outside CI. The figures
 below are from its runs of this revision, schematic, nominal devices, 0.55 V unless
-named, with ``timing`` at 250 kHz.
+named, with ``timing`` at 250 kHz. The timing column gives the share of the cycle left
+after a write at code 4.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 16 22 22 18
+   :widths: 22 14 24 20 20
 
    * - Corner
      - ``snm_half_mv``
      - ``decoder`` errors, decode-done / margin (ns)
      - ``column`` errors, separation (mV)
-     - ``timing`` errors
+     - ``timing`` errors, write cycle left
    * - ss 0 C, low RC
      - 149.1
-     - 0, 612.7 / 387.6
-     - 0, 554.5
-     - writes never end
+     - 0, 619.7 / 391.1
+     - 0, 557.2
+     - 0, 15.8 %
    * - ff 70 C, low supply, high RC
-     - 96.2
-     - 0, 49.8 / 13.7
-     - 0, 470.8
-     - 0
+     - 88.0
+     - 0, 50.4 / 14.0
+     - 0, 511.1
+     - 0, 92.8 %
    * - sf 0 C
      - 191.6
-     - 0, 626.0 / 188.3
-     - 0, 555.6
-     - writes never end
+     - 0, 639.5 / 199.2
+     - 0, 559.2
+     - 22, 13.9 %
    * - fs 70 C
-     - 82.8
-     - 1 (WWLB never falls to 10 %)
-     - 9, 18.8
-     - 0
+     - 47.4
+     - 0, 70.0 / 9.5
+     - 0, 461.5
+     - 0, 85.8 %
    * - ff 70 C, 0.65 V, high RC
-     - 132.8
-     - 0, 35.4 / 7.8
-     - 0, 588.9
-     - 0
+     - 128.6
+     - 0, 35.7 / 7.9
+     - 0, 611.7
+     - 0, 96.1 %
 
-Three blocks stop working there. At fs 70 C the column reads every 0 as 1. The bit line
-reading 1 stays at 0.51 V at SAE and a write of 0 leaves it at 160 mV, because the
-fast pMOS precharge and mux devices leak more than the slow nMOS read stack sinks
-(column supply current 284 nA against 0.2 to 93 nA at the other corners). The same
-corner holds WWLB above 10 % of the supply, and its half-select SNM of 82.8 mV is under
-the 90 mV of the row even before mismatch. At ss 0 C and sf 0 C the timing bench's
-writes do not end within the run, which is finding 16 at a corner with fast passives.
+The first crossing runs found the column reading every 0 as 1 at fs 70 C (9 errors,
+18.8 mV) and the decoder's WWLB held above 10 % of the supply there. Both came from
+pMOS leakage at fast pMOS and 70 C, and both are mended (Design failures, Column and
+sense amplifier, and Decoder). Three cases stay open. The half-select SNM is under the
+90 mV of the row at fs 70 C and ff 70 C at the low supply even before mismatch, because
+a written 0 now holds its bit line at 0 V where leakage used to lift it. Writes at ss 0 C
+with low RC and at sf 0 C end within the cycle but leave less than the fifth of it that
+the timing needs, and at sf 0 C the precharge returns after the next edge (22 faults).
 Each is listed in ``signoff/pending`` under ``crossing_fs_hot`` and
 ``crossing_cold_writes`` until it is mended.
