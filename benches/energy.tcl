@@ -7,7 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # supply groups, with the instances of timing and decoder that sit on each
 set timing_groups {
     VDDBOOST {xwpr}
-    VDDDELAY {xclrd xwd xline[1-6] xfl[1-6] xwg[1-3]}
+    VDDDELAY {xclrd xidled[0-1] xline[1-2] xfl[1-6] xwg[1-3]}
     VDDDUMMY {xdecode}
 }
 set decoder_groups {

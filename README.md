@@ -96,7 +96,7 @@ its own supply branch (`spice/sram64x4_energy.sp`, typed out by `benches/energy.
 the top level, timing and decoder netlists), and prints the pattern energy of each branch
 per write-and-read pair. Each branch is a zero-volt source and 0.5 Ohm from the bench
 source, so their sum is the march bench's energy_pair_pj from the same kind of run. The
-groups are the five boost leaves (four in the decoder and the write replica's), the 17
+groups are the five boost leaves (four in the decoder and the write replica's), the 14
 delay stages with their MIM loads, the dummy decode, the rest of the timing block, the rest
 of the decoder, the column (precharge, muxes, write drivers and sense amplifiers, which
 charge the bit lines) and the array.
