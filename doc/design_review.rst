@@ -291,9 +291,10 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        the peak of the lowest passing write of 1, and ``margin_mv``, the supply
        minus that peak. A write assist that completes at VDD minus 50 mV is still
        to be chosen.
-     - ``write`` nominal: -239 mV at tt, -279 at fs 0 C, -214 at ff 70 C, -152
-       at sf 70 C, and no passing write at ss 0 C, where WWL stays high 3.2 us
-       into the next cycle. Row 3 is pending.
+     - ``write`` in the CI run of this revision, 30 samples, mean minus 3 sigma:
+       -298 mV at tt, -342 at ss 0 C, -269 at ff 70 C, -288 at sf 70 C (28
+       samples wrote) and -339 at fs 0 C. Every corner now ends its writes within
+       the cycle (finding 16). Row 3 is pending.
    * - 12. gmin of 1e-12 S hid the cell's own leakage and moved column half-select
        SNM by 100 mV.
      - blocks row 2
@@ -319,7 +320,9 @@ gives the runs of this revision (schematic, 0.55 V unless named).
      - ``make energy`` splits ``march`` at tt by block supply, and its sum agrees
        with energy_pair_pj. After the dummy-decode and delay-line cuts: 2.50 pJ,
        of which boost leaves 0.84, delay stages 0.41, dummy decode 0.16, other
-       timing 0.48, other decoder 0.29, column 0.28, array 0.04. Row 5 is pending.
+       timing 0.48, other decoder 0.29, column 0.28, array 0.04. After the timing
+       and column changes of findings 16, 17 and 23, 2.58 pJ in the CI run's
+       ``march`` at tt. Row 5 is pending.
    * - 15. The access latch's set pulse came from delay stages whose delay
        depends on their history, under solver settings that changed answers.
      - blocks row 1 (function_tt)
@@ -354,7 +357,7 @@ gives the runs of this revision (schematic, 0.55 V unless named).
      - A copy of ``timing`` that saved the replicas' line, ss 0 C, code 4: it rose
        within 1 ns of WWL1 of the addressed position and fell 6 ns before it.
        ``write`` at sf 70 C, 2 samples: margin_mv -228 and -190 mV at code 0.
-       ``march`` at sf was not run. The crossing run of ``timing`` at
+       ``march`` at sf 70 C, 0.55 V in the CI run of this revision: 6 errors at trim code 1, not traced. The crossing run of ``timing`` at
        sf 0 C, 250 kHz ends every write now (it found no write end before), with
        13.9 % of the cycle left at code 4, but PCHB returns after the next edge at
        codes 4 and 7 (22 faults), so sf 0 C stays open (Design failures, Timing).

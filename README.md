@@ -51,43 +51,36 @@ typed out by `benches/decks.tcl`). The limits come from the specification and ar
 
 ## Results
 
-All figures are from the schematic, at the limits' conditions, from
-`signoff sim signoff/sram64x4.toml BENCH` runs named in the last column. The macro's
-benches still simulate the schematic array; the drawn array is judged on its own (Layout,
-below). Rows not met
-are in `signoff/pending` with their reasons.
+All figures are from the schematic, at the limits' conditions, from the CI run of this
+revision (`.ci/run` on a clean clone, whose log is the record of every row at every corner
+with mismatch) unless the last column names a hand run. CI runs the macro's benches on the
+schematic array, which is written out flat with the drawn array's net names. The drawn
+array is judged on its own (Layout, below), and `make extracted` runs the macro on its
+extraction by hand. Rows not met are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
-| function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 0 | yes | `march --corner tt --at fclk=1e6 --at vdd=0.6` |
-| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 598 / 602 mV | yes | same run |
-| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.50 pJ | no | same run |
-| standby_tt, tt 0.6 V 25 C | 200 nA | 16.9 nA | yes | same run |
-| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 25, 5, 62, 2, 66 | no | CI run, `signoff run` |
-| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 551, 562, 478, 543, 464 mV | yes | same runs |
-| standby_ff, ff 0.65 V 70 C | 3000 nA | 2316 nA | yes | CI run |
-| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -267, no write, -231, -219 (23 samples that wrote), -322 (26 samples) mV; `signoff run` prints the row as not measured, since 41 runs gave no value | no | CI run, figures read from its run logs |
-| snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 96.0, 120.7, 69.3, 133.5, 54.6 mV | no | CI run |
-| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | CI run; `retention --corner tt --at vret=0.40` |
-| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 64 (trim code 7; separation 488 mV) | no | CI run; `march --corner tt --at vdd=0.50 --at fclk=100e3` |
+| function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 0 (trim code 0) | yes | CI; `march --corner tt --at fclk=1e6 --at vdd=0.6` |
+| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 603.6 / 605.4 mV | yes | same run |
+| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.58 pJ | no | same run |
+| standby_tt, tt 0.6 V 25 C | 200 nA | 20.2 nA | yes | same run |
+| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 0, 0, 0, 6, 0 | no | CI |
+| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 556.9, 561.5, 512.5, 552.4, 505.5 mV | yes | same runs |
+| standby_ff, ff 0.65 V 70 C | 3000 nA | 2516 nA | yes | CI |
+| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -298, -342, -269, -288 (28 samples that wrote), -339 mV | no | CI |
+| snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 95.8, 120.7, 61.6, 133.5, 47.4 mV | no | CI |
+| retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | CI |
+| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 0 (trim code 0, separation 504.3 mV) | yes | CI |
 
-The march bench at tt passed its first trim probe at code 0 and used code 1. The write
-bench lowers the selected WWL through the boost leaves' supply and prints the supply
-minus the WWL peak of the lowest passing write, so a design that needs WWL above the
-supply prints a negative margin. The boosted word lines need 150 to 280 mV above it, so
-row 3 needs another write assist. The write bench searches at the trimmed code only, so
-the stretch row write_margin_mid prints as not measured. At fs 0 C, 0.55 V no trim probe
-passed, and at tt 0.50 V only code 7 did; in both runs every read of the pattern missed two
-bits (33 and 32 reads), which is not yet traced. At ff 70 C, 0.55 V no probe passed either,
-and 29 reads missed two bits and 4 missed one.
-Figures above come from the schematic, each named by its command or by the CI run of the
-previous revision (`.ci/run` on a clean clone, whose log is the record of every row at every
-corner with mismatch). The first four rows are from a march run of this revision, after the
-energy cuts below. The CI figures are from the design before those cuts, and of them only
-march_055 at ss was run again: `march --corner ss --at vdd=0.55 --at fclk=250e3` gave 0
-errors and 561 mV of separation, where the same bench on the previous design gave 5 errors
-(two bits missed in cycles 36 and 38, one in cycle 56) and 562 mV. The other corners were not
-run again.
+Every write of the write bench now ends within its cycle, at ss 0 C too, so every
+corner prints a margin. The bench lowers the selected WWL through the boost leaves'
+supply and prints the supply minus the WWL peak of the lowest passing write. The boosted
+word lines need 210 to 340 mV above the supply, so row 3 waits for the regulated VSSA
+assist of the window table (Design review, Write-assist window). The write bench searches
+at the trimmed code only, so the stretch row write_margin_mid prints as not measured. The
+half-select SNM fell at ff and fs with the column's leakage fix, because a written 0 now
+holds its bit line at 0 V where pMOS leakage used to lift it. At sf 70 C the first trim
+probe missed two bits and three pattern reads missed two bits each, not yet traced.
 
 ## Energy by block
 
@@ -116,6 +109,10 @@ design and once on this one. Both runs read every word right at trim code 1.
 | array | 0.043 | 0.044 |
 | sum | 2.747 | 2.500 |
 | march bench, energy_pair_pj | 2.74 (CI run) | 2.499 |
+
+The timing block's address hold and replica word line and the column's leakage fix came
+after these runs. They moved the march's energy_pair_pj at tt to 2.58 pJ in CI, and the
+split was not run again.
 
 Two cuts were made. The dummy decode's word lines, 120 fF and 240 fF, each charged or
 discharged through one row mux in every access, are now 60 fF and 66 fF behind one and
@@ -239,36 +236,33 @@ The write-assist candidates are taken with the `window` bench, for example
 
 ## Run time and memory
 
-Wall times are from the first of the two `.ci/run`s on a clean clone described below, on
-this 8-core machine, each run timed from its deck's creation to its log's last write; peak memory
-is from earlier single runs.
+Wall times are from the `.ci/run` on a clean clone of this revision, on this 8-core
+machine, each run timed from its deck's creation to its log's last write; peak memory is
+from earlier single runs.
 
 | Bench | Circuit | Wall time of one run in CI | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 4,000 devices, 83 cycles and 15 us of standby | 22 to 33 min at 0.55 V 250 kHz and 20 min at tt 1 MHz, six at once with two small runs beside; 24 min (ff 0.65 V 1 MHz) and 44 min (tt 0.50 V 100 kHz) beside one or two other runs | 2.2 GB (2.1 GB resident after loading) |
-| retention | whole macro, 57 cycles at 250 kHz | 16 min | 2.2 GB |
-| energy | whole macro, split supplies, as march | not run in CI; 37 min beside one other macro run | 2.1 GB resident |
-| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 19 to 90 s (median 39 s at ss, 67 s at tt, 75 s at fs) | 0.8 GB |
-| snm | one cell, one boost leaf, two bit lines with their column parts | 3 to 9 s | under 0.2 GB |
-| decoder | decoder with line loads | 22 to 27 s | under 0.5 GB |
-| timing | timing block with replica loads | not run in CI; 3.5 min alone | under 0.5 GB |
+| march | whole macro, about 4,000 devices, 69 cycles after a pass at trim code 0 (83 when no code passes) and 15 us of standby | 22 to 37 min at 0.55 V 250 kHz and 19 min at tt 1 MHz, six at once with small runs beside; 22 min (ff 0.65 V 1 MHz) and 46 min (tt 0.50 V 100 kHz) | 2.2 GB (2.1 GB resident after loading) |
+| retention | whole macro, 57 cycles at 250 kHz | 18 min | 2.2 GB |
+| energy | whole macro, split supplies, as march before the shorter probes | not run in CI; 37 min beside one other macro run | 2.1 GB resident |
+| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 23 to 140 s (median 79 s at ss, 91 s at tt, 103 s at sf) | 0.8 GB |
+| snm | one cell, one boost leaf, two bit lines with their column parts | 4 to 9 s | under 0.2 GB |
+| decoder | decoder with line loads | under 30 s | under 0.5 GB |
+| timing | timing block with the decoder and replica loads | not run in CI; about 4 min alone | under 0.5 GB |
 | column | column periphery with stand-in cells | not run in CI; 8 s alone | under 0.2 GB |
 | window | one written cell, its position's VSSA rail and a half-selected cell | not run in CI; 20 to 40 s a sample beside other runs | under 0.2 GB |
+| march on the drawn array | as march, with the array's extraction (`make extracted`) | not run in CI; 64 min at tt 1 MHz and 80 min at ss 0.55 V 250 kHz, the old probes, beside six to eight other runs | not measured |
 
-The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s (the ff
-1 MHz march of that CI run printed its first analysis line 15 s after its deck was
-written); the rest is the transient. Every macro deck caps its step at a two-hundredth of
-the cycle, and the solver runs KLU with device bypass and gmin at 1e-15 S (Design review,
-Solver settings). `.ci/run` runs up to eight benches at once, which keeps eight macro runs
-under 20 GB. That run took 86 minutes, within its two-hour target, with every row
-measured at every corner and no run stopped by its allowance; a second one, after a
-change to the pending list, documents and a comment only, took 84 minutes with the same figures
-and ended in SIGNOFF OPEN. In the first: the 250 snm runs ended at
-11 minutes, the six first marches at 19 to 33, the 150 write runs at 42, and the march at
-tt 0.50 V 100 kHz, which the order of the rows starts only after the write runs, set the
-end at 85 minutes. Fewer march cycles are the next lever, because the probe cycles after
-the first passing code and the standby settling take about a quarter of a run's
-simulated time.
+The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s; the rest
+is the transient. Every macro deck caps its step at a two-hundredth of the cycle, and the
+solver runs KLU with device bypass and gmin at 1e-15 S (Design review, Solver settings).
+The march stops after each trim probe pair and, at the first pass, moves the pattern up
+with `alter` on the pins' PWL points, which cut 14 to 17 % of its simulated time. CI
+runs up to eight benches at once. This run took 101 minutes with every row
+measured at every corner and no run stopped by an allowance, against a target of 60. The
+pattern, two separation reads and the idle cycle are 67 of the march's cycles, so fewer
+cycles alone cannot reach the target. The write runs (150, about 3.7 core-hours) and the
+late start of the 100 kHz march, which the order of the rows puts after them, set the end.
 
 ## Documents
 

@@ -53,16 +53,16 @@ guard.
 | Figure | Condition | Value | Run |
 |---|---|---|---|
 | pattern errors | tt 0.6 V 25 C, 1 MHz | 0 of 132 bits and 33 SAE checks | `march`, tt |
-| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 599 mV | `march`, tt |
-| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.50 pJ | `march`, tt; by block in `make energy` |
-| standby current | tt 0.6 V 25 C | 16.6 nA | `march`, tt |
-| standby current | ff 0.65 V 70 C | 2.29 uA | `march`, ff, revision before the set-pulse fix |
+| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 603.6 mV | `march`, tt |
+| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.58 pJ | `march`, tt; by block in `make energy` |
+| standby current | tt 0.6 V 25 C | 20.2 nA, 10 us after the clock stops | `march`, tt |
+| standby current | ff 0.65 V 70 C | 2.52 uA | `march`, ff |
 | retention | tt, hold at 0.40 V | 0 errors | `retention`, tt |
 | WL and WWL boost above VDD | tt 0.6 V / sf 0.55 V 0 C | 359 / 319 mV | `decoder` |
-| write margin (supply minus WWL peak), nominal | 0.55 V, tt / fs 0 C / ss 0 C | -239 / -279 mV / no write | `write`, `--samples 0` |
-| half-select SNM, mean minus 3 sigma of 50 samples | 0.55 V, tt / fs 0 C | 96.0 / 54.6 mV | `snm` |
+| write margin (supply minus WWL peak), mean minus 3 sigma of 30 samples | 0.55 V, tt / fs 0 C / ss 0 C | -298 / -339 / -342 mV | `write` |
+| half-select SNM, mean minus 3 sigma of 50 samples | 0.55 V, tt / fs 0 C | 95.8 / 47.4 mV | `snm` |
 
-These are schematic figures. The rows that the specification sets, with mismatch at every
+These are schematic figures from the CI run of this revision, except the boost levels, which are from an earlier `decoder` run. The rows that the specification sets, with mismatch at every
 corner, come from `signoff run`; the ones not met are listed in `signoff/pending`.
 
 ## Cell
