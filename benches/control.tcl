@@ -59,6 +59,31 @@ alter vtrim${bit}_code dc = \$&trim_level
     return $text
 }
 
+# Bit-line separation at SAE in the two reads that start at cycle FIRST (a number or a
+# control vector).
+proc separation_reads {first} {
+    return "* bit-line separation at SAE: bit 0 reads 0 on BL0, bit 1 reads 1 on BL4
+let separation_mv = 0
+let separation_mid_mv = 0
+let read_cycle = 0
+while read_cycle lt 2
+  let window_start = ($first + read_cycle)*tcycle
+  let window_end = window_start + tcycle
+  meas tran sense_peak max v(xdut.sae) from=\$&window_start to=\$&window_end
+  if sense_peak ge half
+    meas tran sense_time when v(xdut.sae)=\$&half rise=1 from=\$&window_start to=\$&window_end
+    meas tran bitline_zero find v(xdut.bl0) at=\$&sense_time
+    meas tran bitline_one find v(xdut.bl4) at=\$&sense_time
+    if read_cycle eq 0
+      let separation_mv = 1000*(bitline_zero - bitline_one)
+    else
+      let separation_mid_mv = 1000*(bitline_zero - bitline_one)
+    end
+  end
+  let read_cycle = read_cycle + 1
+end"
+}
+
 # The step is capped at a two-hundredth of the cycle in every macro deck. With a
 # fiftieth, the SAE edge moved by up to 18 ns and the bit lines at SAE by up to 10 mV
 # against runs at a hundredth and a two-hundredth (tt, 0.6 V, 1 MHz, 12 cycles).
@@ -148,26 +173,7 @@ end
 let errors = pattern_errors
 
 "
-    append text "* bit-line separation at SAE: bit 0 reads 0 on BL0, bit 1 reads 1 on BL4
-let separation_mv = 0
-let separation_mid_mv = 0
-let read_cycle = 0
-while read_cycle lt 2
-  let window_start = ($separation_cycle + read_cycle)*tcycle
-  let window_end = window_start + tcycle
-  meas tran sense_peak max v(xdut.sae) from=\$&window_start to=\$&window_end
-  if sense_peak ge half
-    meas tran sense_time when v(xdut.sae)=\$&half rise=1 from=\$&window_start to=\$&window_end
-    meas tran bitline_zero find v(xdut.bl0) at=\$&sense_time
-    meas tran bitline_one find v(xdut.bl4) at=\$&sense_time
-    if read_cycle eq 0
-      let separation_mv = 1000*(bitline_zero - bitline_one)
-    else
-      let separation_mid_mv = 1000*(bitline_zero - bitline_one)
-    end
-  end
-  let read_cycle = read_cycle + 1
-end
+    append text "[separation_reads $separation_cycle]
 
 * energy of the pattern, 32 write-and-read pairs
 let pattern_start = $probe_count*tcycle

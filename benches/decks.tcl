@@ -206,26 +206,7 @@ while read le length(pattern_cycle)
   let read = read + 1
 end
 
-* bit-line separation at SAE: bit 0 reads 0 on BL0, bit 1 reads 1 on BL4
-let separation_mv = 0
-let separation_mid_mv = 0
-let read_cycle = 0
-while read_cycle lt 2
-  let window_start = (separation_cycle + read_cycle)*tcycle
-  let window_end = window_start + tcycle
-  meas tran sense_peak max v(xdut.sae) from=\$&window_start to=\$&window_end
-  if sense_peak ge half
-    meas tran sense_time when v(xdut.sae)=\$&half rise=1 from=\$&window_start to=\$&window_end
-    meas tran bitline_zero find v(xdut.bl0) at=\$&sense_time
-    meas tran bitline_one find v(xdut.bl4) at=\$&sense_time
-    if read_cycle eq 0
-      let separation_mv = 1000*(bitline_zero - bitline_one)
-    else
-      let separation_mid_mv = 1000*(bitline_zero - bitline_one)
-    end
-  end
-  let read_cycle = read_cycle + 1
-end
+[separation_reads separation_cycle]
 
 * energy of the pattern, 32 write-and-read pairs
 let pattern_end = phase_start + pattern_count*tcycle
