@@ -59,15 +59,19 @@ alter vtrim${bit}_code dc = \$&trim_level
     return $text
 }
 
-# Bit-line separation at SAE in the two reads that start at cycle FIRST (a number or a
-# control vector).
-proc separation_reads {first} {
+# Bit-line separation at SAE in the read of cycle CHOSEN, at the chosen code, and in
+# the read of cycle MID, at mid-code (numbers or control vectors). Both read row 0
+# position 0 after the pattern's last write.
+proc separation_reads {chosen mid} {
     return "* bit-line separation at SAE: bit 0 reads 0 on BL0, bit 1 reads 1 on BL4
 let separation_mv = 0
 let separation_mid_mv = 0
+let separation_at = vector(2)
+let separation_at\[0\] = $chosen
+let separation_at\[1\] = $mid
 let read_cycle = 0
 while read_cycle lt 2
-  let window_start = ($first + read_cycle)*tcycle
+  let window_start = separation_at\[read_cycle\]*tcycle
   let window_end = window_start + tcycle
   meas tran sense_peak max v(xdut.sae) from=\$&window_start to=\$&window_end
   if sense_peak ge half
@@ -84,119 +88,6 @@ while read_cycle lt 2
 end"
 }
 
-# The step is capped at a two-hundredth of the cycle in every macro deck. With a
-# fiftieth, the SAE edge moved by up to 18 ns and the bit lines at SAE by up to 10 mV
-# against runs at a hundredth and a two-hundredth (tt, 0.6 V, 1 MHz, 12 cycles).
-proc march_control {probe_reads pattern_reads probe_count pattern_count total_cycles {blocks {}}} {
-    set separation_cycle [expr {$probe_count + $pattern_count}]
-    set pairs [expr {$probe_count / 2}]
-    set text "let half = supply/2
-let time_step = tcycle/100
-let longest_step = tcycle/200
-let settle = 10u
-let standby_window = 5u
-let stop_time = ($total_cycles)*tcycle + settle + standby_window
-let mid_code_start = [expr {$separation_cycle + 1}]*tcycle
-let pairs = $pairs
-let pair = 1
-while pair le pairs
-  let stop_at = 2*pair*tcycle
-  stop when time = \$&stop_at
-  let pair = pair + 1
-end
-stop when time = \$&mid_code_start
-save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)[block_saves $blocks]
-tran \$&time_step \$&stop_time 0 \$&longest_step uic
-
-$probe_reads
-$pattern_reads
-
-* One pass over every judged read. The run pauses after each trim probe pair, a
-* write and a read at one code from 0 up; after the first passing code the clock
-* stops until the probes' end. Then the chosen code (first pass plus one step of
-* guard) runs the pattern and the first separation read, mid-code the second, and
-* the pattern's reads and the first separation read are judged on the whole run.
-let probe_errors = 0
-let pattern_errors = 0
-let first_pass = 8
-let reads = pairs + length(pattern_cycle) + 1
-let read = 0
-while read lt reads
-  let judged = 1
-  if read lt pairs
-    let index = probe_cycle\[read\]
-    let word = probe_word\[read\]
-    if first_pass lt 8
-      let judged = 0
-    end
-  else
-    if read lt reads - 1
-      let index = pattern_cycle\[read - pairs\]
-      let word = pattern_word\[read - pairs\]
-    else
-      let index = $separation_cycle
-      let word = 10
-    end
-  end
-
-  if judged
-[judge_read]    if read lt pairs
-      let probe_errors = probe_errors + misses
-      if misses eq 0
-        let first_pass = read
-        alter vclock_enable dc = 0
-      end
-    else
-      let pattern_errors = pattern_errors + misses
-      if misses gt 0
-        echo \"read miss in cycle \$&index: \$&misses\"
-      end
-    end
-  end
-
-  if read lt pairs - 1
-    resume
-  end
-  if read eq pairs - 1
-    alter vclock_enable dc = 1
-    let trim_code = first_pass
-    let used_code = first_pass + 1
-    if first_pass ge 7
-      let used_code = 7
-    end
-[set_trim used_code]    resume
-    let mid_code = 4
-[set_trim mid_code]    resume
-  end
-  let read = read + 1
-end
-let errors = pattern_errors
-
-"
-    append text "[separation_reads $separation_cycle]
-
-* energy of the pattern, 32 write-and-read pairs
-let pattern_start = $probe_count*tcycle
-let pattern_end = [expr {$probe_count + $pattern_count}]*tcycle
-meas tran pattern_charge integ i(vsupply) from=\$&pattern_start to=\$&pattern_end
-let energy_pair_pj = -1e12*pattern_charge*supply/[expr {$pattern_count / 2}]
-
-* standby: clock stopped, settled
-let standby_start = stop_time - standby_window
-meas tran standby_current avg i(vsupply) from=\$&standby_start to=\$&stop_time
-let idd_na = -1e9*standby_current
-
-echo \"errors = \$&errors\"
-echo \"trim_code = \$&trim_code\"
-echo \"probe_errors = \$&probe_errors\"
-echo \"separation_mv = \$&separation_mv\"
-echo \"separation_mid_mv = \$&separation_mid_mv\"
-echo \"energy_pair_pj = \$&energy_pair_pj\"
-echo \"idd_na = \$&idd_na\""
-    if {[llength $blocks]} { append text "\n[energy_split $blocks $probe_count $pattern_count]" }
-    return $text
-}
-
 proc block_saves {blocks} {
     set text ""
     foreach block $blocks { append text " i(vblock_$block)" }
@@ -204,16 +95,14 @@ proc block_saves {blocks} {
 }
 
 # Energy of the pattern on each block supply (a zero-volt source vblock_NAME from the
-# bench supply), and their sum, which is printed only when every block was measured.
-proc energy_split {blocks probe_count pattern_count} {
-    set pairs [expr {$pattern_count / 2}]
-    return "let pattern_start = $probe_count*tcycle
-let pattern_end = [expr {$probe_count + $pattern_count}]*tcycle
-let energy_sum_pj = 0
+# bench supply) from phase_start to pattern_end, and their sum, which is printed only
+# when every block was measured.
+proc energy_split {blocks pairs} {
+    return "let energy_sum_pj = 0
 let measured = 0
 foreach block $blocks
   unlet block_charge
-  meas tran block_charge integ i(vblock_\$block) from=\$&pattern_start to=\$&pattern_end
+  meas tran block_charge integ i(vblock_\$block) from=\$&phase_start to=\$&pattern_end
   let block_pj = 1e12*block_charge*supply/$pairs
   let measured = measured + 1 + 0*block_charge
   let energy_sum_pj = energy_sum_pj + block_pj
@@ -240,4 +129,145 @@ meas tran lowest_supply min v(vdd)
 let hold_supply_mv = 1000*lowest_supply
 echo \"errors = \$&errors\"
 echo \"hold_supply_mv = \$&hold_supply_mv\""
+}
+
+# The march stops probing at the first passing pair and moves the pattern up to
+# follow it, so no idle probe cycles are simulated. The pin sources typed out by
+# write_deck hold the whole march at the latest start; the control replaces each one
+# with `alter @vNAME[pwl]` once it knows where the pattern starts. The name takes
+# braces there (@v{$pin}[pwl]), because $pin[...] reads as an index into the variable.
+#
+# The pattern's read SEPARATION (an index into PATTERN) gives the separation at the
+# chosen code, and the first cycle of TAIL is the mid-code read. BLOCKS names the
+# block supplies of the energy deck.
+#
+# The step is capped at a two-hundredth of the cycle in every macro deck. With a
+# fiftieth, the SAE edge moved by up to 18 ns and the bit lines at SAE by up to 10 mV
+# against runs at a hundredth and a two-hundredth (tt, 0.6 V, 1 MHz, 12 cycles).
+proc march_phase_control {probes pattern tail separation {blocks {}}} {
+    set pairs [expr {[llength $probes] / 2}]
+    set pattern_count [llength $pattern]
+    set phase [concat $pattern $tail]
+    set text "let half = supply/2
+let time_step = tcycle/100
+let longest_step = tcycle/200
+let settle = 40u
+let standby_window = 5u
+let pairs = $pairs
+let pattern_count = $pattern_count
+let stop_time = [expr {[llength $probes] + [llength $phase]}]*tcycle + settle + standby_window
+let stop_at = 2*tcycle
+stop when time = \$&stop_at
+save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)[block_saves $blocks]
+tran \$&time_step \$&stop_time 0 \$&longest_step uic
+
+[read_vectors $probes 0 probe]
+[read_vectors $pattern 0 pattern]
+[phase_stimulus $probes $phase]compose flat values 0 0 1 0
+
+* probes
+* Each pair writes and reads back one word at a code, from 0 up. The run pauses after
+* every pair and goes on to the next only while no pair has passed.
+let probe_errors = 0
+let first_pass = pairs
+let probed = 0
+let probing = 1
+while probing
+  let index = probe_cycle\[probed\]
+  let word = probe_word\[probed\]
+[judge_read]  let probe_errors = probe_errors + misses
+  let probed = probed + 1
+  if misses eq 0
+    let first_pass = probed - 1
+    let probing = 0
+  end
+  if probed eq pairs
+    let probing = 0
+  end
+  if probing
+    let stop_at = 2*(probed + 1)*tcycle
+    stop when time = \$&stop_at
+    resume
+  end
+end
+
+* chosen code
+let trim_code = first_pass
+let used_code = first_pass + 1
+if first_pass ge 7
+  let used_code = 7
+end
+foreach bit 0 1 2
+  alter @vtrim{\$bit}_probe\[pwl\] = flat
+end
+[set_trim used_code]
+* pattern, placed right after the last probe
+let phase_start = 2*probed*tcycle
+foreach pin cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3
+  let shape = {\$pin}_phase
+  let points = vector(length(shape) + 2)
+  let points\[0\] = phase_start
+  let points\[1\] = supply*{\$pin}_after\[probed - 1\]
+  let point = 0
+  while point lt length(shape)
+    let points\[point + 2\] = phase_start + shape\[point\]*tcycle
+    let points\[point + 3\] = supply*shape\[point + 1\]
+    let point = point + 2
+  end
+  alter @v{\$pin}\[pwl\] = points
+end
+let separation_cycle = 2*probed + $separation
+let mid_code_cycle = 2*probed + pattern_count
+let stop_at = mid_code_cycle*tcycle
+stop when time = \$&stop_at
+resume
+
+* mid-code separation read
+let mid_code = 4
+[set_trim mid_code]let clock_stop = (mid_code_cycle + 1)*tcycle
+stop when time = \$&clock_stop
+resume
+
+* standby: clock stopped, CEN high
+* The window starts a fixed time after the clock stops, because the read-port nodes of
+* the cells take tens of microseconds to settle and the supply current follows them.
+alter vclock_enable dc = 0
+let standby_start = clock_stop + settle
+let standby_end = standby_start + standby_window
+stop when time = \$&standby_end
+resume
+
+* pattern reads
+let errors = 0
+let read = 0
+while read lt length(pattern_cycle)
+  let index = 2*probed + pattern_cycle\[read\]
+  let word = pattern_word\[read\]
+[judge_read]  let errors = errors + misses
+  if misses gt 0
+    echo \"read miss in cycle \$&index: \$&misses\"
+  end
+  let read = read + 1
+end
+
+[separation_reads separation_cycle mid_code_cycle]
+
+* energy of the pattern, [expr {$pattern_count / 2}] write-and-read pairs
+let pattern_end = phase_start + pattern_count*tcycle
+meas tran pattern_charge integ i(vsupply) from=\$&phase_start to=\$&pattern_end
+let energy_pair_pj = -1e12*pattern_charge*supply/[expr {$pattern_count / 2}]
+
+* standby current
+meas tran standby_current avg i(vsupply) from=\$&standby_start to=\$&standby_end
+let idd_na = -1e9*standby_current
+
+echo \"errors = \$&errors\"
+echo \"trim_code = \$&trim_code\"
+echo \"probe_errors = \$&probe_errors\"
+echo \"separation_mv = \$&separation_mv\"
+echo \"separation_mid_mv = \$&separation_mid_mv\"
+echo \"energy_pair_pj = \$&energy_pair_pj\"
+echo \"idd_na = \$&idd_na\""
+    if {[llength $blocks]} { append text "\n[energy_split $blocks [expr {$pattern_count / 2}]]" }
+    return $text
 }

@@ -66,171 +66,12 @@ proc initial_conditions {cells rows columns {flat 0}} {
     return $text
 }
 
-# Pin levels at the end of each probe pair, and the pins over the cycles that follow
-# the probes, as PWL points in cycles from their start
-proc phase_stimulus {probes phase} {
-    set text ""
-    foreach name {cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3} {
-        set after {}
-        for {set index 1} {$index < [llength $probes]} {incr index 2} {
-            lappend after [dict get [pin_levels [lindex $probes $index]] $name]
-        }
-        set points {}
-        set index 0
-        foreach cycle $phase {
-            set level [dict get [pin_levels $cycle] $name]
-            if {$index == 0} {
-                lappend points 0.005 $level
-            } elseif {$level != $previous} {
-                lappend points $index $previous [expr {$index + 0.005}] $level
-            }
-            set previous $level
-            incr index
-        }
-        append text "compose ${name}_after values $after\ncompose ${name}_phase values $points\n"
-    }
-    return $text
-}
-
-# The march stops probing at the first passing pair and moves the pattern up to
-# follow it, so no idle probe cycles are simulated. The pin sources typed out by
-# write_deck hold the whole march at the latest start; the control replaces each one
-# with `alter @vNAME[pwl]` once it knows where the pattern starts. The name takes
-# braces there (@v{$pin}[pwl]), because $pin[...] reads as an index into the variable.
-proc march_phase_control {probes pattern tail} {
-    set pairs [expr {[llength $probes] / 2}]
-    set pattern_count [llength $pattern]
-    set phase [concat $pattern $tail]
-    set phase_count [llength $phase]
-    return "let half = supply/2
-let time_step = tcycle/100
-let longest_step = tcycle/200
-let settle = 10u
-let standby_window = 5u
-let pairs = $pairs
-let pattern_count = $pattern_count
-let stop_time = [expr {[llength $probes] + $phase_count}]*tcycle + settle + standby_window
-let stop_at = 2*tcycle
-stop when time = \$&stop_at
-save v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.bl0) v(xdut.bl4) i(vsupply)
-tran \$&time_step \$&stop_time 0 \$&longest_step uic
-
-[read_vectors $probes 0 probe]
-[read_vectors $pattern 0 pattern]
-[phase_stimulus $probes $phase]compose flat values 0 0 1 0
-
-* probes
-* Each pair writes and reads back one word at a code, from 0 up. The run pauses after
-* every pair and goes on to the next only while no pair has passed.
-let probe_errors = 0
-let first_pass = pairs
-let probed = 0
-let probing = 1
-while probing
-  let index = probe_cycle\[probed\]
-  let word = probe_word\[probed\]
-[judge_read]  let probe_errors = probe_errors + misses
-  let probed = probed + 1
-  if misses eq 0
-    let first_pass = probed - 1
-    let probing = 0
-  end
-  if probed eq pairs
-    let probing = 0
-  end
-  if probing
-    let stop_at = 2*(probed + 1)*tcycle
-    stop when time = \$&stop_at
-    resume
-  end
-end
-
-* chosen code
-let trim_code = first_pass
-let used_code = first_pass + 1
-if first_pass ge 7
-  let used_code = 7
-end
-foreach bit 0 1 2
-  alter @vtrim{\$bit}_probe\[pwl\] = flat
-end
-[set_trim used_code]
-* pattern and separation reads, placed right after the last probe
-let phase_start = 2*probed*tcycle
-foreach pin cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3
-  let shape = {\$pin}_phase
-  let points = vector(length(shape) + 2)
-  let points\[0\] = phase_start
-  let points\[1\] = supply*{\$pin}_after\[probed - 1\]
-  let point = 0
-  while point lt length(shape)
-    let points\[point + 2\] = phase_start + shape\[point\]*tcycle
-    let points\[point + 3\] = supply*shape\[point + 1\]
-    let point = point + 2
-  end
-  alter @v{\$pin}\[pwl\] = points
-end
-let separation_cycle = 2*probed + pattern_count
-let stop_at = (separation_cycle + 1)*tcycle
-stop when time = \$&stop_at
-resume
-
-* mid-code separation read
-let mid_code = 4
-[set_trim mid_code]let idle_start = (separation_cycle + 2)*tcycle
-stop when time = \$&idle_start
-resume
-
-* standby: clock stopped, CEN high
-alter vclock_enable dc = 0
-let standby_start = idle_start + tcycle + settle
-let standby_end = standby_start + standby_window
-stop when time = \$&standby_end
-resume
-
-* pattern reads and the first separation read
-let errors = 0
-let read = 0
-while read le length(pattern_cycle)
-  if read lt length(pattern_cycle)
-    let index = 2*probed + pattern_cycle\[read\]
-    let word = pattern_word\[read\]
-  else
-    let index = separation_cycle
-    let word = 10
-  end
-[judge_read]  let errors = errors + misses
-  if misses gt 0
-    echo \"read miss in cycle \$&index: \$&misses\"
-  end
-  let read = read + 1
-end
-
-[separation_reads separation_cycle]
-
-* energy of the pattern, 32 write-and-read pairs
-let pattern_end = phase_start + pattern_count*tcycle
-meas tran pattern_charge integ i(vsupply) from=\$&phase_start to=\$&pattern_end
-let energy_pair_pj = -1e12*pattern_charge*supply/[expr {$pattern_count / 2}]
-
-* standby current
-meas tran standby_current avg i(vsupply) from=\$&standby_start to=\$&standby_end
-let idd_na = -1e9*standby_current
-
-echo \"errors = \$&errors\"
-echo \"trim_code = \$&trim_code\"
-echo \"probe_errors = \$&probe_errors\"
-echo \"separation_mv = \$&separation_mv\"
-echo \"separation_mid_mv = \$&separation_mid_mv\"
-echo \"energy_pair_pj = \$&energy_pair_pj\"
-echo \"idd_na = \$&idd_na\""
-}
-
 # march
 set probes [probe_cycles 1]
 set pattern [pattern_cycles $rows $positions]
-set separation [list [cycle R 0 0 0xA] [cycle R 0 0 0xA]]
-set march_cycles [concat $probes $pattern $separation [list [cycle N]]]
+set tail [list [cycle R 0 0 0xA] [cycle N]]
+set march_cycles [concat $probes $pattern $tail]
+set separation [separation_read $pattern]
 set cells {}
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
@@ -245,7 +86,7 @@ write_deck [file join $here march.sp] \
     $march_cycles \
     "[trim_sources 2]\n* supply\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n" \
     [initial_conditions $cells $rows $columns 1] \
-    [march_phase_control $probes $pattern [concat $separation [list [cycle N]]]] 1
+    [march_phase_control $probes $pattern $tail $separation] 1
 
 # energy: the march on the macro copy with a supply net for each block group
 # (spice/sram64x4_energy.sp, typed out by benches/energy.tcl)
@@ -264,8 +105,7 @@ write_deck [file join $here energy.sp] \
     $march_cycles \
     "[trim_sources 2]\n$block_sources" \
     [initial_conditions $cells $rows $columns 1] \
-    [march_control [read_vectors $probes 0 probe] [read_vectors $pattern [llength $probes] pattern] \
-        [llength $probes] [llength $pattern] [llength $march_cycles] $blocks] 1
+    [march_phase_control $probes $pattern $tail $separation $blocks] 1
 
 # retention
 set writes [lrange $pattern 0 [expr {$rows - 1}]]

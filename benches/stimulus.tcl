@@ -42,6 +42,18 @@ proc pattern_cycles {rows positions} {
     return $cycles
 }
 
+# The first read of row 0 position 0 (0xA) after the pattern's last write, as an index
+# into the pattern. Every write is done by then, so column 0 holds 0 and column 4 holds 1
+# in every row and the read sees the background of the separation row.
+proc separation_read {pattern} {
+    set last_write [lindex [lsearch -all -index 0 $pattern W] end]
+    for {set index [expr {$last_write + 1}]} {$index < [llength $pattern]} {incr index} {
+        lassign [lindex $pattern $index] op row position data
+        if {$op eq "R" && $row == 0 && $position == 0 && $data == 0xA} { return $index }
+    }
+    error "the pattern has no read of row 0 position 0 after its last write"
+}
+
 proc pin_levels {cycle} {
     lassign $cycle op row position data
     set levels [dict create cen [expr {$op eq "N"}] wen [expr {$op ne "W"}]]
@@ -104,6 +116,32 @@ proc read_vectors {cycles offset prefix} {
         incr index
     }
     return "compose ${prefix}_cycle values $indices\ncompose ${prefix}_word values $words"
+}
+
+# Pin levels at the end of each probe pair, and the pins over the cycles that follow
+# the probes, as PWL points in cycles from their start
+proc phase_stimulus {probes phase} {
+    set text ""
+    foreach name {cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3} {
+        set after {}
+        for {set index 1} {$index < [llength $probes]} {incr index 2} {
+            lappend after [dict get [pin_levels [lindex $probes $index]] $name]
+        }
+        set points {}
+        set index 0
+        foreach cycle $phase {
+            set level [dict get [pin_levels $cycle] $name]
+            if {$index == 0} {
+                lappend points 0.005 $level
+            } elseif {$level != $previous} {
+                lappend points $index $previous [expr {$index + 0.005}] $level
+            }
+            set previous $level
+            incr index
+        }
+        append text "compose ${name}_after values $after\ncompose ${name}_phase values $points\n"
+    }
+    return $text
 }
 
 # With CLOCK_GATE, the clock passes a gate that the control can close (vclock_enable).

@@ -48,20 +48,48 @@ proc level_source {name node intervals} {
 }
 
 # ---------------------------------------------------------------------------
-# march: a stand-in macro whose Q shows each read's word from mid-cycle on,
-# with faults given as {cycle word} overrides and cycles without SAE.
+# march: a stand-in macro whose Q shows each read's word from mid-cycle on, with
+# faults given as {cycle word} overrides and cycles without SAE. Cycles are counted
+# as the control runs them: the probes up to the first passing pair, then the pattern
+# and the tail.
 
 set probe_cycles_list [probe_cycles 1]
 set pattern_list [pattern_cycles 16 4]
-set separation_list [list [cycle R 0 0 0xA] [cycle R 0 0 0xA]]
-set all_cycles [concat $probe_cycles_list $pattern_list $separation_list [list [cycle N]]]
+set tail_list [list [cycle R 0 0 0xA] [cycle N]]
+set separation_index [separation_read $pattern_list]
+set all_cycles [concat $probe_cycles_list $pattern_list $tail_list]
+set march_text [march_phase_control $probe_cycles_list $pattern_list $tail_list $separation_index]
+regexp {let settle = ([0-9.]+)u} $march_text -> settle_us
 
-# Cycle time 1 us. Q bit b holds the read word from (k+0.5) us to the next read.
+# the cycles that the control runs when the probe reads listed fail
+proc run_cycles {overrides no_sense} {
+    global probe_cycles_list pattern_list tail_list
+    set cycles {}
+    foreach {write read} $probe_cycles_list {
+        set index [expr {[llength $cycles] + 1}]
+        lappend cycles $write $read
+        set wrong [expr {[dict exists $overrides $index] && [dict get $overrides $index] != [lindex $read 3]}]
+        if {!$wrong && $index ni $no_sense} break
+    }
+    concat $cycles $pattern_list $tail_list
+}
+
+# Cycle time 1 us. Q bit b holds the read word from (k+0.5) us to the next read. SAE
+# rises at 0.5 of a read cycle, at 0.6 in the pattern's separation read and at 0.75 in
+# the mid-code read, while BL0 sits at 0.55 V and BL4 falls from 0.6 V to 0 over the
+# first 0.999 us of every cycle. SAE crosses half the supply 0.5 ns after it starts to
+# rise, so the separation is 250.6, 310.7 or 400.8 mV. The supply carries 10 uA, and 5 uA
+# more from the clock stop until 1 us before the standby window.
 proc march_standin {overrides no_sense} {
-    global all_cycles
+    global separation_index pattern_list settle_us
+    set cycles [run_cycles $overrides $no_sense]
+    set phase_start [expr {[llength $cycles] - [llength $pattern_list] - 2}]
+    set special [dict create [expr {$phase_start + $separation_index}] 0.6 \
+        [expr {$phase_start + [llength $pattern_list]}] 0.75]
+    set clock_stop [expr {[llength $cycles] - 1}]
     set reads {}
     set index 0
-    foreach cycle $all_cycles {
+    foreach cycle $cycles {
         if {[lindex $cycle 0] eq "R"} {
             set word [lindex $cycle 3]
             if {[dict exists $overrides $index]} { set word [dict get $overrides $index] }
@@ -78,29 +106,33 @@ proc march_standin {overrides no_sense} {
             set last_start [expr {$index + 0.5}]
             set last_level [expr {($word >> $bit) & 1}]
         }
-        if {$last_level} { lappend intervals [list $last_start 120 0.6] }
+        if {$last_level} { lappend intervals [list $last_start 200 0.6] }
         append text "[level_source vq$bit Q$bit $intervals]\n"
     }
     set pulses {}
     foreach {index word} $reads {
         if {$index in $no_sense} continue
-        set rise [expr {$index == 81 ? 0.75 : 0.5}]
+        set rise 0.5
+        if {[dict exists $special $index]} { set rise [dict get $special $index] }
         lappend pulses [list [expr {$index + $rise}] [expr {$index + 0.9}] 0.6]
     }
     append text "[level_source vsae sae $pulses]\n"
     append text "rsae sae VSS 1meg\n"
-    # bit 0 of row 0 reads 0 on BL0 at 0.55 V; bit 1 reads 1 on BL4, a ramp from
-    # 0.6 V to 0 over each separation cycle
     append text "vbl0 bl0 VSS 0.55\n"
-    append text "vbl4 bl4 VSS pwl(0 0.6 80u 0.6 81u 0 81.001u 0.6 82u 0 82.001u 0.6)\n"
-    # 10 uA from the supply
+    set points {}
+    for {set index 0} {$index < [llength $cycles]} {incr index} {
+        lappend points "${index}u 0.6" "[expr {$index + 0.999}]u 0"
+    }
+    append text "vbl4 bl4 VSS pwl([join $points " "])\n"
     append text "rload VDD VSS 60k\n"
+    append text "iextra VDD VSS pwl(0 0 ${clock_stop}u 0 [expr {$clock_stop + 0.001}]u 5u\n"
+    append text "+ [expr {$clock_stop + $settle_us - 1}]u 5u [expr {$clock_stop + $settle_us - 0.999}]u 0)\n"
     append text ".ends sram64x4\n"
     return $text
 }
 
 proc march_deck {name overrides {no_sense {}} {standin_text ""}} {
-    global work all_cycles probe_cycles_list pattern_list
+    global work all_cycles march_text
     if {$standin_text eq ""} { set standin_text [march_standin $overrides $no_sense] }
     set standin [file join $work $name.standin.sp]
     set out [open $standin w]
@@ -112,48 +144,60 @@ proc march_deck {name overrides {no_sense {}} {standin_text ""}} {
         "xdut clk cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 trim0 trim1 trim2 q0 q1 q2 q3 vdd 0 sram64x4" \
         $all_cycles \
         "[trim_sources_for_test]\nvsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n" \
-        "" \
-        [march_control [read_vectors $probe_cycles_list 0 probe] \
-             [read_vectors $pattern_list [llength $probe_cycles_list] pattern] \
-             [llength $probe_cycles_list] [llength $pattern_list] [llength $all_cycles]] 1
+        "" $march_text 1
     set in [open $deck]
     set text [read $in]
     close $in
     return [run_deck $name $text]
 }
 
+# the PWL probe sources that the control flattens once the code is chosen
 proc trim_sources_for_test {} {
     set text ""
     for {set bit 0} {$bit < 3} {incr bit} {
-        append text "vtrim${bit}_probe trim${bit}_probe_source 0 0\nvtrim${bit}_code trim${bit}_code trim${bit}_probe_source dc 0\nrtrim$bit trim${bit}_code trim$bit 1k\n"
+        append text "vtrim${bit}_probe trim${bit}_probe_source 0 pwl(0 0 1 0)\nvtrim${bit}_code trim${bit}_code trim${bit}_probe_source dc 0\nrtrim$bit trim${bit}_code trim$bit 1k\n"
     }
     return $text
 }
 
-test march-clean {every read right: no errors, code 0, known separation, energy and current} -body {
+test march-clean {every read right: no errors, code 0, both separations, energy and the settled standby current} -body {
     set result [figures [march_deck clean {}]]
     list [dict get $result errors] [dict get $result trim_code] \
-        [expr {round([dict get $result separation_mv])}] [expr {round([dict get $result separation_mid_mv])}] \
+        [format %.1f [dict get $result separation_mv]] [format %.1f [dict get $result separation_mid_mv]] \
         [format %.2f [dict get $result energy_pair_pj]] [expr {round([dict get $result idd_na])}]
-} -result {0 0 250 400 12.00 10000}
+} -result {0 0 310.7 400.8 12.00 10000}
 
-test march-trim-first-pass {codes 0 to 2 misread: first passing code is 3} -body {
+test march-trim-first-pass {codes 0 to 2 misread: first passing code is 3, and the pattern follows it} -body {
     # the probe read of code c sits in cycle 2c+1 and expects 0xA for even c, 0x5 for odd
     set result [figures [march_deck late {1 5 3 10 5 5}]]
-    list [dict get $result trim_code] [dict get $result errors] [dict get $result probe_errors]
-} -result {3 0 12}
+    list [dict get $result trim_code] [dict get $result errors] [dict get $result probe_errors] \
+        [format %.1f [dict get $result separation_mv]] [expr {round([dict get $result idd_na])}]
+} -result {3 0 12 310.7 10000}
 
-test march-trim-order {code 0 misread, code 1 right, then code 1 misread, code 0 right} -body {
+test march-trim-order {code 0 misread, code 1 right, then code 0 right (code 1 is never probed)} -body {
     set first [figures [march_deck order_a {1 5}]]
     set second [figures [march_deck order_b {3 10}]]
-    list [dict get $first trim_code] [dict get $second trim_code]
-} -result {1 0}
+    list [dict get $first trim_code] [dict get $second trim_code] [dict get $second errors]
+} -result {1 0 0}
+
+test march-trim-no-sense {code 0 without SAE, code 1 right: code 1, with the missing SAE counted once} -body {
+    set result [figures [march_deck no_sense_probe {} {1}]]
+    list [dict get $result trim_code] [dict get $result probe_errors] [dict get $result errors]
+} -result {1 1 0}
 
 test march-errors {one wrong bit and one read without SAE are two errors} -body {
-    # cycle 16 + 16 is the first read of the middle pass, cycle 70 a read of the last pass
-    set result [figures [march_deck faults {32 4} {70}]]
+    # with code 0 passing the pattern starts in cycle 2: cycle 18 is the first read of
+    # the middle pass, cycle 56 a read of the last pass
+    set result [figures [march_deck faults {18 4} {56}]]
     dict get $result errors
 } -result 2
+
+test march-separation-miss {the pattern's separation read without SAE: an error, and no separation} -body {
+    set output [march_deck separation_miss {} [list [expr {2 + $separation_index}]]]
+    set result [figures $output]
+    list [dict get $result errors] [format %.1f [dict get $result separation_mv]] \
+        [format %.1f [dict get $result separation_mid_mv]]
+} -result {1 0.0 400.8}
 
 test march-missing-node {a stand-in without SAE gives an ngspice error, which voids the run} -body {
     set broken [string map {"vsae sae" "vsae other" "rsae sae" "rsae other"} [march_standin {} {}]]
@@ -175,11 +219,12 @@ proc energy_standin {} {
         [march_standin {} {}]]
     set loads ""
     foreach {block load} $energy_loads { append loads "rload_$block VDD[string toupper $block] VSS $load\n" }
+    regsub {iextra VDD VSS [^\n]*\n\+[^\n]*\n} $text "" text
     string map [list "rload VDD VSS 60k\n" $loads] $text
 }
 
 proc energy_deck {name {skip {}}} {
-    global work all_cycles probe_cycles_list pattern_list energy_blocks
+    global work all_cycles probe_cycles_list pattern_list tail_list separation_index energy_blocks
     set standin [file join $work $name.standin.sp]
     set out [open $standin w]
     puts $out [energy_standin]
@@ -197,9 +242,7 @@ proc energy_deck {name {skip {}}} {
         $all_cycles \
         "[trim_sources_for_test]\nvsupply supply_source 0 {vdd}\n$sources" \
         "" \
-        [march_control [read_vectors $probe_cycles_list 0 probe] \
-             [read_vectors $pattern_list [llength $probe_cycles_list] pattern] \
-             [llength $probe_cycles_list] [llength $pattern_list] [llength $all_cycles] $energy_blocks] 1
+        [march_phase_control $probe_cycles_list $pattern_list $tail_list $separation_index $energy_blocks] 1
     set in [open $deck]
     set text [read $in]
     close $in
