@@ -229,8 +229,9 @@ stop when time = \$&clock_stop
 resume
 
 * standby: clock stopped, CEN high
-* The window starts a fixed time after the clock stops, because the read-port nodes of
-* the cells take tens of microseconds to settle and the supply current follows them.
+* The window starts 40 us after the clock stops. At tt 0.6 V the current holds near
+* 20 nA for 20 us while the cells' read-port nodes charge, and settles near 17.7 nA
+* from about 40 us.
 alter vclock_enable dc = 0
 let standby_start = clock_stop + settle
 let standby_end = standby_start + standby_window
