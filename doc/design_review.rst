@@ -84,9 +84,20 @@ Findings of the first review
        pins' PWL points, in one transient, and the write bench stops after its last
        step. No run is stopped by an allowance.
      - README table of run time and peak memory. The earlier end of the probes cut a
-       march's simulated time by 14 to 17 % when a code passes. Still open: CI takes
-       over the 60 minutes of its target, because the pattern alone is 67 of the
-       march's cycles.
+       march's simulated time by 14 to 17 % when a code passes. The separation at
+       the chosen code now comes from the pattern's own read, and the idle cycle
+       starts the standby, so 65 cycles follow the probes instead of 67. Still
+       open: CI takes over the 60 minutes of its target, because the pattern alone
+       is 64 of those cycles, and the later standby window below made the march at
+       tt 0.6 V 1 MHz take 25.2 minutes against 21.4.
+   * - Standby current read before the cells' read-port nodes settle. The window
+       10 us after the clock stops read 20.2 nA at tt, and the figure depended on
+       how early the pattern ended.
+     - degrades standby_tt
+     - The window starts 40 us after the clock stops, chosen from a march with
+       80 us of standby at tt 0.6 V and at ff 0.65 V 70 C.
+     - ``march`` at tt 0.6 V 1 MHz: 17.8 nA, where the current settles near
+       17.7 nA from 40 us. At ff 0.65 V 70 C: 2,515 nA, settled from 5 us.
 
 Cases of the second review
 --------------------------
