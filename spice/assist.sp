@@ -16,8 +16,10 @@ xreservoir VRES VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 
 * level detector
 * MPA-like pfets (1/0.15, gate at VSS) against MNA-like nfets (1/0.5, gate at VSS, source on
-* VRES). The eight-high stack and the 40 nfets set the balance near 1/600 of MPA's on current,
-* which puts the level near -0.22 V at tt, -0.3 V at fs 0 C and -0.15 V at sf 70 C.
+* VRES). The 24-high stack and the 14 nfets set the balance near 1/600 of MPA's on current,
+* which puts the level near -0.22 V at tt, -0.3 V at fs 0 C and -0.15 V at sf 70 C. The
+* stack also keeps the detector's own current, which the pump must supply, near 30 nA at
+* ff 70 C (90 nA with eight high and 40 nfets).
 xdp0 DP1 VSS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdp1 DP2 VSS DP1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdp2 DP3 VSS DP2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -25,7 +27,23 @@ xdp3 DP4 VSS DP3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 
 xdp4 DP5 VSS DP4 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdp5 DP6 VSS DP5 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdp6 DP7 VSS DP6 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdp7 DET VSS DP7 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp7 DP8 VSS DP7 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp8 DP9 VSS DP8 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp9 DP10 VSS DP9 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp10 DP11 VSS DP10 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp11 DP12 VSS DP11 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp12 DP13 VSS DP12 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp13 DP14 VSS DP13 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp14 DP15 VSS DP14 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp15 DP16 VSS DP15 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp16 DP17 VSS DP16 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp17 DP18 VSS DP17 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp18 DP19 VSS DP18 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp19 DP20 VSS DP19 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp20 DP21 VSS DP20 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp21 DP22 VSS DP21 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp22 DP23 VSS DP22 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdp23 DET VSS DP23 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdn0 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdn1 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdn2 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -40,32 +58,6 @@ xdn10 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58
 xdn11 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdn12 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdn13 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn14 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn15 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn16 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn17 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn18 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn19 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn20 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn21 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn22 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn23 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn24 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn25 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn26 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn27 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn28 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn29 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn30 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn31 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn32 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn33 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn34 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn35 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn36 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn37 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn38 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn39 DET VSS VRES VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * DET sits near its trip while the level is held, so the first inverter is regular-Vt and
 * long (1 um) to keep its crossbar current to a few nA
@@ -109,10 +101,11 @@ xflyb PB NB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 * transfer nfet gated by the other node stalled with 0.2 V on its gate.
 xsha GINA GA GAB VRES VDD VSS level_shift
 xshb GINB GB GBB VRES VDD VSS level_shift
-xrga NA GA VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrgb NB GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrta VRES TA NA VRES sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrtb VRES TB NB VRES sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* lvt switches, because regular-Vt ones left the level at -0.18 V at fs 0 C (slow nMOS)
+xrga NA GA VSS VRES sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrgb NB GB VSS VRES sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrta VRES TA NA VRES sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrtb VRES TB NB VRES sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * rail selects, one for each position and one for the write replica on every write
 xsel0 WE CS0 SELB0 VDD VSS nand2
@@ -131,28 +124,23 @@ xrailr SELBR VSSAR VRES VDD VSS rail_switch
 .ends write_assist
 
 
-* One position's rail: a level shifter into the VDD-to-VRES domain, break-before-make
-* sequencing, and the ground and reservoir switches. SELB is low while the rail is selected.
+* One position's rail: break-before-make sequencing and the ground and reservoir switches.
+* SELB is low while the rail is selected. The gates swing between VSS and VDD only, so no
+* gate leaks from VDD into the reservoir. Regular-Vt switches hold off with their gate at
+* VSS and the rail or the reservoir 0.2 to 0.3 V below it.
 .subckt rail_switch SELB RAIL VRES VDD VSS
 
-xsi SELB SEL VDD VSS inv
-xshift SEL LS LSB VRES VDD VSS level_shift
+* the ground switch opens first and closes last
+xg0 SELB GB1 VDD VSS inv
+xg1 GB1 GON VDD VSS inv_x4
+xc0 SELB GON CON0 VDD VSS nor2
+xc1 CON0 CON1 VDD VSS inv
+xc2 CON1 CON VDD VSS inv_x4
 
-* break before make: the reservoir joins after the ground switch has opened and leaves
-* before it closes, so the reservoir never sees ground
-xd0 LS LD1 VDD VRES inv
-xd1 LD1 LD2 VDD VRES inv
-xd2 LD2 LD3 VDD VRES inv
-xd3 LD3 LD4 VDD VRES inv
-xcon LS LD4 CONB VDD VRES nand2
-xcon1 CONB CON VDD VRES inv_x4
-xgon LS LD4 GONB0 VDD VRES nor2
-xgon1 GONB0 GONB VDD VRES inv
-xgon2 GONB GON VDD VRES inv_x4
-
-* switches, 8/0.5 so that the rail settles in tens of ns and returns to ground at once
-* after the write (Design review, finding 21)
-xground RAIL GON VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* Two 16/0.5 to ground, so that the rail returns within the second phase of the write even at
+* fs 0 C (Design review, finding 21)
+xground RAIL GON VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xground1 RAIL GON VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xjoin RAIL CON VRES VRES sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 .ends rail_switch
@@ -161,11 +149,16 @@ xjoin RAIL CON VRES VRES sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16
 * Level shifter from VSS-to-VDD logic into the VDD-to-VRES domain. OUT follows IN.
 .subckt level_shift IN OUT OUTB VRES VDD VSS
 
-* input pfets strong enough to flip the nfet latch at sf (slow pMOS)
+* Each latch nfet has an nfet in series whose gate is the input, so that the input pfets
+* meet only that series device at about 0.25 V of gate drive when they flip the latch. A
+* plain latch needed weak nfets, which let the output fall in 1.4 us at fs 0 C, and the
+* crossbar of a slow flip pumped charge from VDD into the reservoir.
 xin IN INB VDD VSS inv
-xlp0 OUTB IN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.68 as=0.49 ad=0.49 ps=3.94 pd=3.94
-xlp1 OUT INB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.68 as=0.49 ad=0.49 ps=3.94 pd=3.94
-xln0 OUTB OUT VRES VRES sky130_fd_pr__nfet_01v8 L=2 W=0.42 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xln1 OUT OUTB VRES VRES sky130_fd_pr__nfet_01v8 L=2 W=0.42 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xlp0 OUTB IN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 as=0.49 ad=0.49 ps=3.94 pd=3.94
+xlp1 OUT INB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 as=0.49 ad=0.49 ps=3.94 pd=3.94
+xln0 OUTB OUT M0 VRES sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xlm0 M0 IN VRES VRES sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xln1 OUT OUTB M1 VRES sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xlm1 M1 INB VRES VRES sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 .ends level_shift
