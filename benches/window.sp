@@ -163,6 +163,8 @@ rblock_we block_we_src BLOCK_WE 1k
 xassist CLK BLOCK_WE VDD_BLOCK 0 0 0 VSSA_BLOCK NC_VSSA1 NC_VSSA2 NC_VSSA3 NC_VSSAR VDD_BLOCK 0 write_assist
 rblock VSSA VSSA_BLOCK {assist > 1.5 ? 1 : 1e12}
 .ic v(xassist.vres)={-depth}
+* tied for the butterflies, which take the rail's level from a source
+rtie_block xassist.vres 0 1e15
 
 * Bit lines as the column drives them in the write: precharge off, column select on, the
 * written cell's line forced to 1 and a neighbour's to 0
@@ -444,6 +446,7 @@ end
 * position's rail at ground), column half-select (WWL up, loop through MNN, the written
 * position's rail) with its bit line written to 0 and to 1
 set vs = "$&vsup"
+alter rtie_block = 1
 let sweep_step = vsup/275
 set sweep_step = "$&sweep_step"
 set half = xhalf
