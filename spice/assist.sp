@@ -1,11 +1,4 @@
-* sram64x4 write assist: regulated negative source rail for inverter A of the written position
-
-* In a write, the written position's VSSA rail leaves ground and joins a reservoir held below
-* ground, so that MNA pulls QB down against MPA while Q rises through MAW. The reservoir's level
-* comes from a replica of a column-half-selected cell's inverter A, so it tracks the ratio of
-* MNA to MPA over process and temperature. A charge pump runs from the macro's clock only while
-* that replica finds the reservoir too shallow. Every nfet whose source or body sits on VRES
-* needs an isolated p-well (deep n-well) in layout.
+* sram64x4 write assist: regulated negative VSSA rail for the written position
 
 .subckt write_assist CLK WE CS0 CS1 CS2 CS3 VSSA0 VSSA1 VSSA2 VSSA3 VSSAR VDD VSS
 
@@ -17,9 +10,9 @@ xreservoir VRES VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 * level detector
 * MPA-like pfets (1/0.15, gate at VSS) against MNA-like nfets (1/0.5, gate at VSS, source on
 * VRES). The 24-high stack and the 14 nfets set the balance near 1/600 of MPA's on current,
-* which puts the level near -0.22 V at tt, -0.3 V at fs 0 C and -0.15 V at sf 70 C. The
-* stack also keeps the detector's own current, which the pump must supply, near 30 nA at
-* ff 70 C (90 nA with eight high and 40 nfets).
+* which put the level at -0.22 V at tt, -0.31 V at fs 0 C, -0.26 V at ss 0 C and -0.20 V at
+* sf 70 C. The long stack keeps the detector's own current, which the pump must supply,
+* small: 27 nA flows into VRES in all at -0.2 V at ff 70 C, 0.65 V.
 xdp0 DP1 VSS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdp1 DP2 VSS DP1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdp2 DP3 VSS DP2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -96,6 +89,9 @@ xgib1 GINBB GINB VDD VSS inv
 * clock phase while the detector still asks for charge.
 xflya PA NA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 xflyb PB NB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+
+* pump switches
+* Every nfet with its source or body on VRES needs an isolated p-well (deep n-well) in layout.
 * Every pump switch is an nfet driven between VDD and VRES. Cross-coupled pfets to ground
 * settled with both nodes swinging from VRES to VRES + VDD, where neither turns on, and a
 * transfer nfet gated by the other node stalled with 0.2 V on its gate.
