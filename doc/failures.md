@@ -76,6 +76,12 @@ ones on the position).
   (0.65 V), but at -258.3 mV at ss 0 C, where the window wants about -0.23 V. Nominal
   snm_half_mv at the rail's lowest level in the write is 131.1 at tt, 116.0 at fs 0 C,
   106.8 at ss 0 C and 136.3 at sf 70 C. Open: the replica's pfet stack at slow pMOS.
+- **The rail's level spreads from sample to sample, and row 2 misses.** `snm` with 4
+  samples took the rail's lowest level in the write from -202.7 to -240.7 mV at tt (sigma
+  15.6 mV) and from -276.8 to -301.5 mV at fs 0 C, and snm_half_mv at mean minus 3 sigma
+  was 82.5 mV at tt (112.4 to 146.2) and 75.4 mV at fs 0 C (95.1 to 117.7). The detector's
+  own mismatch and the pump's steps of 10 to 25 mV both add to the spread. Open: a finer
+  pump step, or a detector with more devices.
 - **The write at fs 0 C misses row 3.** `write` with 4 samples at fs 0 C gave margin_mv
   -8.3, 11.5 and 31.6 mV, and one sample wrote no 1 at any code. At tt it gave 46.4 to
   82.4 mV (mean minus 3 sigma 18.4 mV). The trimmed pulse at code 0 is far shorter than the
