@@ -80,7 +80,7 @@ ones on the position).
   samples took the rail's lowest level in the write from -202.7 to -240.7 mV at tt (sigma
   15.6 mV) and from -276.8 to -301.5 mV at fs 0 C, and snm_half_mv at mean minus 3 sigma
   was 82.5 mV at tt (112.4 to 146.2) and 75.4 mV at fs 0 C (95.1 to 117.7). The detector's
-  own mismatch and the pump's steps of 10 to 25 mV both add to the spread. Open: a finer
+  own mismatch and the pump's ripple both add to the spread. Open: a finer
   pump step, or a detector with more devices.
 - **The write at fs 0 C misses row 3.** `write` with 4 samples at fs 0 C gave margin_mv
   -8.3, 11.5 and 31.6 mV, and one sample wrote no 1 at any code. At tt it gave 46.4 to
