@@ -407,11 +407,14 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        than the window wants. The write at fs 0 C gets the trimmed pulse, not the
        window's 3.0 us, and misses row 3. Both open (Design failures, Write assist).
      - ``march`` at tt, 0.6 V, 1 MHz: 0 errors at trim code 0, separation 604.0 mV,
-       2.40 pJ a pair (2.58 with the boost), 26.7 nA standby. ``window`` with
+       2.40 pJ a pair (2.58 with the boost), 26.7 nA standby. ``march`` at fs 0 C,
+       0.55 V, 250 kHz: 0 errors at trim code 0, separation 504.3 mV, 328.9 nA
+       standby. ``window`` with
        ``assist=2``, all ones: level -222.8 mV at tt, -307.9 at fs 0 C, -258.3 at
        ss 0 C, -195.0 at sf 70 C, -231.3 at ff 70 C 0.65 V before a write, and
        -245.9, -306.6, -224.2, -172.8 and -229.3 mV four cycles after it.
-       ``snm`` nominal: 131.1 mV at tt, 116.0 at fs 0 C.
+       ``snm`` nominal: 131.1 mV at tt, 116.0 at fs 0 C, and with 4 samples 82.5
+       and 75.4 mV at mean minus 3 sigma.
        ``write`` with 4 samples: 46.4 to 82.4 mV at tt, -8.3 to 31.6 mV and one
        sample without a write at fs 0 C.
 
