@@ -414,7 +414,8 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        ss 0 C, -195.0 at sf 70 C, -231.3 at ff 70 C 0.65 V before a write, and
        -245.9, -306.6, -224.2, -172.8 and -229.3 mV four cycles after it.
        ``snm`` nominal: 131.1 mV at tt, 116.0 at fs 0 C, and with 4 samples 82.5
-       and 75.4 mV at mean minus 3 sigma.
+       and 75.4 mV at mean minus 3 sigma (nominal 106.7 mV at ss 0 C, 128.8 at
+       ff 70 C). Nominal ``write`` at sf 70 C: 87.3 mV at trim code 0.
        ``write`` with 4 samples: 46.4 to 82.4 mV at tt, -8.3 to 31.6 mV and one
        sample without a write at fs 0 C.
 

@@ -119,7 +119,7 @@ ones on the position).
 - **The line-sensed kick fired late at sf 0 C and the boost was short with a 10 x 10 um capacitor.** Fix: the header opens at the pulse start, the kick is timed on the header gate, and the capacitor is 16 x 16 um.
 - **Column half-select SNM collapsed with the boosted WWL (2.4 mV at tt).** MAW ties Q to X, whose junction leakage pulls a stored 1 down, and only the minimum nfet_01v8 MNN held Q high. Fix: MNN is nfet_01v8_lvt 2/0.5 (92.8 mV at tt). Still 0 mV at fs 0 C, open.
 - **A read word line without the kick reached only 0.25 V.** A boost leaf with a gate on its kick (header held on and no kick while WE is low) drove the WL line to VDD in reads, but WL5 reached 0.25 V at tt in the decoder bench and the bench failed at tt, ss, sf and fs. The row mux passes VDD poorly: its pfet_01v8 at L = 0.5 um has little overdrive with its source at VDD, and its nfet_01v8_lvt stops a threshold below VDD. The kick gives the pfet its drive. The gated leaf was withdrawn and WL stays boosted in reads. Open: a read without the boost needs a row mux that passes VDD and still holds off a boosted line.
-- **Write of 1 fails at sf 70 C, 0.55 V.** No trim code writes a 1 in the write bench. QF must rise through MPB, a pfet_01v8 at slow pMOS, before the loop closes. Open.
+- **Write of 1 fails at sf 70 C, 0.55 V.** No trim code writes a 1 in the write bench. QF must rise through MPB, a pfet_01v8 at slow pMOS, before the loop closes. With the regulated VSSA rail in place of the WWL boost, the nominal `write` at sf 70 C writes at trim code 0 with margin_mv 87.3 mV; not yet run with samples.
 
 ## Timing
 
