@@ -290,21 +290,25 @@ xload_wwlb_idle_stack NL4 VDD ROWB ROW VDD VSS tgate
 
 * dummy word line, charged through a row mux from VDD
 * The time constant is twice a real word line's (estimate), because the margin inverter trips
-* low at sf and must still fire after a real word line has reached 90 percent. A mux held on in
-* series halves the load that gives it, and the charge with it.
+* low at sf and must still fire after a real word line has reached 90 percent. Three muxes held
+* on in series carry it with 25 fF in place of 120 fF.
 xwl VDD WLD1 ROW ROWB VDD VSS tgate
-xwl_series WLD1 WLD VDD VSS VDD VSS tgate
+xwl_series0 WLD1 WLD2 VDD VSS VDD VSS tgate
+xwl_series1 WLD2 WLD3 VDD VSS VDD VSS tgate
+xwl_series2 WLD3 WLD VDD VSS VDD VSS tgate
 xwl_idle WLD VSS ROWB ROW VDD VSS tgate
-cwl WLD VSS 60f
+cwl WLD VSS 25f
 
 * A second dummy word line, four times a real one in time constant, is discharged through an
-* idle mux, the slow edge at fs 0 C. Three muxes held on in series take the load to a quarter.
+* idle mux, the slow edge at fs 0 C. Five muxes held on in series carry it with 36 fF.
 xwl_fall VDD WLE ROWB ROW VDD VSS tgate
 xwl_fall_series0 WLE WLE1 VDD VSS VDD VSS tgate
 xwl_fall_series1 WLE1 WLE2 VDD VSS VDD VSS tgate
 xwl_fall_series2 WLE2 WLE3 VDD VSS VDD VSS tgate
-xwl_fall_idle WLE3 VSS ROW ROWB VDD VSS tgate
-cwl_fall WLE VSS 66f
+xwl_fall_series3 WLE3 WLE4 VDD VSS VDD VSS tgate
+xwl_fall_series4 WLE4 WLE5 VDD VSS VDD VSS tgate
+xwl_fall_idle WLE5 VSS ROW ROWB VDD VSS tgate
+cwl_fall WLE VSS 36f
 
 * margin stage, high once the first dummy is up and the second is down
 xmargin WLD M1 VDD VSS inv

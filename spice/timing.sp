@@ -25,21 +25,20 @@ xfd3 D3 CK DQ3 DQB3 VDD VSS dff
 * ending event never comes (RBL stuck high, replica stuck) ends at the next edge.
 * The stage runs at the code-7 current. At full current the clear lasted 25 ns at sf 70 C,
 * too short for the slow pMOS of the latches, and a read latch set at power-up never cleared.
-xclrd CK CKS VSS VSS VSS VSS VSS VDD VSS delay_stage
+xclrd CK CKS VSS VSS VSS VSS VSS VDD VDD VSS delay_stage
 xclrn CKS CKSB VDD VSS inv
 xclr CK CKSB CLRN VDD VSS nand2
 xclr1 CLRN CLRP VDD VSS inv
 xclr2 CLRP CLRB VDD VSS inv_x4
 
 * idle once RP, WP, WE and the replica word line are down
-* Two full-current stages after RP and WP cover the fall of the row word line, which nothing
-* here senses (205 ns after RP at ss 0 C). They delay only the rising edge, so a new access
-* closes the hold at once.
+* One stage on the TRIM0 and TRIM1 weights alone, with the base device off, covers the fall of
+* the row word line, which nothing here senses (205 ns after RP at ss 0 C). It takes 305 ns
+* there. It delays only the rising edge, so a new access closes the hold at once.
 xidle0 RP WP IDLE0 VDD VSS nor2
-xidled0 IDLE0 IDLE1 VDD VDD VDD VDD VDD VDD VSS delay_stage
-xidled1 IDLE1 IDLE2 VDD VDD VDD VDD VDD VDD VSS delay_stage
+xidled0 IDLE0 IDLE1 VSS VDD VSS VDD VSS VSS VDD VSS delay_stage
 xwprn WPR WPRN VDD VSS inv
-xhold IDLE2 WPRN WEN1 HOLD VDD VSS nand3
+xhold IDLE1 WPRN WEN1 HOLD VDD VSS nand3
 xopen HOLD OPEN VDD VSS inv_x4
 
 * address hold
@@ -164,8 +163,8 @@ xk12 TRIM1 TRIM2 K12 VDD VSS nor2
 * trimmed delay line, two stages for the read and the write alike
 * The write replica already waits for the data cells' own word-line edge, so two stages of
 * guard fit the write into 80 % of the 250 kHz cycle at ss 0 C (six did not).
-xline1 LIN L1 K2 K0 K02 K1 K12 VDD VSS delay_stage
-xline2 L1 L2 K2 K0 K02 K1 K12 VDD VSS delay_stage
+xline1 LIN L1 K2 K0 K02 K1 K12 VDD VDD VSS delay_stage
+xline2 L1 L2 K2 K0 K02 K1 K12 VDD VDD VSS delay_stage
 
 * sense enable, held until the access latch clears
 xsae L2 ACTP RDQ SAEB VDD VSS nand3
@@ -177,21 +176,16 @@ xsd1 SD1 SD2 VDD VSS inv
 xsd2 SD2 RSTRB VDD VSS inv
 xendr RSTRB RPQ ENDR VDD VSS nor2
 
-* write floor, six stages at the mid-code current whatever the trim
-xfl1 WEP F1 VSS VDD VSS VDD VSS VDD VSS delay_stage
-xfl2 F1 F2 VSS VDD VSS VDD VSS VDD VSS delay_stage
-xfl3 F2 F3 VSS VDD VSS VDD VSS VDD VSS delay_stage
-xfl4 F3 F4 VSS VDD VSS VDD VSS VDD VSS delay_stage
-xfl5 F4 F5 VSS VDD VSS VDD VSS VDD VSS delay_stage
-xfl6 F5 F6 VSS VDD VSS VDD VSS VDD VSS delay_stage
-xwend L2 F6 WENDB VDD VSS nand2
+* write floor, whatever the trim
+* A stage on the TRIM0 weight alone and one at the code-7 current give 280 ns at tt and
+* 1.09 us at ss 0 C, close to the 334 ns and 1.10 us of the six mid-code stages they replace.
+xfl1 WEP F1 VSS VDD VSS VSS VSS VSS VDD VSS delay_stage
+xfl2 F1 F2 VSS VSS VSS VSS VSS VDD VDD VSS delay_stage
+xwend L2 F2 WENDB VDD VSS nand2
 
-* write end: WE falls three full-current stages after WP, so WL and WWL are down first
+* write end: WE falls once WP has ended and the replica's word line is down, so WWL is too
 xwen WENDB WEND VDD VSS inv
-xwg1 WEND G1 VDD VDD VDD VDD VDD VDD VSS delay_stage
-xwg2 G1 G2 VDD VDD VDD VDD VDD VDD VSS delay_stage
-xwg3 G2 G3 VDD VDD VDD VDD VDD VDD VSS delay_stage
-xwg3n G3 RSTWB VDD VSS inv
+xwrst WEND WPRN RSTWB VDD VSS nand2
 xendw RSTWB WEP ENDW VDD VSS nor2
 
 .ends timing
