@@ -177,8 +177,8 @@ xsd2 SD2 RSTRB VDD VSS inv
 xendr RSTRB RPQ ENDR VDD VSS nor2
 
 * write floor, whatever the trim
-* A stage on the TRIM0 weight alone and one at the code-7 current give 280 ns at tt and
-* 1.09 us at ss 0 C, close to the 334 ns and 1.10 us of the six mid-code stages they replace.
+* A stage on the TRIM0 weight alone, then one at the code-7 current, give 280 ns at tt and
+* 1.09 us at ss 0 C. Low-current stages make the floor for two stage charges instead of six.
 xfl1 WEP F1 VSS VDD VSS VSS VSS VSS VDD VSS delay_stage
 xfl2 F1 F2 VSS VSS VSS VSS VSS VDD VDD VSS delay_stage
 xwend L2 F2 WENDB VDD VSS nand2
