@@ -322,7 +322,13 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        of which boost leaves 0.84, delay stages 0.41, dummy decode 0.16, other
        timing 0.48, other decoder 0.29, column 0.28, array 0.04. After the timing
        and column changes of findings 16, 17 and 23, 2.58 pJ in the CI run's
-       ``march`` at tt. Row 5 is pending.
+       ``march`` at tt. A stage at half the starving current with a 19 fF load,
+       ten stage firings a pair instead of 19, and dummy lines of 25 and 36 fF
+       (Design failures, Timing and Decoder): ``make energy`` gives 2.25 pJ, of
+       which boost leaves 0.83, delay stages 0.10 (0.38 before), dummy decode
+       0.12 (0.15), other timing 0.55 (0.55), other decoder 0.31, column 0.30,
+       array 0.04. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, energy_pair_pj 2.25.
+       Row 5 is pending.
    * - 15. The access latch's set pulse came from delay stages whose delay
        depends on their history, under solver settings that changed answers.
      - blocks row 1 (function_tt)
