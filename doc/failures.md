@@ -87,7 +87,7 @@ window).
 - **Writes of 0 lost in the pattern at tt 0.6 V 1 MHz.** In the first pattern pass the writes of rows 4, 5, 8 and 9 (cycles 41, 43, 49, 51) raised PCHB to 0.46 V, and it fell back to 0 within about 50 ns while WE stayed high. The access latch was set and cleared again, the precharge stayed on against the write driver, BL0 reached only 0.53 V, and the cells kept their 1s (12 errors). A run that differed only in the probe cycles gave 2 errors, so the race was marginal. Cause, from a 52-cycle run with the timing block's nodes saved: DND, two delay stages after DONE, started to rise about 25 ns early in those cycles, because a delay stage's delay depends on its recent history. The set pulse DP held SETAB low for about 16 ns instead of 40, and the latch fell back before it regenerated. Fix: DP is held until the access latch's feedback side ACTB has fallen and the read or write latch has flipped, and a small latch (ACK) then ends it until DONE falls. The timing bench at tt and the march at tt, 0.6 V, 1 MHz now give 0 errors.
 - **Accesses at ss 0 C, 0.55 V spilled into the next cycle.** In the write bench WE rose 940 ns after CLK and the boosted WWL stayed up until 4.2 us after it, so the write of cycle 0 completed only in cycle 1 and the write of cycle 1 was lost. The crossing run of `timing` at 250 kHz found no end of the writes at ss 0 C and sf 0 C. Cause, from the timing bench at ss 0 C, 0.55 V, code 4: WE rose 0.99 us after the clock edge, WP a full-current delay stage later at 1.28 us, the write replicas had switched at 2.44 us, and the six trimmed stages after them and the six-stage floor took WP down only at 3.92 us. WE, three stages later still, fell only when the next edge cleared it. Fix: WP starts with WE, the write's guard after the replicas is the read's two trimmed stages (L3 to L6 are gone), and WP has two drivers. The replicas now see the data lines' own word-line edge (below), so the guard no longer has to cover it. With the address hold below, `timing` at ss 0 C, 0.55 V, 250 kHz leaves 22.3 % of the cycle after the last of WL, WWL, RP, WP and SAE falls in a write at code 4 (25.4 % at code 0, 19.2 % at code 7) and 44.7 % in a read, with 0 errors. Open at code 7, which misses the fifth of the cycle by 0.8 % of it. The write bench at ss 0 C with 2 samples now writes a 1 within the cycle (margin_mv -314 and -304 mV at trim codes 0 and 2), where no sample wrote one before.
 - **The delay stages and the dummy decode drew 0.54 pJ of the 2.58 pJ pair.** `make energy` at tt, 0.6 V, 1 MHz gave the 14 delay stages 0.385 pJ, the dummy decode 0.153 pJ and the rest of the timing block 0.551 pJ. A stage draws its load's charge each time it fires, 16 fJ at 0.55 V whatever the code, and a pair fired 19: the clear and the idle pair in both cycles, the two line stages in both accesses, and in the write the six floor stages and the three before WE fell. Fix: the stage carries about half the starving current (MN1 1.0 um, MB1 1.15 um, MB2 0.85 um, the TRIM1 weights at 0.42 um and each TRIM0 weight as two 0.42/16 devices in series) and its MIM is 2.95 x 2.95 um instead of 4.5 x 4.5 um, for 8.5 fJ. One stage on its own gives 32, 42 and 58 ns at codes 0, 4 and 7 at tt (33, 46 and 64 before) and 97, 133 and 178 ns at ss 0 C (93, 137 and 184). The base device now has its own gate pin KB, so a stage can run on the weights alone. The idle hold is one stage on the TRIM0 and TRIM1 weights (305 ns at ss 0 C, 232 ns for the two full-current stages before), the write floor is one stage on the TRIM0 weight and one at the code-7 current (280 ns at tt and 1.09 us at ss 0 C, 334 ns and 1.10 us for the six mid-code stages), and WE falls on WPR (below). A pair now fires ten stages. The new floor is shorter where the old one was set by its stages' slow pMOS edges: at sf 70 C, where the floor set WP at codes 0 and 4 (322 ns, and 343 ns at code 7), WP now follows the trim at 270, 288 and 315 ns for codes 0, 4 and 7. A floor of two stages on the TRIM0 weight alone, tried to restore it, held WP at 2.14 us at every code at ss 0 C and left 12.8 % of the cycle, so it was not kept. A copy of the timing bench with each group of the timing block on its own supply (tt, 0.6 V, 1 MHz, code 0, one write and one read) gave the delay stages 104 fJ (388 fJ before) and the dummy decode 121 fJ (155 fJ), while the rest of the block stayed at 484 fJ, led by the access and pulse latches with their drivers (130 fJ), the input flops (104 fJ) and the write replicas (56 fJ). The timing bench at 0.55 V, 250 kHz gives 0 errors at the five locked corners, and at ss 0 C a write leaves 20.5 % of the cycle at code 7 (19.0 % before), 23.4 % at code 4 and 26.0 % at code 0. At tt, 0.6 V, 1 MHz it gives RP of 128, 144 and 169 ns at codes 0, 4 and 7 (134, 155 and 184 before) and WP of 206, 221 and 247 ns (211, 233 and 262), so the trim still spans about four fifths of its old range. `make energy` then gives 0.104 pJ for the delay stages, 0.119 pJ for the dummy decode and 0.545 pJ for the rest of the timing block, 2.254 pJ in all, and `march` at tt, 0.6 V, 1 MHz gives 0 errors and 2.25 pJ a pair. Open: the rest of the timing block, which the stage rework did not touch.
-- **Writes at sf 0 C still end late.** The crossing run of `timing` at sf 0 C, 0.55 V, 250 kHz ended every write, but WP was 1.82 us long at code 4, because the replicas write slowly through the slow pMOS and wait for the data lines' 439 ns word-line edge, and WE fell three full-current stages (0.78 us) after WP. WL, WWL and WP were down with 13.9 % of the cycle left at code 4 (15.2 % at code 0, 12.4 % at code 7), and at codes 4 and 7 PCHB returned just after the next edge (22 faults). Fix: WE now falls once WP has ended and the replicas' word line WPR is down, and the three stages are gone. The same crossing run now gives 0 faults, with WP 1.74 us long at code 4 and 16.7 % of the cycle left (17.8 % at code 0, 15.4 % at code 7). WE still falls 0.92 us after WP there, because WPRN must rise through a slow pMOS once WPR is low. Reads leave 34 to 37 %. Open: writes at sf 0 C leave less than a fifth of the cycle.
+- **Writes at sf 0 C still end late.** The crossing run of `timing` at sf 0 C, 0.55 V, 250 kHz ended every write, but WP was 1.82 us long at code 4, because the replicas write slowly through the slow pMOS and wait for the data lines' 439 ns word-line edge, and WE fell three full-current stages (0.78 us) after WP. WL, WWL and WP were down with 13.9 % of the cycle left at code 4 (15.2 % at code 0, 12.4 % at code 7), and at codes 4 and 7 PCHB returned just after the next edge (22 faults). Fix: WE now falls once WP has ended and the replicas' word line WPR is down, and the three stages are gone. The same crossing run now gives 0 faults, with WP 1.74 us long at code 4 and 16.7 % of the cycle left (17.8 % at code 0, 15.4 % at code 7). WE still falls 0.92 us after WP there, because WPRN must rise through a slow pMOS once WPR is low. Reads leave 34 to 37 %. The crossing at ss 0 C with low RC leaves 17.1 % at code 4, 18.9 % at code 0 and 14.8 % at code 7 (15.8 and 13.4 % at codes 4 and 7 before), with 0 faults. Open: writes at sf 0 C and at ss 0 C with low RC leave less than a fifth of the cycle.
 - **The write replica's word line bypassed the row mux.** The replicas took WL and WWL from their own boost leaf straight onto a 100 fF estimate, while a data cell's WWL comes from three boost leaves on the shared line LWWL through three pfet row muxes (boost_mux), which settle in 439 ns at sf 0 C, so WP could end before the data cell's write. Fix: the replicas' line is one third of a position, as each of its three leaves sees it: a boost leaf driven from WP by its own inv_x4, a line with one open and three idle boost_mux and 4.2 fF, and 58 fF behind the open mux (a third of 64 cells at 2.3 fF and 49.5 fF of wire, less the replicas' own pins). In a copy of the timing bench that saved the replicas' line, at ss 0 C and code 4, it rose within 1 ns of the data line WWL1 (1323 and 1324 ns after the clock edge) and fell 6 ns before it.
 - **The clock-edge clear was too short at sf 70 C.** At full current its delay stage gave a clear of 25 ns, in which the read latch's slow pMOS raised RPQB only to 0.35 V, so a read latch left set by the operating point never cleared. With the address hold below, RP stuck high also held the decode, and `timing` at sf 70 C, 0.55 V saw RP high at every clock edge. Fix: the clear's stage runs at the code-7 current, about twice as long, and the same run gave 0 errors.
 - **A spilled access could reach the new row.** The next-edge clear takes RP and WP down within a few gates, but the row word line follows about 205 ns later at ss 0 C, while the new address decodes in about nine gates, so a spilled access could leave the old pulse line up as the new row's mux opens. Fix: a latch behind each address flop shuts while RP, WP, WE or the replicas' word line is up, and opens again two full-current stages after RP and WP have fallen. START waits for it, and a latch (GO) set by decode-done and cleared by the clock-edge clear lets START fire once a cycle. After an access that ended in its cycle the latch is already open at the edge, so the decode gains only the latch's delay, which two more skew inverters cover. Decode-done moved from 730 to 779 ns at ss 0 C, mostly because the clear of GO now sets START at ss and fs. A copy of the timing bench at ss 0 C, 0.55 V and 400 kHz, with the write of row 9 followed by a read of row 6, shows it: the old write's WL9 and WWL1 fell 507 and 558 ns after the next edge, the new address reached the decoder at 748 ns, and WL6 rose only with its own read at 1776 ns. Without the hold the address changed at 125 ns and WL6 rose at 366 ns, before WWL1 fell at 381 ns. No project bench clocks the macro faster than its accesses.
