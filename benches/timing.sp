@@ -1,7 +1,6 @@
 sram64x4 timing block: access sequence, pulse widths and trim steps
 .include spice/timing.sp
 .include spice/decoder.sp
-.include spice/assist.sp
 .option num_threads=1
 
 * supplies and stimulus (sources at the pins through a source impedance)
@@ -50,17 +49,7 @@ rtrim2 TS2 TRIM2 10k
 
 * device under test
 xtim CLK CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 RBL
-+ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 RP WP WE PCHB SAE VDD 0 VSSAR timing
-
-* write-assist rail, so that the write replica writes as in the macro
-* Each position rail carries the QB of a mixed-data position (32 cells at about 9 fF) and
-* 20 fF of wire.
-xassist CLK WE CS0 CS1 CS2 CS3 VSSA0 VSSA1 VSSA2 VSSA3 VSSAR VDD 0 write_assist
-cvssa0 VSSA0 0 310f
-cvssa1 VSSA1 0 310f
-cvssa2 VSSA2 0 310f
-cvssa3 VSSA3 0 310f
-.ic v(xassist.vres)=-0.25
++ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 RP WP WE PCHB SAE VDD 0 0 timing
 
 * row and position decoder, so that the bench sees the word lines themselves
 xdec AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 RP WP WE
