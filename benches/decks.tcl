@@ -55,9 +55,7 @@ proc initial_conditions {cells rows columns {flat 0}} {
     for {set column 0} {$column < $columns} {incr column} {
         append text ".ic v(xdut.bl$column)={vdd}\n"
     }
-    append text ".ic v(xdut.rbl)={vdd}\n"
-    append text "* write-assist reservoir near its level; the pump and detector settle it in the first cycles\n"
-    append text ".ic v(xdut.xassist.vres)=-0.25\n\n"
+    append text ".ic v(xdut.rbl)={vdd}\n\n"
     append text "* known starting state of every cell\n"
     foreach {cell q} $cells {
         set level [expr {$q ? "{vdd}" : 0}]

@@ -104,7 +104,7 @@ save v(vdd) v(done) v(rp) v(wp) v(we) v(start) i(vdd) i(vddw)
 + v(fen0) v(fen1) v(fen2) v(fen3) v(fen4) v(fen5) v(fen6) v(fen7) v(fen8) v(fen9) v(fen10) v(fen11) v(fen12) v(fen13) v(fen14) v(fen15)
 + v(wwlb0) v(wwlb1) v(wwlb2) v(wwlb3) v(wwlb4) v(wwlb5) v(wwlb6) v(wwlb7) v(wwlb8) v(wwlb9) v(wwlb10) v(wwlb11) v(wwlb12) v(wwlb13) v(wwlb14) v(wwlb15)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(cs0) v(cs1) v(cs2) v(cs3)
-+ v(vddw) v(xdec.vbl)
++ v(vddw) v(xdec.vbl) v(xdec.vbw)
 tran 2n 14u
 
 let supply = v(vdd)[0]
@@ -277,17 +277,20 @@ while p < 4
   let p = p + 1
 end
 
-* boosted WL at the end of the read and write pulses and the peak of its boost rail; WWL
-* is not boosted and must reach its supply within a tenth of it
+* boosted levels at the end of the read and write pulses, and the peak of each boost rail
 meas tran v_rdboost find v(wl5) at=6.49u
 meas tran v_wlboost find v(wl10) at=8.69u
-meas tran v_wwltop find v(wwl2) at=8.69u
+meas tran v_wwlboost find v(wwl2) at=8.69u
 meas tran v_vbl max v(xdec.vbl) from=5u to=14u
+meas tran v_vbw max v(xdec.vbw) from=5u to=14u
 let wl_read_boost_mv = (v_rdboost - supply) * 1000
 let wl_boost_mv = (v_wlboost - supply) * 1000
-let wwl_over_mv = (v_wwltop - v(vddw)[0]) * 1000
+let wwl_boost_mv = (v_wwlboost - v(vddw)[0]) * 1000
 let rail_peak_mv = v_vbl * 1000
-if (wl_boost_mv < 200) | (wwl_over_mv < -100 * v(vddw)[0])
+if v_vbw > v_vbl
+  let rail_peak_mv = v_vbw * 1000
+end
+if (wl_boost_mv < 200) | (wwl_boost_mv < 200)
   let errors = errors + 1
 end
 
@@ -321,7 +324,7 @@ echo "wwl_settle_ns = $&wwl_settle_ns"
 echo "wwl_fall_ns = $&wwl_fall_ns"
 echo "wl_read_boost_mv = $&wl_read_boost_mv"
 echo "wl_boost_mv = $&wl_boost_mv"
-echo "wwl_over_mv = $&wwl_over_mv"
+echo "wwl_boost_mv = $&wwl_boost_mv"
 echo "rail_peak_mv = $&rail_peak_mv"
 echo "idd_decoder_na = $&idd"
 echo "missing_measures = $&missing"

@@ -4,8 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# supply groups, with the instances of timing and decoder that sit on each; the write-assist
-# rail block joins the boost group at the top level
+# supply groups, with the instances of timing and decoder that sit on each
 set timing_groups {
     VDDBOOST {xwpr}
     VDDDELAY {xclrd xidled[0-1] xline[1-2] xfl[1-6] xwg[1-3]}
@@ -102,7 +101,6 @@ proc split_top {text} {
             }
             xarray { set line [replace_nodes $line {VDD VDDARRAY}] }
             xcolumn { set line [replace_nodes $line {VDD VDDCOLUMN}] }
-            xassist { set line [replace_nodes $line {VDD VDDBOOST}] }
         }
         lappend out $line
     }

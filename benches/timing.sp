@@ -49,7 +49,7 @@ rtrim2 TS2 TRIM2 10k
 
 * device under test
 xtim CLK CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 RBL
-+ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 RP WP WE PCHB SAE VDD 0 0 timing
++ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 RP WP WE PCHB SAE VDD 0 timing
 
 * row and position decoder, so that the bench sees the word lines themselves
 xdec AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 RP WP WE

@@ -1,35 +1,24 @@
 sram64x4 write-assist window: a written cell, its position's VSSA rail and a write-half-selected cell
 
 .option num_threads=1
-.include spice/assist.sp
 
 * assist: 0 boosted WL and WWL as landed, 1 negative VSSA rail at -depth (V) with unboosted
-* word lines, 2 the macro's own rail block (spice/assist.sp) with unboosted word lines. data: the other 63 cells of the written position store all zeros (0), mixed (1)
+* word lines. data: the other 63 cells of the written position store all zeros (0), mixed (1)
 * or all ones (2). variant: 0 the landed cell, 1 the sized cell below (maw_w, maw_l, mna_w).
 * search: 0 leaves out the WWL search, for SNM samples beyond the write's count.
 .param assist=1 depth=0.25 data=1 tpulse=2.5u variant=0 maw_w=1 maw_l=0.5 mna_w=1 search=1
 
-* The rail block needs clock cycles to reach its level, so its write waits ten cycles of
-* period. After the write the clock runs four more cycles, then stops for the standby window.
-.param period=4u block={assist > 1.5 ? 1 : 0}
-.param tpre={block > 0.5 ? 10*period : 0.1u}
-
 * write sequence: WWLB falls at t0, WL and WWL are up from t1 to t2, the rail returns at t3
-.param tedge=40n t0={tpre} t1={t0+100n} t2={t1+tpulse} t3={t2+60n} judge={t2+0.7u}
-.param tclock={block > 0.5 ? t0 + 5*period : 1} tstop={block > 0.5 ? tclock + 20u : t2+0.8u}
+.param tedge=40n t0=0.1u t1={t0+100n} t2={t1+tpulse} t3={t2+60n} judge={t2+0.7u} tstop={t2+0.8u}
 .param low_data={data > 0.5 ? vdd : 0} high_data={data > 1.5 ? vdd : 0}
 .csparam vsup={vdd}
 .csparam assist={assist}
 .csparam variant={variant}
 .csparam search={search}
-.csparam block={block}
 .csparam t1={t1}
 .csparam t2={t2}
 .csparam judge={judge}
 .csparam tstop={tstop}
-.csparam t0={t0}
-.csparam tclock={tclock}
-.csparam period={period}
 
 * Sizing attempts, bench-local, with the landed cell's sizes as defaults. variant 1 selects
 * this cell in place of the landed one, for the written and the half-selected cell alike.
@@ -120,7 +109,6 @@ cwl WL 0 60f
 * Regulated rail, tied to ground for the boosted candidate. The regulator is a stand-in:
 * the level behind 20 kOhm, which tops up a 5 pF reservoir between writes.
 rtie VSSA 0 {assist < 0.5 ? 1 : 1e12}
-rstand VSSA VSSA_STAND {assist > 1.5 ? 1e12 : 1}
 vreg reg_src 0 {-depth}
 rreg reg_src VRES 20k
 xreservoir VRES 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
@@ -143,28 +131,12 @@ vgnd_in gnd_src 0 pwl(0 {-depth} {t0} {-depth} {t0+tedge} {rail_high} {t3+30n} {
 + {t3+30n+tedge} {-depth})
 rgnd_in gnd_src GND_IN 1k
 xgnd_drive GND_IN GND_GATE VDD_RAIL VRES inv_x4
-xgnd_switch VSSA_STAND GND_GATE 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xgnd_switch VSSA GND_GATE 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 vcon_in con_src 0 pwl(0 {vdd} {t0+30n} {vdd} {t0+30n+tedge} {rail_low} {t3} {rail_low} {t3+tedge} {vdd})
 rcon_in con_src CON_IN 1k
 xcon_drive CON_IN CON_GATE VDD_RAIL VRES inv_x4
-xcon_switch VSSA_STAND CON_GATE VRES 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xcon_switch VSSA CON_GATE VRES 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 .ic v(VSSA)=0 v(GND_GATE)={vdd} v(CON_GATE)={-depth}
-
-* The macro's rail block on the written position (CS0) with its own supply, so that its
-* standby current can be read. WE spans the write as in the macro, from WWLB falling to
-* 60 ns after WL and WWL.
-vvdd_block VDD_BLOCK 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2-tedge} {period})
-vclk_gate clk_gate 0 pwl(0 1 {tclock} 1 {tclock+1n} 0)
-bclk clk_drive 0 v = v(clk_src)*v(clk_gate)
-rclk clk_drive CLK 1k
-vblock_we block_we_src 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd} {t3} {vdd} {t3+tedge} 0)
-rblock_we block_we_src BLOCK_WE 1k
-xassist CLK BLOCK_WE VDD_BLOCK 0 0 0 VSSA_BLOCK NC_VSSA1 NC_VSSA2 NC_VSSA3 NC_VSSAR VDD_BLOCK 0 write_assist
-rblock VSSA VSSA_BLOCK {assist > 1.5 ? 1 : 1e12}
-.ic v(xassist.vres)={-depth}
-* tied for the butterflies, which take the rail's level from a source
-rtie_block xassist.vres 0 1e15
 
 * Bit lines as the column drives them in the write: precharge off, column select on, the
 * written cell's line forced to 1 and a neighbour's to 0
@@ -235,7 +207,7 @@ if assist eq 0
   alter rboosted = 1
   save v(wl) v(wwl) v(vssa) v(bl_low) v(bl_high) v(judged_q) v(vdd) v(vdd_boost) v(pbl_src) v(pbw_src) v(wwlb_src) v(pchb_src) v(we_src) v(cs_src) i(vvdd) i(vvdd_boost) i(vpbl) i(vpbw) i(vwwlb) i(vpchb) i(vwe) i(vcs)
 else
-  save v(wl) v(wwl) v(vssa) v(vres) v(bl_low) v(bl_high) v(judged_q) v(vdd) v(vdd_rail) v(reg_src) v(wl_src) v(wwl_drive) v(wwlb_src) v(pchb_src) v(we_src) v(cs_src) v(gnd_src) v(con_src) i(vvdd) i(vvdd_rail) i(vreg) i(vwl) i(vwwl_meter) i(vwwlb) i(vpchb) i(vwe) i(vcs) i(vgnd_in) i(vcon_in) v(xassist.vres) v(vdd_block) i(vvdd_block)
+  save v(wl) v(wwl) v(vssa) v(vres) v(bl_low) v(bl_high) v(judged_q) v(vdd) v(vdd_rail) v(reg_src) v(wl_src) v(wwl_drive) v(wwlb_src) v(pchb_src) v(we_src) v(cs_src) v(gnd_src) v(con_src) i(vvdd) i(vvdd_rail) i(vreg) i(vwl) i(vwwl_meter) i(vwwlb) i(vpchb) i(vwe) i(vcs) i(vgnd_in) i(vcon_in)
 end
 tran 2n $&tstop 0 $&longest_step uic
 
@@ -246,10 +218,6 @@ if assist eq 0
 else
   let power = -v(vdd)*i(vvdd) - v(vdd_rail)*i(vvdd_rail) - v(wl_src)*i(vwl) + v(wwl_drive)*i(vwwl_meter) - v(wwlb_src)*i(vwwlb) - v(pchb_src)*i(vpchb) - v(we_src)*i(vwe) - v(cs_src)*i(vcs) - v(gnd_src)*i(vgnd_in) - v(con_src)*i(vcon_in)
   let rail_power = -v(reg_src)*i(vreg)
-  if block eq 1
-    let power = power - v(vdd_block)*i(vvdd_block)
-    let rail_power = 0*power
-  end
 end
 
 * A failed meas keeps its old value, so each starts from an impossible level.
@@ -272,37 +240,6 @@ meas tran high_level find v(bl_high) at=$&bl_time
 meas tran q_nominal find v(judged_q) at=$&judge
 meas tran energy integ power from=0 to=$&tstop
 meas tran rail_energy integ rail_power from=0 to=$&tstop
-* rail block: level before the write, after it, after four more cycles, and standby
-if block eq 1
-  let level_before = 1000
-  let level_judge = 1000
-  let level_clock = 1000
-  let level_end = 1000
-  let standby = -1
-  let wait_time = t0 - 10n
-  let standby_from = tstop - 10u
-  meas tran level_before find v(xassist.vres) at=$&wait_time
-  meas tran level_judge find v(xassist.vres) at=$&judge
-  meas tran level_clock find v(xassist.vres) at=$&tclock
-  let end_time = tstop - 10n
-  meas tran level_end find v(xassist.vres) at=$&end_time
-  meas tran standby avg i(vvdd_block) from=$&standby_from to=$&tstop
-  if (level_before lt 100) & (level_judge lt 100) & (level_clock lt 100) & (level_end lt 100) & (standby ne -1)
-    let rail_level_mv = 1000*level_before
-    let rail_after_mv = 1000*level_judge
-    let rail_recovered_mv = 1000*level_clock
-    let rail_standby_end_mv = 1000*level_end
-    let block_standby_na = -1e9*standby
-    echo "rail_level_mv = $&rail_level_mv"
-    echo "rail_after_mv = $&rail_after_mv"
-    echo "rail_recovered_mv = $&rail_recovered_mv"
-    echo "rail_standby_end_mv = $&rail_standby_end_mv"
-    echo "block_standby_na = $&block_standby_na"
-  else
-    echo "a measure of the rail block failed"
-  end
-end
-
 let nominal_broken = (wl_peak lt -100) + (wwl_peak lt -100) + (vssa_low gt 100) + (low_level lt -100) + (high_level lt -100) + (q_nominal lt -100) + (energy lt -100) + (rail_energy lt -100) + (vssa_high lt -100)
 set nominal_broken = "$&nominal_broken"
 set wl_level = "$&wl_peak"
@@ -446,7 +383,6 @@ end
 * position's rail at ground), column half-select (WWL up, loop through MNN, the written
 * position's rail) with its bit line written to 0 and to 1
 set vs = "$&vsup"
-alter rtie_block = 1
 let sweep_step = vsup/275
 set sweep_step = "$&sweep_step"
 set half = xhalf

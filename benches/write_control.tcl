@@ -25,6 +25,10 @@ bjudged judged_q 0 v = [join $terms "\n+ + "]
 # if Q has reached 80 % of the supply by then, which leaves out cells still resolving,
 # and if WWL0 is low at both ends of its window, so that a pulse which overruns the
 # cycle (ss 0 C) is a failed write and the peak always belongs to the write judged.
+#
+# The boost leaves' kick does not fire at low VDDW: at tt, 385 mV of VDDW gave a WWL
+# peak of 198 mV and 468 mV gave 782 mV. WWL levels in that gap cannot be set, and a
+# search that ends there says so with a wide bracket.
 proc write_control {probes steps {floor_fraction 0.4} {resolution 0.010}} {
     set last_cycle [expr {$probes + $steps - 1}]
     return "let written_level = 0.8*supply

@@ -415,26 +415,6 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        increase in the decoder (0.309 pJ), column (0.296) and array (0.050). Nominal ``snm`` falls by 8.5 mV at fs 0 C and 8.2 mV at ff
        70 C, because a written 0 now sits lower (Design failures, Column and sense
        amplifier).
-   * - 24. The regulated rail built into the macro: its level comes from a replica of
-       inverter A (24 stacked MPA-like pfets against 14 MNA-like nfets on the
-       reservoir), and a pump clocked by CLK runs only while the replica finds the
-       reservoir too shallow. WWL is no longer boosted, WL still is.
-     - rows 2, 3 and 6
-     - The level follows the corner except at ss 0 C, where it sits 30 mV deeper
-       than the window wants. The write at fs 0 C gets the trimmed pulse, not the
-       window's 3.0 us, and misses row 3. Both open (Design failures, Write assist).
-     - ``march`` at tt, 0.6 V, 1 MHz: 0 errors at trim code 0, separation 604.0 mV,
-       2.40 pJ a pair (2.58 with the boost), 26.7 nA standby. ``march`` at fs 0 C,
-       0.55 V, 250 kHz: 0 errors at trim code 0, separation 504.3 mV, 328.9 nA
-       standby. ``window`` with
-       ``assist=2``, all ones: level -222.8 mV at tt, -307.9 at fs 0 C, -258.3 at
-       ss 0 C, -195.0 at sf 70 C, -231.3 at ff 70 C 0.65 V before a write, and
-       -245.9, -306.6, -224.2, -172.8 and -229.3 mV four cycles after it.
-       ``snm`` nominal: 131.1 mV at tt, 116.0 at fs 0 C, and with 4 samples 82.5
-       and 75.4 mV at mean minus 3 sigma (nominal 106.7 mV at ss 0 C, 128.8 at
-       ff 70 C). Nominal ``write`` at sf 70 C: 87.3 mV at trim code 0.
-       ``write`` with 4 samples: 46.4 to 82.4 mV at tt, -8.3 to 31.6 mV and one
-       sample without a write at fs 0 C.
 
 Write-assist window
 -------------------
@@ -461,11 +441,7 @@ cell, all from the schematic, and its parameters come through ``--at``.
    * - ``assist``
      - 0 is the landed design, with WL from one boost leaf (60 fF of line), WWL from
        three boost leaves sharing 195 fF, and VSSA tied to VSS. 1 is a negative VSSA
-       rail, with WL, WWL and WWLB at the supply through 1 kOhm and 40 ns edges. 2 puts
-       the macro's own rail block in place of the stand-in regulator, clocked with
-       ``period`` (4 us), and the write waits ten cycles for its level. It prints the
-       level before the write, after it and four cycles later, and the block's current
-       over the last 10 us of 20 us with the clock stopped (``block_standby_na``).
+       rail, with WL, WWL and WWLB at the supply through 1 kOhm and 40 ns edges.
    * - ``depth``
      - Regulated rail level below ground, in volts.
    * - ``data``

@@ -1,10 +1,9 @@
 * sram64x4 row and position decoder with word-line, footer and write drivers
 
 * Every output is a 2:1 mux between one shared pulse line and its idle rail, selected by the
-* static decode, so only the few pulse-line drivers can leak from an off pull-up. The WL line is
-* bootstrapped about 0.35 V above the supply (boost leaf) in reads and writes, because the row
-* mux passes VDD poorly without the kick. WWL stays at its supply; the write of 1 is helped by
-* the written position's negative VSSA rail instead (write_assist).
+* static decode, so only the few pulse-line drivers can leak from an off pull-up. The WL and WWL
+* lines are bootstrapped about 0.35 V above their supply (boost leaf), in reads and writes alike,
+* so that a write of 1 takes Q close to the bit line through MAR and MAW.
 
 .subckt decoder
 + AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 RP WP WE
@@ -123,11 +122,11 @@ xline_cs0 RPWEB LCS VDD VSS inv_x4
 xline_wpb0 WP WPB VDD VSS inv_x4
 xline_wpb1 WP WPB VDD VSS inv_x4
 xline_wpb2 WP WPB VDD VSS inv_x4
-* The write word-line line runs from VDDW, so the write bench lowers WWL with VDDW. Three
-* drivers share LWWL for the 64-cell load.
-xline_wwl0 WPB LWWL VDDW VSS inv_x4
-xline_wwl1 WPB LWWL VDDW VSS inv_x4
-xline_wwl2 WPB LWWL VDDW VSS inv_x4
+* The write word-line line and its boost run from VDDW, so the write bench lowers the boosted
+* level with VDDW. Three boost leaves share LWWL and the rail VBW for the 64-cell load.
+xline_wwl0 WPB LWWL VBW VDDW VSS boost
+xline_wwl1 WPB LWWL VBW VDDW VSS boost
+xline_wwl2 WPB LWWL VBW VDDW VSS boost
 
 * pulse-line wires, 16 rows of 3.2 um or 16 columns of 4.4 um at 0.18 fF/um (estimate)
 cwire_lwl LWL VSS 9.2f
@@ -237,29 +236,25 @@ xwwlb15 LWWLB WWLB15 ROW15 ROWB15 VDD VSS tgate
 xwwlb15_idle WWLB15 WWLBH15 ROWB15 ROW15 VDD VSS tgate
 xwwlb15_idle_stack WWLBH15 VDD ROWB15 ROW15 VDD VSS tgate
 
-* position outputs, three muxes in parallel for each WWL
-xwwl0_0 LWWL WWL0 SEL0 SELB0 VDD VSS tgate
-xwwl0_1 LWWL WWL0 SEL0 SELB0 VDD VSS tgate
-xwwl0_2 LWWL WWL0 SEL0 SELB0 VDD VSS tgate
-xwwl0_idle WWL0 VSS SELB0 SEL0 VDD VSS tgate
+* position outputs, three boost_mux in parallel for each WWL
+xwwl0_0 LWWL WWL0 SEL0 SELB0 VDD VSS boost_mux
+xwwl0_1 LWWL WWL0 SEL0 SELB0 VDD VSS boost_mux
+xwwl0_2 LWWL WWL0 SEL0 SELB0 VDD VSS boost_mux
 xcs0 LCS CS0 SEL0 SELB0 VDD VSS tgate
 xcs0_idle CS0 VSS SELB0 SEL0 VDD VSS tgate
-xwwl1_0 LWWL WWL1 SEL1 SELB1 VDD VSS tgate
-xwwl1_1 LWWL WWL1 SEL1 SELB1 VDD VSS tgate
-xwwl1_2 LWWL WWL1 SEL1 SELB1 VDD VSS tgate
-xwwl1_idle WWL1 VSS SELB1 SEL1 VDD VSS tgate
+xwwl1_0 LWWL WWL1 SEL1 SELB1 VDD VSS boost_mux
+xwwl1_1 LWWL WWL1 SEL1 SELB1 VDD VSS boost_mux
+xwwl1_2 LWWL WWL1 SEL1 SELB1 VDD VSS boost_mux
 xcs1 LCS CS1 SEL1 SELB1 VDD VSS tgate
 xcs1_idle CS1 VSS SELB1 SEL1 VDD VSS tgate
-xwwl2_0 LWWL WWL2 SEL2 SELB2 VDD VSS tgate
-xwwl2_1 LWWL WWL2 SEL2 SELB2 VDD VSS tgate
-xwwl2_2 LWWL WWL2 SEL2 SELB2 VDD VSS tgate
-xwwl2_idle WWL2 VSS SELB2 SEL2 VDD VSS tgate
+xwwl2_0 LWWL WWL2 SEL2 SELB2 VDD VSS boost_mux
+xwwl2_1 LWWL WWL2 SEL2 SELB2 VDD VSS boost_mux
+xwwl2_2 LWWL WWL2 SEL2 SELB2 VDD VSS boost_mux
 xcs2 LCS CS2 SEL2 SELB2 VDD VSS tgate
 xcs2_idle CS2 VSS SELB2 SEL2 VDD VSS tgate
-xwwl3_0 LWWL WWL3 SEL3 SELB3 VDD VSS tgate
-xwwl3_1 LWWL WWL3 SEL3 SELB3 VDD VSS tgate
-xwwl3_2 LWWL WWL3 SEL3 SELB3 VDD VSS tgate
-xwwl3_idle WWL3 VSS SELB3 SEL3 VDD VSS tgate
+xwwl3_0 LWWL WWL3 SEL3 SELB3 VDD VSS boost_mux
+xwwl3_1 LWWL WWL3 SEL3 SELB3 VDD VSS boost_mux
+xwwl3_2 LWWL WWL3 SEL3 SELB3 VDD VSS boost_mux
 xcs3 LCS CS3 SEL3 SELB3 VDD VSS tgate
 xcs3_idle CS3 VSS SELB3 SEL3 VDD VSS tgate
 

@@ -1,7 +1,7 @@
 * sram64x4 timing: input flops, access sequencing, trimmed delay line, read and write replicas
 
 .subckt timing CLK CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 TRIM0 TRIM1 TRIM2 RBL
-+ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 RP WP WE PCHB SAE VDD VSS VSSAR
++ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 RP WP WE PCHB SAE VDD VSS
 
 * clock buffer
 xck0 CLK CKN VDD VSS inv
@@ -136,22 +136,20 @@ xwpo1 WPB WP VDD VSS inv_x4
 xdet RBL DET VDD VSS rbl_detect
 xlinr DET ACTP RDQ LINRB VDD VSS nand3
 
-* write replica word line, built as one of the three drivers and muxes of a WWL position
-* The replica's line takes the data lines' driver, line and mux, so WP cannot end before a
-* data cell's WWL has settled. Its inverter A sits on VSSAR, which joins the reservoir in
-* every write as the written position's rail does.
+* write replica word line, built as one of the three leaves and muxes of a WWL position
+* The replica's line takes the data lines' driver, leaf, line and mux, so WP cannot end
+* before a data cell's WWL has settled (439 ns at sf 0 C through the row mux).
 xwprb WP WPRB VDD VSS inv_x4
-xwpr WPRB LWR VDD VSS inv_x4
+xwpr WPRB LWR VBR VDD VSS boost
 * a third of the decoder's LWWL: four muxes and 4.2 fF of wire
-xwprm LWR WPR VDD VSS VDD VSS tgate
-xwprm_idle0 LWR NCR0 VSS VDD VDD VSS tgate
-xwprm_idle1 LWR NCR1 VSS VDD VDD VSS tgate
-xwprm_idle2 LWR NCR2 VSS VDD VDD VSS tgate
-xwprm_off WPR VSS VSS VDD VDD VSS tgate
+xwprm LWR WPR VDD VSS VDD VSS boost_mux
+xwprm_idle0 LWR NCR0 VSS VDD VDD VSS boost_mux
+xwprm_idle1 LWR NCR1 VSS VDD VDD VSS boost_mux
+xwprm_idle2 LWR NCR2 VSS VDD VDD VSS boost_mux
 cwprl LWR VSS 4.2f
 * a third of a WWL position line: 64 cells at 2.3 fF and 49.5 fF of wire, less the replicas' own
 cwpr WPR VSS 58f
-xwrep WPR WPR WE WEN1 VDD WDONE VDD VSS VSSAR write_replica
+xwrep WPR WPR WE WEN1 VDD WDONE VDD VSS write_replica
 xlinw WDONE WEP LINWB VDD VSS nand2
 xlin LINRB LINWB LIN VDD VSS nand2
 

@@ -12,7 +12,6 @@ C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VDDA}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=DONE}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA1 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=Q1}
@@ -22,7 +21,7 @@ T {as the data cell, source on VDDA} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNA1 L=0.5 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=QB1}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=Q1}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {as the data cell} 240 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPB1 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -76,7 +75,7 @@ T {as the data cell, source on VDDA} 1140 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNA2 L=0.5 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l41 sig_type=std_logic lab=QB2}
 C {devices/lab_pin.sym} -20 520 0 1 {name=l42 sig_type=std_logic lab=Q2}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l43 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {as the data cell} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=MPB2 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

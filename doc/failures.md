@@ -47,51 +47,6 @@ window).
   Open: no fixed level serves both 0 C corners, and a level that follows the ratio of MNA
   to MPA over process and temperature, within a few millivolts at fs 0 C, is not designed.
 
-The rail block in the macro (`spice/assist.sp`) holds a 5 pF reservoir at a level set by a
-replica of inverter A and tops it up with a clocked pump. The entries below come from its
-own decks while it was built, and from `window` with `assist=2` (schematic, 0.55 V, all
-ones on the position).
-
-- **Cross-coupled pump switches never started.** With pfets to ground gated by the other
-  flying node, both nodes settled swinging from VRES to VRES + VDD, where neither pfet turns
-  on, and the pump moved the reservoir 6 mV a cycle. Fix: every pump switch is an nfet whose
-  gate swings from VRES to VDD through a level shifter.
-- **The transfer nfet stalled.** Gated by the other flying node, it saw only about 0.2 V
-  of gate drive once its source neared the reservoir. Fix: its own level-shifted gate.
-- **The pump gave charge back.** The transfer switch closed while its flying node was
-  still at ground, and the node then fell with the reservoir on it. Fix: each plate falls
-  only after its ground switch is open and rises only after its transfer switch is open,
-  and the transfer switch closes only after the plate is down.
-- **Level shifters pumped the reservoir up.** A plain latch shifter needed weak nfets, its
-  slow flip let crossbar current run from VDD into VRES, and its output fell in 1.4 us at
-  fs 0 C. Fix: each latch nfet has a series nfet gated by the input, so the input pfets
-  meet only about 0.25 V of gate drive.
-- **Logic on VRES leaked 506 nA into the reservoir at ff 0.65 V 70 C**, more than the pump
-  delivers at 250 kHz, and the reservoir rose above ground at fs and ff. Fix: the rail
-  switches are regular-Vt nfets with gates between VSS and VDD, so only the pump's four
-  shifters sit on VRES (27 nA into VRES at -0.2 V at ff).
-- **Regular-Vt pump switches held the level at -0.18 V at fs 0 C.** Fix: lvt pump switches.
-- **The level does not follow the corner as the window needs at ss 0 C.** The reservoir
-  settles at -222.8 mV at tt, -307.9 at fs 0 C, -195.0 at sf 70 C and -231.3 at ff 70 C
-  (0.65 V), but at -258.3 mV at ss 0 C, where the window wants about -0.23 V. Nominal
-  snm_half_mv at the rail's lowest level in the write is 131.1 at tt, 116.0 at fs 0 C,
-  106.8 at ss 0 C and 136.3 at sf 70 C. Open: the replica's pfet stack at slow pMOS.
-- **The rail's level spreads from sample to sample, and row 2 misses.** `snm` with 4
-  samples took the rail's lowest level in the write from -202.7 to -240.7 mV at tt (sigma
-  15.6 mV) and from -276.8 to -301.5 mV at fs 0 C, and snm_half_mv at mean minus 3 sigma
-  was 82.5 mV at tt (112.4 to 146.2) and 75.4 mV at fs 0 C (95.1 to 117.7). The detector's
-  own mismatch and the pump's ripple both add to the spread. Open: a finer
-  pump step, or a detector with more devices.
-- **The write at fs 0 C misses row 3.** `write` with 4 samples at fs 0 C gave margin_mv
-  -8.3, 11.5 and 31.6 mV, and one sample wrote no 1 at any code. At tt it gave 46.4 to
-  82.4 mV (mean minus 3 sigma 18.4 mV). The trimmed pulse at code 0 is far shorter than the
-  3.0 us of the window table. Open.
-- **The rail joins the reservoir late at the 0 C corners.** At ss 0 C and fs 0 C the rail
-  is still within 12 mV of ground 100 ns after WE rises, through five gates and a
-  regular-Vt switch. Open, harmless to the write but not yet timed in the macro.
-- **The rail block adds standby current.** 300.9 nA at ff 0.65 V 70 C, 20 us after the
-  clock stops, mostly its lvt logic on VDD. Open, against the 3 uA of the standby row.
-
 ## Column and sense amplifier
 
 - **Sense amplifier read 1 at SN = VDD (tt, sf 0 C)** with the cross-coupled nfets stacked above the input pair, because the extra input width also loaded that node. Fix: inputs on the output nodes, latch pair on a shared tail.
@@ -119,7 +74,7 @@ ones on the position).
 - **The line-sensed kick fired late at sf 0 C and the boost was short with a 10 x 10 um capacitor.** Fix: the header opens at the pulse start, the kick is timed on the header gate, and the capacitor is 16 x 16 um.
 - **Column half-select SNM collapsed with the boosted WWL (2.4 mV at tt).** MAW ties Q to X, whose junction leakage pulls a stored 1 down, and only the minimum nfet_01v8 MNN held Q high. Fix: MNN is nfet_01v8_lvt 2/0.5 (92.8 mV at tt). Still 0 mV at fs 0 C, open.
 - **A read word line without the kick reached only 0.25 V.** A boost leaf with a gate on its kick (header held on and no kick while WE is low) drove the WL line to VDD in reads, but WL5 reached 0.25 V at tt in the decoder bench and the bench failed at tt, ss, sf and fs. The row mux passes VDD poorly: its pfet_01v8 at L = 0.5 um has little overdrive with its source at VDD, and its nfet_01v8_lvt stops a threshold below VDD. The kick gives the pfet its drive. The gated leaf was withdrawn and WL stays boosted in reads. Open: a read without the boost needs a row mux that passes VDD and still holds off a boosted line.
-- **Write of 1 fails at sf 70 C, 0.55 V.** No trim code writes a 1 in the write bench. QF must rise through MPB, a pfet_01v8 at slow pMOS, before the loop closes. With the regulated VSSA rail in place of the WWL boost, the nominal `write` at sf 70 C writes at trim code 0 with margin_mv 87.3 mV; not yet run with samples.
+- **Write of 1 fails at sf 70 C, 0.55 V.** No trim code writes a 1 in the write bench. QF must rise through MPB, a pfet_01v8 at slow pMOS, before the loop closes. Open.
 
 ## Timing
 
