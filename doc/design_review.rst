@@ -356,8 +356,8 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        for it, so a spilled access is cleared before the new row decodes.
      - ``timing`` at 0.55 V, 250 kHz, 0 errors at each corner. Time left in the cycle
        after the last of WL, WWL, RP, WP and SAE falls, write and read at code 4:
-       22.3 and 44.7 % at ss 0 C (19.2 and 41.6 % at code 7, so code 7 at ss 0 C
-       is still open), 79.6 and 85.1 % at tt,
+       22.3 and 44.7 % at ss 0 C (19.2 and 41.6 % at code 7, which the later write
+       end on the replicas' word line raised to 20.5 and 42.6 %), 79.6 and 85.1 % at tt,
        82.9 and 85.3 % at sf 70 C, 92.8 and 94.3 % at ff 70 C, 51.5 and 75.9 % at
        fs 0 C. ``march`` at ss 0 C, 0.55 V, 250 kHz: 0 errors at trim code 0, separation
        561.5 mV. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, energy_pair_pj 2.56
@@ -661,6 +661,18 @@ Such a regulator, its accuracy over process and temperature, and a 3.0 us write 
 the trimmed code are the next steps before the assist goes into the macro. Until they
 are shown, rows 2 and 3 stay pending, and the attempts at fs 0 C and ss 0 C are recorded
 in Design failures, Write assist.
+
+The regulator was then built and run in the macro: a 5 pF reservoir topped up by a
+two-phase pump from CLK, regulated on a replica of a half-selected cell's inverter A (24
+stacked MPA-like pfets against 14 MNA-like nfets), with a wide ground switch and a
+reservoir switch for each position. Alone at 0.55 V it settled at -222.8 mV at tt, -307.9
+at fs 0 C, -258.3 at ss 0 C, -195.0 at sf 70 C and -226.2 at ff 70 C, close to the window
+except at ss 0 C. With 4 samples its level spread by 15.6 mV sigma at tt, so ``snm`` gave
+82.5 mV at tt and 75.4 mV at fs 0 C at mean minus 3 sigma, and ``write`` gave 18.4 mV at
+tt, with one fs 0 C sample that wrote no 1 in the trimmed pulse. The march read every word
+right at tt (0.6 V, 1 MHz, 2.08 pJ a pair), fs 0 C and ff 70 C, but misread 9 words right
+after their writes at ss 0 C, so the rail is kept out of this revision (Design failures,
+Write assist).
 
 Solver settings
 ---------------

@@ -61,26 +61,34 @@ extraction by hand. Rows not met are in `signoff/pending` with their reasons.
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
 | function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 0 (trim code 0) | yes | CI; `march --corner tt --at fclk=1e6 --at vdd=0.6` |
-| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 603.6 / 605.4 mV | yes | same run |
-| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.58 pJ | no | same run |
-| standby_tt, tt 0.6 V 25 C | 200 nA | 20.2 nA | yes | same run |
-| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 0, 0, 0, 6, 0 | no | CI |
-| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 556.9, 561.5, 512.5, 552.4, 505.5 mV | yes | same runs |
-| standby_ff, ff 0.65 V 70 C | 3000 nA | 2516 nA | yes | CI |
-| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -298, -342, -269, -288 (28 samples that wrote), -339 mV | no | CI |
+| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 584.4 / 602.1 mV | yes | same run |
+| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.25 pJ | no | same run |
+| standby_tt, tt 0.6 V 25 C | 200 nA | 17.6 nA | yes | same run |
+| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 4, 0, 0, 10, 0 | no | CI |
+| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 542.1, 541.4, 511.7, 552.3, 500.3 mV | yes | same runs |
+| standby_ff, ff 0.65 V 70 C | 3000 nA | 2480 nA | yes | CI |
+| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -292, -344, -267, -387 (26 samples that wrote), -349 mV | no | CI |
 | snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 95.8, 120.7, 61.6, 133.5, 47.4 mV | no | CI |
 | retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | CI |
-| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 0 (trim code 0, separation 504.3 mV) | yes | CI |
+| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 4 (trim code 0, separation 493.0 mV) | no | CI |
 
-Every write of the write bench now ends within its cycle, at ss 0 C too, so every
-corner prints a margin. The bench lowers the selected WWL through the boost leaves'
-supply and prints the supply minus the WWL peak of the lowest passing write. The boosted
-word lines need 210 to 340 mV above the supply, so row 3 waits for the regulated VSSA
-assist of the window table (Design review, Write-assist window). The write bench searches
-at the trimmed code only, so the stretch row write_margin_mid prints as not measured. The
-half-select SNM fell at ff and fs with the column's leakage fix, because a written 0 now
-holds its bit line at 0 V where pMOS leakage used to lift it. At sf 70 C the first trim
-probe missed two bits and three pattern reads missed two bits each, not yet traced.
+The separation at the chosen code is now read in the pattern's first read of row 0
+position 0 after the last write, which follows a write, so it sits 7 to 17 mV below the
+old dedicated read (Design failures, Benches). The standby window starts 40 us after the
+clock stops, once the cells' read-port nodes have settled.
+
+The write bench lowers the selected WWL through the boost leaves' supply and prints the
+supply minus the WWL peak of the lowest passing write. The boosted word lines need 210 to
+390 mV above the supply, so row 3 waits for a write assist. A regulated negative VSSA rail
+was built into the macro and run by hand. It followed the corner and wrote with WWL at
+the supply, but its level spread with mismatch, it missed both rows at fs 0 C, and the
+march at ss 0 C then misread words right after their writes, so it is kept out of this
+revision (Design failures, Write assist). The write bench searches at the trimmed code
+only, so the stretch row write_margin_mid prints as not measured. The pattern errors at
+tt and sf 70 C came with the shorter write floor of the delay-stage rework and are not
+yet traced (Design failures, Timing). The standby run at ff 0.65 V, 1 MHz also read four
+words with two bits wrong, which no row judges, and the stretch march at 0.50 V, 100 kHz
+read four bits wrong where it read every word right before.
 
 ## Energy by block
 
@@ -89,46 +97,38 @@ its own supply branch (`spice/sram64x4_energy.sp`, typed out by `benches/energy.
 the top level, timing and decoder netlists), and prints the pattern energy of each branch
 per write-and-read pair. Each branch is a zero-volt source and 0.5 Ohm from the bench
 source, so their sum is the march bench's energy_pair_pj from the same kind of run. The
-groups are the five boost leaves (four in the decoder and the write replica's), the 14
-delay stages with their MIM loads, the dummy decode, the rest of the timing block, the rest
-of the decoder, the column (precharge, muxes, write drivers and sense amplifiers, which
-charge the bit lines) and the array.
+deck runs the march's own control, so its pattern and window are the march's. The groups
+are the five boost leaves (four in the decoder and the write replica's), the delay stages
+with their MIM loads, the dummy decode, the rest of the timing block, the rest of the
+decoder, the column (precharge, muxes, write drivers and sense amplifiers, which charge
+the bit lines) and the array.
 
-The table is from `signoff sim signoff/sram64x4.toml energy --corner tt --at fclk=1e6`
-(`make energy`) on the schematic, tt 0.6 V 25 C 1 MHz, once on the previous revision's
-design and once on this one. Both runs read every word right at trim code 1.
+The table is from `make energy` on the schematic, tt 0.6 V 25 C 1 MHz, before and after
+the delay-stage and dummy-decode rework of this revision. Both runs read every word right
+at trim code 0.
 
 | Block | Before (pJ) | After (pJ) |
 |---|---|---|
-| boost leaves | 0.842 | 0.844 |
-| delay stages | 0.492 | 0.407 |
-| dummy decode | 0.314 | 0.157 |
-| other timing | 0.479 | 0.476 |
-| other decoder | 0.292 | 0.289 |
-| column | 0.284 | 0.285 |
-| array | 0.043 | 0.044 |
-| sum | 2.747 | 2.500 |
-| march bench, energy_pair_pj | 2.74 (CI run) | 2.499 |
+| boost leaves | 0.847 | 0.830 |
+| delay stages | 0.385 | 0.104 |
+| dummy decode | 0.153 | 0.119 |
+| other timing | 0.551 | 0.545 |
+| other decoder | 0.302 | 0.312 |
+| column | 0.298 | 0.302 |
+| array | 0.045 | 0.042 |
+| sum | 2.580 | 2.254 |
 
-The timing block's address hold and replica word line and the column's leakage fix came
-after these runs. They moved the march's energy_pair_pj at tt to 2.58 pJ in CI, and the
-split was not run again.
-
-Two cuts were made. The dummy decode's word lines, 120 fF and 240 fF, each charged or
-discharged through one row mux in every access, are now 60 fF and 66 fF behind one and
-three held-on muxes in series, which keeps their time constants (Design failures, Decoder).
-The delay line's stages after the read tap (L3 to L6) now see L2 only in a write, so a read
-toggles two line stages instead of six. The decoder bench gave 0 errors at tt, ss, sf and
-fs and at sf 0 C after them, the timing bench 0 errors at tt, and the march at tt 0.6 V
-1 MHz 0 errors.
+A delay stage now carries about half the starving current into a 19 fF MIM load (44 fF
+before), and a pair fires ten stages instead of 19, because the write's end waits for the
+write replicas' word line in place of three stages and the floor and idle hold are shorter.
+The dummy word lines are 25 and 36 fF (60 and 66 fF before), with the same held-on muxes
+(Design failures, Timing and Decoder).
 
 The read word-line boost was tried and withdrawn, because the row mux does not pass VDD
 without it (Design failures, Word-line boost). The remaining levers are the kicks (six a
-pair, each about 0.14 pJ), the delay stages' 44 fF MIM loads, and the clocked input flops
-in the rest of the timing block. A smaller MIM load with the delay held needs about three
-times less starving current. The starving branches already sit at L = 16 um, and the
-smallest at the 0.42 um minimum width. A stage test found no nfet_01v8_lvt model at L =
-48 um, so a longer delay per farad takes stacked starving devices.
+pair, each about 0.14 pJ), which the regulated VSSA assist would replace for the WWL, the
+rest of the timing block (latches and their drivers, the input flops, the write replicas)
+and the ten bit lines that a read discharges.
 
 ## Layout
 
@@ -204,11 +204,11 @@ everything that failed is listed in `signoff/pending`.
 
 ## Use
 
-The main job, the macro writing and reading its pattern at typical (20 minutes in CI):
+The main job, the macro writing and reading its pattern at typical (21 minutes in CI):
 
     make && signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6
 
-The energy of the march pattern by block supply (about 20 minutes alone):
+The energy of the march pattern by block supply (about 25 minutes):
 
     make energy
 
@@ -224,7 +224,7 @@ configuration in `signoff/` (the macro in `sram64x4.toml`, the drawn array in
 
 | Target | What it runs |
 |---|---|
-| `make energy` | the march pattern with one supply per block group, and the energy split (about 20 minutes) |
+| `make energy` | the march pattern with one supply per block group, and the energy split (about 25 minutes) |
 | `make crossings` | the block benches (snm, decoder, column, timing) at the crossing corners of `benches/crossings.toml` |
 | `make extracted` | the march at 0.55 V 250 kHz at the five corners on the drawn array's extraction (`benches/extracted.toml`) |
 | `make layout-plot` | redraws `doc/array_layout.png` |
@@ -242,11 +242,11 @@ from earlier single runs.
 
 | Bench | Circuit | Wall time of one run in CI | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 4,000 devices, 69 cycles after a pass at trim code 0 (83 when no code passes) and 15 us of standby | 22 to 37 min at 0.55 V 250 kHz and 19 min at tt 1 MHz, six at once with small runs beside; 22 min (ff 0.65 V 1 MHz) and 46 min (tt 0.50 V 100 kHz) | 2.2 GB (2.1 GB resident after loading) |
+| march | whole macro, about 4,000 devices, 67 cycles after a pass at trim code 0 (81 when no code passes) and 45 us of standby from the clock stop | 25 to 41 min at 0.55 V 250 kHz and 21 min at tt 1 MHz, six at once with small runs beside; 23 min (ff 0.65 V 1 MHz) and 43 min (tt 0.50 V 100 kHz) | 2.2 GB (2.1 GB resident after loading) |
 | retention | whole macro, 57 cycles at 250 kHz | 18 min | 2.2 GB |
-| energy | whole macro, split supplies, as march before the shorter probes | not run in CI; 37 min beside one other macro run | 2.1 GB resident |
-| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 23 to 140 s (median 79 s at ss, 91 s at tt, 103 s at sf) | 0.8 GB |
-| snm | one cell, one boost leaf, two bit lines with their column parts | 4 to 9 s | under 0.2 GB |
+| energy | whole macro, split supplies, the march's own control | not run in CI; 25.5 min beside other runs | 2.1 GB resident |
+| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 18 to 155 s (median 80 s) | 0.8 GB |
+| snm | one cell, one boost leaf, two bit lines with their column parts | 3 to 11 s | under 0.2 GB |
 | decoder | decoder with line loads | under 30 s | under 0.5 GB |
 | timing | timing block with the decoder and replica loads | not run in CI; about 4 min alone | under 0.5 GB |
 | column | column periphery with stand-in cells | not run in CI; 8 s alone | under 0.2 GB |
@@ -257,12 +257,11 @@ The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s;
 is the transient. Every macro deck caps its step at a two-hundredth of the cycle, and the
 solver runs KLU with device bypass and gmin at 1e-15 S (Design review, Solver settings).
 The march stops after each trim probe pair and, at the first pass, moves the pattern up
-with `alter` on the pins' PWL points, which cut 14 to 17 % of its simulated time. CI
-runs up to eight benches at once. This run took 101 minutes with every row
-measured at every corner and no run stopped by an allowance, against a target of 60. The
-pattern, two separation reads and the idle cycle are 67 of the march's cycles, so fewer
-cycles alone cannot reach the target. The write runs (150, about 3.7 core-hours) and the
-late start of the 100 kHz march, which the order of the rows puts after them, set the end.
+with `alter` on the pins' PWL points. CI runs up to eight benches at once. This run took
+98 minutes with every row measured at every corner and no run stopped by an allowance,
+against a target of 60. The pattern and the idle cycle are 65 of the march's cycles, so
+fewer cycles alone cannot reach the target. The write runs (150) and the late start of the
+100 kHz march, which the order of the rows puts after them, set the end.
 
 ## Documents
 

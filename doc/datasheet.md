@@ -25,8 +25,8 @@ position rise. Both are bootstrapped about 0.37 V above VDD by a kick capacitor,
 of a cell being written to 1 rises close to the bit-line level through the two lvt access
 devices. Two write replica cells, one written 0 to 1 and one 1 to 0, time the pulse: WP
 ends once both have switched and the trimmed delay has run out, with a floor that does
-not depend on the code. WE falls three delay stages after WP, which raises WWLB, closes the
-loop of the written cell and releases the drivers.
+not depend on the code. WE falls once WP has ended and the replicas' word line is down,
+which raises WWLB, closes the loop of the written cell and releases the drivers.
 
 | Signal | Meaning |
 |---|---|
@@ -46,20 +46,20 @@ guard.
 
 | Run | RP at code 0 / 4 / 7 | WP at code 0 / 4 / 7 |
 |---|---|---|
-| `timing`, tt 0.6 V 25 C, 1 MHz | 134 / 157 / 188 ns | 333 / 399 / 487 ns |
+| `timing`, tt 0.6 V 25 C, 1 MHz | 128 / 144 / 169 ns | 206 / 221 / 247 ns |
 
 ## Figures
 
 | Figure | Condition | Value | Run |
 |---|---|---|---|
 | pattern errors | tt 0.6 V 25 C, 1 MHz | 0 of 132 bits and 33 SAE checks | `march`, tt |
-| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 603.6 mV | `march`, tt |
-| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.58 pJ | `march`, tt; by block in `make energy` |
-| standby current | tt 0.6 V 25 C | 20.2 nA, 10 us after the clock stops | `march`, tt |
-| standby current | ff 0.65 V 70 C | 2.52 uA | `march`, ff |
+| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 584.4 mV (602.1 mV at mid-code) | `march`, tt |
+| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.25 pJ | `march`, tt; by block in `make energy` |
+| standby current | tt 0.6 V 25 C | 17.6 nA, 40 us after the clock stops | `march`, tt |
+| standby current | ff 0.65 V 70 C | 2.48 uA | `march`, ff |
 | retention | tt, hold at 0.40 V | 0 errors | `retention`, tt |
 | WL and WWL boost above VDD | tt 0.6 V / sf 0.55 V 0 C | 359 / 319 mV | `decoder` |
-| write margin (supply minus WWL peak), mean minus 3 sigma of 30 samples | 0.55 V, tt / fs 0 C / ss 0 C | -298 / -339 / -342 mV | `write` |
+| write margin (supply minus WWL peak), mean minus 3 sigma of 30 samples | 0.55 V, tt / fs 0 C / ss 0 C | -292 / -349 / -344 mV | `write` |
 | half-select SNM, mean minus 3 sigma of 50 samples | 0.55 V, tt / fs 0 C | 95.8 / 47.4 mV | `snm` |
 
 These are schematic figures from the CI run of this revision, except the boost levels, which are from an earlier `decoder` run. The rows that the specification sets, with mismatch at every

@@ -46,6 +46,27 @@ window).
      to -0.235 V.
   Open: no fixed level serves both 0 C corners, and a level that follows the ratio of MNA
   to MPA over process and temperature, within a few millivolts at fs 0 C, is not designed.
+- **A regulated rail built into the macro broke the march at ss 0 C, and its SNM bench was
+  too slow for CI.** The block held a 5 pF reservoir at a level set by a replica of a
+  half-selected cell's inverter A (24 stacked MPA-like pfets against 14 MNA-like nfets on
+  the reservoir), topped up by a two-phase pump clocked from CLK, with a wide ground switch
+  and a reservoir switch for each position and for the write replicas' rail. The WWL was
+  no longer boosted. Alone, at 0.55 V and all-ones data, the reservoir settled at -222.8 mV
+  at tt, -307.9 at fs 0 C, -258.3 at ss 0 C, -195.0 at sf 70 C and -226.2 at ff 70 C, so it
+  followed the corner, but 30 mV deeper than the window wants at ss 0 C. With 4 samples,
+  `snm` gave 82.5 mV at tt and 75.4 mV at fs 0 C at mean minus 3 sigma (the level spread
+  by 15.6 mV sigma with the detector's mismatch), and `write` 18.4 mV at tt, with one fs
+  0 C sample that wrote no 1. The march at tt, 0.6 V, 1 MHz read every word right with
+  2.08 pJ a pair, and at fs 0 C and ff 70 C (0.55 V, 250 kHz) it read every word right.
+  At ss 0 C it missed two bits in 9 reads (18 errors), each a read right after the write
+  of its word, while every later read of those words was right. At sf 70 C it gave 15
+  errors and at ff 0.65 V, 1 MHz 4. Every run but the one at fs 0 C had the delay-stage
+  rework of this revision in as well, but this revision's CI march at ss 0 C, with the
+  rework and without the rail, reads every word right, so the misses come with the rail.
+  Their cause is not traced. The `snm` bench took the rail level from the block's own write
+  after ten clock cycles, 1 to 3.5 minutes a sample against 4 to 9 s, which would have
+  added more than an hour to CI. The rail is kept out of this revision. Open: trace the
+  read after a write at ss 0 C, and take the rail level for `snm` from a shorter run.
 
 ## Column and sense amplifier
 
@@ -91,6 +112,18 @@ window).
 - **The write replica's word line bypassed the row mux.** The replicas took WL and WWL from their own boost leaf straight onto a 100 fF estimate, while a data cell's WWL comes from three boost leaves on the shared line LWWL through three pfet row muxes (boost_mux), which settle in 439 ns at sf 0 C, so WP could end before the data cell's write. Fix: the replicas' line is one third of a position, as each of its three leaves sees it: a boost leaf driven from WP by its own inv_x4, a line with one open and three idle boost_mux and 4.2 fF, and 58 fF behind the open mux (a third of 64 cells at 2.3 fF and 49.5 fF of wire, less the replicas' own pins). In a copy of the timing bench that saved the replicas' line, at ss 0 C and code 4, it rose within 1 ns of the data line WWL1 (1323 and 1324 ns after the clock edge) and fell 6 ns before it.
 - **The clock-edge clear was too short at sf 70 C.** At full current its delay stage gave a clear of 25 ns, in which the read latch's slow pMOS raised RPQB only to 0.35 V, so a read latch left set by the operating point never cleared. With the address hold below, RP stuck high also held the decode, and `timing` at sf 70 C, 0.55 V saw RP high at every clock edge. Fix: the clear's stage runs at the code-7 current, about twice as long, and the same run gave 0 errors.
 - **A spilled access could reach the new row.** The next-edge clear takes RP and WP down within a few gates, but the row word line follows about 205 ns later at ss 0 C, while the new address decodes in about nine gates, so a spilled access could leave the old pulse line up as the new row's mux opens. Fix: a latch behind each address flop shuts while RP, WP, WE or the replicas' word line is up, and opens again two full-current stages after RP and WP have fallen. START waits for it, and a latch (GO) set by decode-done and cleared by the clock-edge clear lets START fire once a cycle. After an access that ended in its cycle the latch is already open at the edge, so the decode gains only the latch's delay, which two more skew inverters cover. Decode-done moved from 730 to 779 ns at ss 0 C, mostly because the clear of GO now sets START at ss and fs. A copy of the timing bench at ss 0 C, 0.55 V and 400 kHz, with the write of row 9 followed by a read of row 6, shows it: the old write's WL9 and WWL1 fell 507 and 558 ns after the next edge, the new address reached the decoder at 748 ns, and WL6 rose only with its own read at 1776 ns. Without the hold the address changed at 125 ns and WL6 rose at 366 ns, before WWL1 fell at 381 ns. No project bench clocks the macro faster than its accesses.
+- **The shorter write floor costs pattern reads at tt and sf 70 C, 0.55 V.** In the CI run
+  of this revision the march at 0.55 V, 250 kHz gave 4 errors at tt (cycles 18 and 51)
+  and 10 at sf 70 C (cycles 26, 36, 50, 51 and 60), each a word with two bits wrong,
+  against 0 and 6 in the last landing, while ss 0 C, ff 70 C and fs 0 C stayed at 0. The
+  standby run at ff 0.65 V, 1 MHz, which no pattern row judges, read 4 words with two bits
+  wrong (cycles 36, 40, 51 and 53) where it read every word right before, and the
+  stretch march at tt 0.50 V, 100 kHz gave 4 errors (0 before). The
+  delay-stage rework above shortened the write floor (280 against 334 ns at tt), and at
+  sf 70 C WP now follows the trim where the old floor held it at 322 ns. The writes of 1
+  with the boosted word lines are marginal at both corners (row 3), so a shorter WP is the
+  suspected cause. Not traced, open with march_055. The two-stage floor that would restore
+  the old length held WP to 2.14 us at ss 0 C and left 12.8 % of the cycle there.
 
 ## Benches
 
