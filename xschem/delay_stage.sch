@@ -44,6 +44,7 @@ C {devices/lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=K0}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=Y0}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {TRIM0 weight, two in series} 1140 60 0 0 0.2 0.2 {}
+T {series half of M01, halves the TRIM0 current} 1440 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M01B L=16 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l43 sig_type=std_logic lab=Y0}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=l44 sig_type=std_logic lab=K0}
@@ -54,7 +55,8 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} -20 260 0 1 {name=l22 sig_type=std_logic lab=K02}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=Y02}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {TRIM0 weight, second half} -60 320 0 0 0.2 0.2 {}
+T {TRIM0 weight, second half, two in series} -60 320 0 0 0.2 0.2 {}
+T {series half of M02} 1440 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 260 0 0 {name=M02B L=16 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l47 sig_type=std_logic lab=Y02}
 C {devices/lab_pin.sym} 1480 260 0 1 {name=l48 sig_type=std_logic lab=K02}
