@@ -72,3 +72,18 @@ energy: all
 	signoff sim signoff/sram64x4.toml energy --corner tt --at fclk=1e6 -j 1 --out build/signoff/energy
 	@grep -E '^(errors|trim_code|energy_[a-z]+_pj) = ' $(ENERGY_LOG)
 	@grep -q '^energy_sum_pj = ' $(ENERGY_LOG) || { echo "energy run printed no sum"; exit 1; }
+
+# March C- BIST: benches in Icarus, lint, and the OpenROAD flow (about 2 minutes on 2 cores)
+.PHONY: bist lint flow flow-plot
+bist:
+	tclsh tb/bist.tcl
+
+lint:
+	verilator --lint-only -Wall rtl/bist.sv
+
+flow:
+	tclsh flow/flow.tcl build/flow
+
+# picture of the routed BIST, from the last make flow
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py build/flow/results/sky130hd/bist/base/6_final.gds doc/bist_layout.png
