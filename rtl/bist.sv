@@ -25,10 +25,13 @@ module bist (
     // Elements: 0 up(w0), 1 up(r0,w1), 2 up(r1,w0), 3 down(r0,w1), 4 down(r1,w0), 5 up(r0).
     // Element 6 launches nothing and waits for the last compare.
     //
-    // We use a solid background (every bit of a word takes the same value). Neighbouring
-    // rows and neighbouring columns always belong to two different words, so each bit
-    // position sees a bit-wise March C- and every stuck-at, transition, inversion and
-    // idempotent coupling fault between such neighbours is caught at the victim's word.
+    // Data background: every bit of a word takes the element's value XOR A[0], which puts
+    // opposite data on neighbouring columns of a row. Neighbouring rows and neighbouring
+    // columns always belong to two different words, so each bit position sees a bit-wise
+    // March C- and every stuck-at, transition, inversion and idempotent coupling fault
+    // between neighbours is caught at the victim's word. Because successive reads of an
+    // element then expect opposite data, a read cut off at the next edge (Q keeps its old
+    // value) fails too, except for the first read of elements 2 and 4.
     localparam logic [2:0] LAST_ELEMENT = 3'd5;
     localparam logic [2:0] DRAIN = 3'd6;
 
@@ -100,10 +103,10 @@ module bist (
                 cmd_cen      <= 1'b0;
                 cmd_wen      <= is_read;
                 cmd_a        <= address;
-                cmd_d        <= is_read ? 1'b0 : write_value;
+                cmd_d        <= is_read ? 1'b0 : write_value ^ address[0];
                 check1_valid <= is_read;
                 check1_addr  <= address;
-                check1_data  <= read_value;
+                check1_data  <= read_value ^ address[0];
 
                 if (!single_op && !second) begin
                     second <= 1'b1;

@@ -12,7 +12,7 @@ module bist_tb;
     logic       start = 1'b0;
     logic       mem_cen, mem_wen;
     logic [5:0] mem_a;
-    logic [3:0] mem_d, mem_q;
+    logic [3:0] mem_d, mem_q, model_q;
     logic       busy, done, pass, fail;
     logic [5:0] fail_addr;
 
@@ -24,7 +24,7 @@ module bist_tb;
 
     sram64x4 dut (
         .CLK(clk), .CEN(mem_cen), .WEN(mem_wen), .A(mem_a), .D(mem_d),
-        .TRIM(trim[2:0]), .Q(mem_q)
+        .TRIM(trim[2:0]), .Q(model_q)
     );
 
     initial begin
@@ -32,6 +32,25 @@ module bist_tb;
         void'($value$plusargs("trim=%d", trim));
         forever #(period_ns / 2.0) clk = ~clk;
     end
+
+    // Q as the BIST sees it. A read cut off at the next edge leaves Q at its old value,
+    // which the bench imposes on the reads of one address.
+    integer     cut_address = -1;
+    logic       cutting = 1'b0;
+    logic [3:0] held_q;
+
+    always @(posedge clk) begin
+        if (mem_cen === 1'b0 && mem_wen === 1'b1) begin
+            if (cut_address >= 0 && mem_a == cut_address[5:0]) begin
+                if (!cutting) held_q = mem_q;
+                cutting = 1'b1;
+            end else begin
+                cutting = 1'b0;
+            end
+        end
+    end
+
+    assign mem_q = cutting ? held_q : model_q;
 
     // Fault under test
     typedef enum {NONE, STUCK, TRANSITION, INVERSION, IDEMPOTENT} kind_t;
@@ -167,6 +186,7 @@ module bist_tb;
     // Cases
     initial begin : cases_run
         integer index, row, column;
+        integer cut_addresses[2] = '{22, 37};
         logic   along_row, aggressor_first;
         string  side;
 
@@ -218,6 +238,14 @@ module bist_tb;
                     index++;
                 end
             end
+        end
+
+        // reads cut off at one address
+        foreach (cut_addresses[i]) begin
+            cut_address = cut_addresses[i];
+            run_case($sformatf("read_cut_off_%0d", cut_address), 1'b1, cut_address[5:0], 1'b0);
+            cut_address = -1;
+            cutting = 1'b0;
         end
 
         // the fault-free run again, after every fault has been lifted
