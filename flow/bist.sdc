@@ -3,17 +3,21 @@ current_design bist
 
 # The BIST shares CLK with the macro, which runs at 1 MHz or slower at 0.6 V.
 create_clock -name clk -period 1000 [get_ports clk]
+
+# jitter and skew of the chip's clock
 set_clock_uncertainty 0.5 [get_clocks clk]
 
 # 5 % on-chip variation, early and late, on cells and nets
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# port drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]
 set_load 0.02 [all_outputs]
 
 # mem_q changes when the macro's sense ends, which is within 0.6 us of the edge at tt
-# 0.6 V. We allow 0.7 us for a slower die at its trimmed code, and take no early bound.
+# 0.6 V and 1 MHz. We allow 0.7 us for a slower die at its trimmed code, and time hold
+# as if Q could change right at the edge.
 set_input_delay -max 700 -clock clk [get_ports {mem_q[*]}]
 set_input_delay -min 0 -clock clk [get_ports {mem_q[*]}]
 

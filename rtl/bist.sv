@@ -1,10 +1,9 @@
 `timescale 1ns/1ps
-// March C- self-test for the sram64x4 macro.
-// The controller walks the six March C- elements over the 64 words, one access a cycle,
-// and compares each read two edges after it was launched, when the macro's Q holds it.
-// It stops at the first mismatch and keeps that address, or passes after the last read.
-// The memory outputs are retimed to the falling edge to keep them clear of the macro's
-// capture edge, so the macro still takes an access on the rising edge after its launch.
+// March C- self-test for the sram64x4 macro, one access a clock over the 64 words.
+// Each read is compared two edges after its launch, when the macro's Q holds it, and the
+// test stops at the first mismatch with that address or passes after the last read.
+// The memory pins change on the falling edge, half a cycle clear of the macro's capture
+// edge, so the macro still takes an access on the rising edge after its launch.
 
 module bist (
     input  logic       clk,
@@ -149,7 +148,8 @@ module bist (
         end
     end
 
-    // Memory pins, half a cycle after the command
+    // Memory pins, half a cycle after the command. CEN is high in reset and between runs,
+    // so the macro stays deselected.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mem_cen <= 1'b1;
