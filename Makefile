@@ -30,8 +30,18 @@ clean:
 	rm -rf build
 
 .PHONY: test
-test:
+test: build/model/access_tb.vvp
 	tclsh tests/run.tcl
+
+# the real-number model must compile before its tests and bench
+build/model/access_tb.vvp: model/sram64x4.sv model/access_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ model/sram64x4.sv model/access_tb.sv
+
+# model bench at typical: block simulations, the model and a short read of the macro (about 3 minutes)
+.PHONY: model
+model: all
+	signoff sim signoff/sram64x4.toml model --corner tt --out build/signoff/model
 
 # threshold against length at the five corners, and its plot (a few minutes)
 .PHONY: vth
