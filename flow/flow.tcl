@@ -66,6 +66,7 @@ foreach corner {slow fast} {
     puts $out "read_sdc [file join $results 6_final.sdc]"
     puts $out "read_spef [file join $results 6_final.spef]"
     puts $out "set_propagated_clock \[all_clocks\]"
+    puts $out "check_setup -verbose -no_input_delay -no_output_delay -multiple_clock -no_clock -unconstrained_endpoints -loops -generated_clocks > [file join $work check_setup_$corner.txt]"
     puts $out "report_worst_slack -max -digits 4"
     puts $out "report_worst_slack -min -digits 4"
     puts $out "report_checks -path_delay max -digits 4"
@@ -78,6 +79,7 @@ foreach corner {slow fast} {
     set text [read_text $report]
     if {[regexp -line {^(\[ERROR.*)$} $text -> line]} { fail "corner $corner: $line" }
     if {[catch {
+        setup_clean [read_text [file join $work check_setup_$corner.txt]]
         set setup($corner) [worst_slack $text max]
         set hold($corner) [worst_slack $text min]
     } message]} {

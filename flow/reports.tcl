@@ -24,3 +24,12 @@ proc route_violations {metrics drc_report} {
     }
     return $count
 }
+
+# check_setup prints nothing when every endpoint is constrained and every register clocked.
+proc setup_clean {text} {
+    set text [string trim $text]
+    if {$text ne ""} {
+        error "check_setup: [lindex [split $text \n] 0]"
+    }
+    return 1
+}

@@ -49,6 +49,14 @@ test route_no_count {metrics without the final count fail} -body {
     route_violations [case_text flow_route_nokey.json] [case_text flow_route_clean.rpt]
 } -returnCodes error -match glob -result {*no detailedroute__route__drc_errors}
 
+test setup_clean {an empty check_setup output passes} -body {
+    setup_clean "\n"
+} -result 1
+
+test setup_unconstrained {unconstrained endpoints fail} -body {
+    setup_clean [case_text flow_check_setup.txt]
+} -returnCodes error -result {check_setup: Warning: There are 4 unconstrained endpoints.}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -79,7 +79,8 @@ fault-free memory still passes on it, and the bench must report the missed fault
 
 `flow/flow.tcl` (`make flow`, and the `flow` bench) runs the stock OpenROAD flow for
 sky130hd on the BIST with `flow/config.mk` and `flow/bist.sdc`, then times the routed
-design with OpenSTA one corner at a time, with the flow's own SPEF. The slow corner is
+design with OpenSTA one corner at a time, with the flow's own SPEF. A corner whose
+`check_setup` finds an unconstrained endpoint, an unclocked register or a loop fails. The slow corner is
 ss -40 C 1.28 V and the fast one ff -40 C 1.95 V. The PDK has no library near 0.6 V, so
 the BIST's supply and any level shifting at the macro's pins belong to the chip.
 
