@@ -34,7 +34,8 @@ module bist_tb;
     end
 
     // Q as the BIST sees it. A read cut off at the next edge leaves Q at its old value,
-    // which the bench imposes on the reads of one address.
+    // which the bench imposes on the reads of one address. The hold changes with
+    // nonblocking assignments so that the BIST samples Q before it at the same edge.
     integer     cut_address = -1;
     logic       cutting = 1'b0;
     logic [3:0] held_q;
@@ -42,10 +43,10 @@ module bist_tb;
     always @(posedge clk) begin
         if (mem_cen === 1'b0 && mem_wen === 1'b1) begin
             if (cut_address >= 0 && mem_a == cut_address[5:0]) begin
-                if (!cutting) held_q = mem_q;
-                cutting = 1'b1;
+                if (!cutting) held_q <= mem_q;
+                cutting <= 1'b1;
             end else begin
-                cutting = 1'b0;
+                cutting <= 1'b0;
             end
         end
     end
