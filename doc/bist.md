@@ -72,8 +72,12 @@ twice a cycle during reset, with start low, through a whole run with start held 
 and around a second reset in the middle of a run. It prints `unknown_outputs` (every X or
 Z seen) and `wrong_reset_values`.
 
+`signoff sim signoff/sram64x4.toml bist` on this revision, against the model, ran all 37
+cases with `failures = 0`, and the reset test saw `unknown_outputs = 0` in 33726 samples.
+Both benches together take about a second.
+
 The planted fault `tests/faults/bist_one_bit_compare.patch` compares bit 0 of Q only. A
-fault-free memory still passes on it, and the bench must report the missed faults.
+fault-free memory still passes on it, and the bench reports 21 of the 37 cases wrong.
 
 ## Flow
 
@@ -92,6 +96,18 @@ the BIST's supply and any level shifting at the macro's pins belong to the chip.
 | start, rst_n input delay | 200 ns max, 0 min | registers of the chip's test control |
 | memory pins output delay | 100 ns max, -50 ns min | setup of the macro's input flops, and hold because CLK reaches them through two inverters |
 | status output delay | 500 ns max, 0 min | the chip's test control |
+
+The figures are from `signoff sim signoff/sram64x4.toml flow` on this revision, which
+took 104 s on 2 cores (102 s of it in the flow) and held 0.66 GB at its peak. The routed
+BIST has 187 cells after synthesis and 3538 um2 of cells in the core at 59 % utilization.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| setup slack | 279.63 ns | 298.10 ns |
+| hold slack | 5.40 ns | 0.12 ns |
+
+Detailed routing ends with 0 violations. The setup slack is set by mem_q, whose 700 ns
+budget leaves the BIST's compare about 20 ns of logic at the slow corner.
 
 `doc/bist_layout.png` shows the routed BIST (li1 to met5, `make flow-plot` after
 `make flow`).
