@@ -30,6 +30,11 @@ if {[llength $argv] > 0} {
 set make [list make -f [file join $env(FLOW_HOME) Makefile] \
               DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=2]
 
+# The run folder is emptied first, so it must lie apart from the project's files.
+set inside [expr {[string first $root/ $work/] == 0}]
+set built [expr {[string first $root/build/ $work/] == 0 && $work ne "$root/build"}]
+if {$inside && !$built} { fail "the run folder $work must be under build/ or outside the project" }
+if {[string first $work/ $root/] == 0} { fail "the run folder $work holds the project" }
 file delete -force $work
 file mkdir $work
 
