@@ -49,3 +49,27 @@ proc access_error {model transistors} {
     }
     return [list $worst $errors]
 }
+
+# ngspice control lines that time read INDEX: CLK rising through half the supply after
+# the time vector FROM, then each Q bit crossing half the supply in the direction from
+# word PREVIOUS to word WORD. They print "result access_INDEX NS", -1 when an edge is
+# missing, and "result word_INDEX W", the word that Q holds at time SAMPLE. The vector
+# half must hold half the supply.
+proc access_control {index word previous from sample} {
+    set text "let clock_$index = -1\nmeas tran clock_$index when v(clk)=\$&half rise=1 from=\$&$from\n"
+    append text "let access_$index = -1\nlet word_$index = 0\nif clock_$index gt 0\n  let last = clock_$index\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set new [expr {($word >> $bit) & 1}]
+        if {$new == (($previous >> $bit) & 1)} { error "read $index does not change Q$bit" }
+        set edge [expr {$new ? "rise" : "fall"}]
+        append text "  let q${bit}_$index = -1\n  meas tran q${bit}_$index when v(q$bit)=\$&half $edge=1 from=\$&clock_$index\n"
+        append text "  if q${bit}_$index lt 0\n    let last = -1\n  end\n"
+        append text "  if last gt 0 and q${bit}_$index gt last\n    let last = q${bit}_$index\n  end\n"
+    }
+    append text "  if last gt 0\n    let access_$index = (last - clock_$index)*1e9\n  end\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "  meas tran level find v(q$bit) at=$sample\n  if level gt half\n    let word_$index = word_$index + [expr {1 << $bit}]\n  end\n"
+    }
+    append text "end\necho \"result access_$index \$&access_$index\"\necho \"result word_$index \$&word_$index\"\n"
+    return $text
+}

@@ -99,7 +99,7 @@ proc macro_deck {} {
         if {[lindex $steps $index 0] != $first} { set switch $index; break }
     }
     set second [lindex $steps end 0]
-    set stop [expr {([llength $steps] - 1 + 0.25) * $period_ns * 1e-9 + 2e-6}]
+    set stop [expr {[llength $steps] * $period_ns * 1e-9}]
     append text "\n.control\nsave v(clk) v(q0) v(q1) v(q2) v(q3)\nlet half = supply/2\n"
     append text "let switch_time = $switch*tcycle\nstop when time = \$&switch_time\n"
     append text "tran 0.1n $stop 0 [expr {$period_ns * 1e-9 / 400}] uic\n"
@@ -110,23 +110,9 @@ proc macro_deck {} {
     foreach index $compared {
         set word [step_word [lindex $steps $index]]
         set previous [step_word [lindex $steps [expr {$index - 1}]]]
+        set sample [expr {($index + 1) * $period_ns * 1e-9 - 1e-9}]
         append text "\n* read $index\nlet start = $index*tcycle\n"
-        append text [::model::crossing clock_$index clk half rise start]
-        append text "let access_$index = -1\nlet word_$index = 0\nif clock_$index gt 0\n  let last = clock_$index\n"
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set new [expr {($word >> $bit) & 1}]
-            if {$new == (($previous >> $bit) & 1)} { error "read $index does not change Q$bit" }
-            set edge [expr {$new ? "rise" : "fall"}]
-            append text "  let q${bit}_$index = -1\n  meas tran q${bit}_$index when v(q$bit)=\$&half $edge=1 from=\$&clock_$index\n"
-            append text "  if q${bit}_$index lt 0\n    let last = -1\n  end\n"
-            append text "  if last gt 0 and q${bit}_$index gt last\n    let last = q${bit}_$index\n  end\n"
-        }
-        append text "  if last gt 0\n    let access_$index = (last - clock_$index)*1e9\n  end\n"
-        set sample [expr {min(($index + 1) * $period_ns * 1e-9, $stop) - 1e-9}]
-        for {set bit 0} {$bit < 4} {incr bit} {
-            append text "  meas tran level find v(q$bit) at=$sample\n  if level gt half\n    let word_$index = word_$index + [expr {1 << $bit}]\n  end\n"
-        }
-        append text "end\necho \"result access_$index \$&access_$index\"\necho \"result word_$index \$&word_$index\"\n"
+        append text [access_control $index $word $previous start $sample]
     }
     append text "echo \"deck done\"\n.endc\n.end\n"
     return $text

@@ -362,7 +362,6 @@ proc ::model::path_parameters {header netlist workdir} {
     dict set p t_wordline_ns [expr {($wl_rise - $rp_rise) * $ns}]
     dict set p t_replica_ns [expr {($det_rise - $wl_rise) * $ns}]
     dict set p t_start_ns [expr {($line_read - $det_rise) * $ns}]
-    dict set p t_line_ns_0 [expr {($end_read - $line_read) * $ns}]
     dict set p t_enable_ns [expr {($sae_rise - $end_read) * $ns}]
     dict set p t_sense_ns [expr {($last_q - $sae_rise) * $ns}]
     dict set p i_cell_na $cell_na
