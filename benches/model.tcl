@@ -46,7 +46,7 @@ proc step_word {step} {
 # Five read cycles on the schematic macro from a preset state, TRIM at code 0 and then
 # at code 4 by alter on its sources. Each compared read is timed from CLK at the pin
 # rising through half the supply to the last Q bit crossing it.
-proc macro_deck {} {
+proc macro_deck {model_access} {
     global root header netlist steps compared period_ns
     set text "sram64x4 model bench: read access of the transistor macro at trim codes 0 and 4\n"
     append text ".include $header\n.include $netlist\n"
@@ -75,6 +75,22 @@ proc macro_deck {} {
     }
     append text "vsupply supply_source 0 {vdd}\nrsupply supply_source vdd 0.5\n"
 
+    # The step is capped at a two-hundredth of the cycle, as in the march deck, and over
+    # each compared read at a two-hundredth of the model's access time, by the corners of
+    # a PWL source that drives nothing but its own resistor. A cap of 10 ns over the
+    # whole run moved the access time at ff by 5 %.
+    set points {}
+    foreach index $compared {
+        set access [dict get $model_access [lindex $steps $index 0]]
+        set step [expr {$access / 200.0}]
+        set start [expr {($index + 0.25) * $period_ns - 5.0}]
+        set count [expr {int(ceil((1.3 * $access + 25.0) / $step))}]
+        for {set point 0} {$point <= $count} {incr point} {
+            lappend points [format "%.4fn %d" [expr {$start + $point * $step}] [expr {$point % 2}]]
+        }
+    }
+    append text "vstep step_control 0 pwl([wrap $points])\nrstep step_control 0 1meg\n"
+
     append text "\n* preset state, as the march deck starts\n"
     for {set row 0} {$row < 16} {incr row} {
         append text ".ic v(xdut.wl$row)=0 v(xdut.fen$row)=0 v(xdut.wwlb$row)={vdd} v(xdut.xarray.vvss$row)={vdd}\n"
@@ -102,7 +118,7 @@ proc macro_deck {} {
     set stop [expr {[llength $steps] * $period_ns * 1e-9}]
     append text "\n.control\nsave v(clk) v(q0) v(q1) v(q2) v(q3)\nlet half = supply/2\n"
     append text "let switch_time = $switch*tcycle\nstop when time = \$&switch_time\n"
-    append text "tran 0.1n $stop 0 [expr {$period_ns * 1e-9 / 400}] uic\n"
+    append text "tran 0.1n $stop 0 [expr {$period_ns * 1e-9 / 200}] uic\n"
     for {set bit 0} {$bit < 3} {incr bit} {
         append text "alter vtrim$bit dc = [expr {($second >> $bit) & 1 ? "\$&supply" : 0}]\n"
     }
@@ -127,8 +143,8 @@ set blocks_s [expr {[clock seconds] - $started}]
 foreach code {0 1 2 3 4 5 6 7} {
     puts [format "t_stage_ns_%d = %.3f" $code [dict get $parameters t_stage_ns_$code]]
 }
-foreach name {t_decode_ns t_wordline_ns t_replica_ns t_start_ns t_enable_ns t_sense_ns i_cell_na c_bitline_ff i_leak_na v_trip_v t_write_ns} {
-    puts [format "%s = %.4g" $name [dict get $parameters $name]]
+dict for {name value} $parameters {
+    if {![string match t_stage_ns_* $name]} { puts [format "%s = %.4g" $name $value] }
 }
 
 # model
@@ -152,9 +168,11 @@ dict for {index entry} $model_times {
     if {$word != [step_word [lindex $steps $index]]} { fail "the model read [format %X $word] in read $index" }
 }
 
+set model_access [access_by_code $model_times $compared]
+
 # transistors
 set started [clock seconds]
-if {[catch {::model::run_deck $workdir macro [macro_deck]} output]} { fail $output }
+if {[catch {::model::run_deck $workdir macro [macro_deck $model_access]} output]} { fail $output }
 set macro_s [expr {[clock seconds] - $started}]
 set names {}
 foreach index $compared { lappend names access_$index word_$index }
@@ -169,7 +187,6 @@ foreach index $compared {
 }
 
 # comparison
-set model_access [access_by_code $model_times $compared]
 set transistor_access [access_by_code $transistor_times $compared]
 if {[catch {access_error $model_access $transistor_access} result]} { fail $result }
 lassign $result worst errors

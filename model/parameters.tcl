@@ -119,7 +119,7 @@ xlin linrb vdd lin vdd 0 nand2
 xline1 lin l1 k2 k0 k02 k1 k12 vdd vdd 0 delay_stage
 xline2 l1 l2 k2 k0 k02 k1 k12 vdd vdd 0 delay_stage
 
-* loads of L2
+* loads of L2, and 20 fF of sense-enable wire and inputs (estimate)
 xsae l2 vdd vdd saeb vdd 0 nand3
 xsaeo saeb sae vdd 0 inv_x4
 csae sae 0 20f
@@ -197,7 +197,7 @@ proc ::model::range {name count} {
 # position lines as their wire and pin loads. Cycle 0 writes 0x5 over 0xA at address 0,
 # cycle 1 reads it back, at trim code 0 and 250 kHz. One more cell on row 0 holds 1 with
 # its bit line on a source at VDD, which reads the cell current.
-proc ::model::path_deck {header netlist} {
+proc ::model::path_deck {header netlist {step 2e-9}} {
     set period 4e-6
     set edge 20e-9
     set text [header $header $netlist "sram64x4 model: read path and write pulse of the timing block, decoder, row and column" {timing decoder column}]
@@ -290,7 +290,7 @@ cq3 q3 0 5f
 save v(clk) v(rp) v(wl0) v(xtiming.det) v(xtiming.lin) v(xtiming.l2) v(sae) v(q0) v(q1) v(q2) v(q3)
 + v(bl0) v(bl4) v(bl8) v(bl12) i(vread) v(wp) v(xtiming.wdone) v(xtiming.f2)
 + v(xcell_0_0.qf) v(xcell_0_4.qf) v(xcell_0_8.qf) v(xcell_0_12.qf)
-tran 0.1n $stop 0 [expr {$period / 400}] uic
+tran 0.1n $stop 0 $step uic
 let half = supply/2
 let read_start = $period
 
@@ -316,7 +316,8 @@ let high = 0.9*supply
 [crossing bl0_high bl0 high fall read_start][crossing bl0_half bl0 half fall read_start]
 let cell_slope = 1
 if bl0_high gt 0 and bl0_half gt 0
-  meas tran cell_slope avg i(vread) from=\$&bl0_high to=\$&bl0_half
+  let slope_time = (bl0_high + bl0_half)/2
+  meas tran cell_slope find i(vread) at=\$&slope_time
 end
 let slope_na = -cell_slope*1e9
 let bl0_sae = -1
@@ -367,7 +368,7 @@ proc ::model::path_parameters {header netlist workdir} {
     dict set p i_cell_na $cell_na
 
     # The fall of bit line 0 from 90 % to half the supply, with the held cell's current
-    # over the same time, gives the capacitance that a cell discharges. The bit lines
+    # halfway through it, gives the capacitance that a cell discharges. The bit lines
     # reading 0 (columns 4 and 12) give the current that droops them by SAE.
     set drop0 [expr {$supply - ($bl4_sae + $bl12_sae) / 2.0}]
     if {$bl0_half <= $bl0_high || $slope_na <= 0} { error "path deck: no bit-line discharge" }

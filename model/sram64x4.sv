@@ -17,10 +17,10 @@ module sram64x4 (
   // Defaults from model_parameters at tt, 0.6 V, 25 C on the schematic blocks
   // (signoff sim signoff/sram64x4.toml model --corner tt).
   real vdd_v              = 0.6;
-  real t_decode_ns        = 147.0;
-  real t_wordline_ns      = 38.78;
-  real t_replica_ns       = 27.39;
-  real t_start_ns         = 8.70;
+  real t_decode_ns        = 141.5;
+  real t_wordline_ns      = 31.78;
+  real t_replica_ns       = 30.03;
+  real t_start_ns         = 6.08;
   real t_stage_ns_0       = 18.37;
   real t_stage_ns_1       = 20.70;
   real t_stage_ns_2       = 20.64;
@@ -28,19 +28,19 @@ module sram64x4 (
   real t_stage_ns_4       = 25.56;
   real t_stage_ns_5       = 30.06;
   real t_stage_ns_6       = 30.02;
-  real t_stage_ns_7       = 38.04;
-  real t_enable_ns        = 11.28;
-  real t_sense_ns         = 70.40;
-  real i_cell_na          = 1054.8;
-  real c_bitline_ff       = 36.5;
-  real i_leak_na          = 5.0;
-  real v_trip_v           = 0.316;
-  real t_write_decode_ns  = 168.3;
-  real t_floor_ns         = 152.7;
-  real t_write_replica_ns = 140.8;
-  real t_write_start_ns   = 10.4;
-  real t_write_end_ns     = 18.5;
-  real t_write_ns         = 117.8;
+  real t_stage_ns_7       = 38.03;
+  real t_enable_ns        = 11.64;
+  real t_sense_ns         = 53.71;
+  real i_cell_na          = 1076.0;
+  real c_bitline_ff       = 34.95;
+  real i_leak_na          = 7.26;
+  real v_trip_v           = 0.3161;
+  real t_write_decode_ns  = 157.6;
+  real t_floor_ns         = 152.8;
+  real t_write_replica_ns = 142.1;
+  real t_write_start_ns   = 6.64;
+  real t_write_end_ns     = 19.19;
+  real t_write_ns         = 117.4;
 
   // cell is a keyword of Verilog configurations, so the storage is the escaped
   // identifier, which names the same thing. A testbench reaches it as dut.\cell [r][c].
