@@ -134,4 +134,53 @@ test error_garbled_model {a model access time that is not a number fails} -body 
     access_error {0 abc} {0 100.0}
 } -returnCodes error -match glob -result {*is abc*}
 
+# block figures from recorded deck output
+# run_deck is replaced by one that returns a case file, so the arithmetic is tested alone.
+proc with_output {path body} {
+    rename ::model::run_deck ::model::run_deck_saved
+    proc ::model::run_deck {workdir name text} [list slurp $path]
+    set status [catch {uplevel 1 $body} result]
+    rename ::model::run_deck {}
+    rename ::model::run_deck_saved ::model::run_deck
+    return -code $status $result
+}
+
+test stage_known_answer {each code's stage delay is the mean of the two stages} -body {
+    with_output $cases/model_stage_ok.txt {
+        set parameters [::model::stage_parameters header netlist $workdir]
+    }
+    list [dict size $parameters] [dict get $parameters t_stage_ns_0] [dict get $parameters t_stage_ns_7]
+} -result {8 11.0 18.0}
+
+test stage_missed {a code whose edge was not found fails} -body {
+    with_output $cases/model_stage_missed.txt { ::model::stage_parameters header netlist $workdir }
+} -returnCodes error -match glob -result {*first_5 found no event*}
+
+# From the case: decode 100 ns, word line 30, replica 30, line start 5, SAE 10 after L2,
+# the last Q bit 55 ns after SAE. Bit line 0 falls 0.24 V in 10 ns with 1000 nA, which is
+# 41.67 fF, and the bit lines reading 0 droop 10 mV in the 85 ns from WL to SAE, 4.902 nA.
+# WP is 220 ns wide, set by the replicas (150 ns), the line start and the line, and the
+# slowest written cell flips 110 ns after WP rises.
+test path_known_answer {read and write parts from known crossing times} -body {
+    with_output $cases/model_path_ok.txt {
+        set p [::model::path_parameters header netlist $workdir]
+    }
+    set result {}
+    foreach {name expected} {t_decode_ns 100 t_wordline_ns 30 t_replica_ns 30 t_start_ns 5
+            t_enable_ns 10 t_sense_ns 55 i_cell_na 1100 c_bitline_ff 41.6667 i_leak_na 4.90196
+            t_write_decode_ns 100 t_floor_ns 180 t_write_replica_ns 150 t_write_start_ns 10
+            t_write_end_ns 20 t_write_ns 110 vdd_v 0.6} {
+        if {abs([dict get $p $name] - $expected) > 1e-4 * $expected} { lappend result "$name [dict get $p $name]" }
+    }
+    set result
+} -result {}
+
+test path_missed {a read edge that was not found fails} -body {
+    with_output $cases/model_path_missed.txt { ::model::path_parameters header netlist $workdir }
+} -returnCodes error -match glob -result {*det_rise found no event*}
+
+test path_swapped_bitline {a bit line that rises from 90 % to half the supply fails} -body {
+    with_output $cases/model_path_swapped.txt { ::model::path_parameters header netlist $workdir }
+} -returnCodes error -match glob -result {*no bit-line discharge*}
+
 cleanupTests
