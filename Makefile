@@ -38,7 +38,7 @@ build/model/access_tb.vvp: model/sram64x4.sv model/access_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ model/sram64x4.sv model/access_tb.sv
 
-# model bench at typical: block simulations, the model and a short read of the macro (about 3 minutes)
+# model bench at typical: block simulations, the model and a short read of the macro (about 5 minutes)
 .PHONY: model
 model: all
 	signoff sim signoff/sram64x4.toml model --corner tt --out build/signoff/model

@@ -111,6 +111,10 @@ schematic, three corners at a time on this machine.
 | sf 0.55 V 70 C | 561.5 / 578.4 | 556.7 / 575.2 | 0.86 | 5.1 min |
 | fs 0.55 V 0 C | 754.3 / 789.4 | 748.2 / 785.5 | 0.81 | 4.6 min |
 
-The block decks take 65 to 80 s of each run and the macro 190 to 235 s. The planted fault
-`tests/faults/line_stage_base_off.patch` turns off the base device of both line stages in
-`spice/timing.sp`, which the stage deck does not include, and gave 16.05 % at tt.
+The block decks take 65 to 80 s of each run and the macro 190 to 235 s. Alone, the tt run
+took 298 s of CPU and peaked at 2.2 GB, in the macro deck.
+
+The planted fault `tests/faults/line_stage_base_off.patch` turns off the base device of
+both line stages in `spice/timing.sp`, which the stage deck does not include. On a patched
+copy it gave 16.05 % at tt, 17.62 % at ss and 15.75 % at fs, all at code 4, and 9.62 % at
+sf, so the row fails at three of the five corners. ff was not run with the fault.
