@@ -135,6 +135,8 @@ module sram64x4 (
   task automatic read_access(input int unsigned id, input logic [5:0] address, input logic [2:0] code);
     logic [3:0] sensed;
     logic one_ok, zero_ok;
+
+    // unknown address or trim code
     if ($isunknown(address) || $isunknown(code)) begin
       #(access_ns(3'd7));
       if (id == access) Q <= 'x;
@@ -159,6 +161,8 @@ module sram64x4 (
 
   task automatic write_access(input int unsigned id, input logic [5:0] address, input logic [3:0] data,
                               input logic [2:0] code, input logic write_enable);
+
+    // unknown WEN spoils the word
     if (write_enable !== 1'b0) begin
       #(t_write_decode_ns + t_write_ns);
       if (id != access) return;
