@@ -16,12 +16,6 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Each die keeps its own draw over the nominal row's figure, applied to the corner's
-# model parameter, so the dies centre on the model's own block runs.
-proc scaled {draws nominal model} {
-    return [lmap draw $draws { expr {$model * $draw / $nominal} }]
-}
-
 proc histogram {path corner counts} {
     set out [open $path w]
     puts $out "# trim bench at $corner, model with mismatch dies: chosen code and dies"
@@ -43,8 +37,8 @@ proc main {} {
     set parameters [model_parameters $header $netlist [file join $directory model]]
     set draws [dies::draw $header $netlist [file join $directory dies] $die_count]
 
-    set replica_ns [scaled [dict get $draws replica_ns] [dict get $draws nominal_replica_ns] [dict get $parameters t_replica_ns]]
-    set cell_na [scaled [dict get $draws cell_na] [dict get $draws nominal_cell_na] [dict get $parameters i_cell_na]]
+    set replica_ns [dies::scale [dict get $draws replica_ns] [dict get $draws nominal_replica_ns] [dict get $parameters t_replica_ns]]
+    set cell_na [dies::scale [dict get $draws cell_na] [dict get $draws nominal_cell_na] [dict get $parameters i_cell_na]]
     set replica_sigma [trim::sigma $replica_ns]
     set cell_sigma [trim::sigma $cell_na]
     if {$replica_sigma <= 0 || $cell_sigma <= 0} { error "trim bench: the die draws do not spread" }

@@ -123,7 +123,7 @@ proc ::dies::crossing {name node level edge after} {
 # Waveform points from a wrdata file of one vector, as a PWL list. A point is kept once the
 # value has moved by STEP volts or 20 ns have passed, because every PWL corner is a
 # breakpoint and the raw 0.1 ns points tripled the die deck's transient.
-proc ::dies::read_wave {path {step 0.004}} {
+proc ::dies::read_wave {path {step 0.001}} {
     set in [open $path]
     set points {}
     set last_time -1
@@ -325,6 +325,13 @@ proc ::dies::cell_deck {header netlist count row} {
     }
     append text "echo \"deck done\"\n.endc\n.end\n"
     return $text
+}
+
+# Each die keeps the ratio of its draw to the nominal row's figure, applied to the
+# corner's model parameter, so the dies centre on the model's own block runs.
+proc ::dies::scale {draws nominal model} {
+    if {$nominal <= 0} { error "dies: nominal figure $nominal" }
+    return [lmap draw $draws { expr {$model * $draw / double($nominal)} }]
 }
 
 # die draws
