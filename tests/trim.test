@@ -213,6 +213,32 @@ test wave_missing {a missing waveform file is an error} -body {
     dies::read_wave [file join $cases no_such_wave.txt]
 } -returnCodes error -match glob -result {*no such file*}
 
+# read path and the weakest cell of each die
+test read_path_devices {the read path keeps MAR, MRB and MAW with Q at VDD and WWL at VSS} -body {
+    set lines [split [string trim [dies::read_path [file join $cases bitcell_netlist.spice]]] \n]
+    lmap line $lines { lrange $line 0 4 }
+} -result {{.subckt read_path BL WL VVSS} {XMAR BL WL X VSS} {XMRB X VDD VVSS VSS} {XMAW X VSS VDD VSS} {.ends read_path}}
+
+test read_path_continued {a continued device line stays whole} -body {
+    regexp -line {^XMAR .* w=1.26 nf=1 sa=0 sb=0 sd=0 mult=1 m=1$} [dies::read_path [file join $cases bitcell_netlist.spice]]
+} -result 1
+
+test read_path_missing {a bitcell without MRB is an error} -body {
+    dies::read_path [file join $cases bitcell_no_mrb.spice]
+} -returnCodes error -match glob -result {*no XMRB*}
+
+test weakest_known {each die keeps the smallest current of its group} -body {
+    dies::weakest {310 250 280 300 120 400 390 395} 4
+} -result {250 120}
+
+test weakest_order {the weakest is found first or last in its group} -body {
+    list [dies::weakest {100 200 300 400} 4] [dies::weakest {400 300 200 100} 4]
+} -result {100 100}
+
+test weakest_ragged {currents that do not group by the count are an error} -body {
+    dies::weakest {1 2 3 4 5} 4
+} -returnCodes error -match glob -result {*do not group*}
+
 # mismatch header
 test header_switch {the copy turns mismatch on and keeps the seed} -setup {
     set workdir [makeDirectory header_test]

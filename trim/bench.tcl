@@ -35,6 +35,10 @@ proc main {} {
     set corner [environment SIGNOFF_CORNER]
 
     set parameters [model_parameters $header $netlist [file join $directory model]]
+    set out [open [file join $directory model_parameters.txt] w]
+    dict for {name value} $parameters { puts $out "$name $value" }
+    close $out
+
     set draws [dies::draw $header $netlist [file join $directory dies] $die_count]
 
     set replica_ns [dies::scale [dict get $draws replica_ns] [dict get $draws nominal_replica_ns] [dict get $parameters t_replica_ns]]
@@ -46,6 +50,7 @@ proc main {} {
     set image [trim::compile [file join $directory trim]]
     set choices [trim::run $image $parameters $replica_ns $cell_na]
     set counts [trim::tally $choices]
+    set nominal [trim::trim_die $image [model_plusargs $parameters]]
     histogram [file join $directory trim_histogram.txt] $corner $counts
 
     set dies [open [file join $directory dies.txt] w]
@@ -69,6 +74,12 @@ proc main {} {
     figure i_cell_model_na [dict get $parameters i_cell_na]
     figure t_replica_row_ns [dict get $draws nominal_replica_ns]
     figure i_cell_row_na [dict get $draws nominal_cell_na]
+
+    # read-current floor of the nominal die at its first passing code
+    figure nominal_first_pass [dict get $nominal first]
+    if {[dict get $nominal first] >= 0} {
+        figure i_cell_floor_na [trim::current_floor $image $parameters [dict get $nominal first]]
+    }
 }
 
 if {[catch main message]} {

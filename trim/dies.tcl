@@ -3,6 +3,7 @@
 namespace eval ::dies {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable start_ns 40.0
+    variable cells_per_die 4
 }
 
 # kit header with mismatch
@@ -187,7 +188,30 @@ xline%1\$s det%1\$s vdd vdd linrb%1\$s vdd 0 nand3
     return $text
 }
 
-# read path of one cell holding 1, its bit line on a source at VDD
+# read path of a cell holding 1
+# MAR, MRB and MAW taken line by line from the bitcell in the netlist, with Q at VDD and
+# WWL at VSS as in a read of a 1. The other six devices only hold Q there, and leaving
+# them out brings a path to three devices.
+proc ::dies::read_path {netlist} {
+    set in [open $netlist]
+    set text [regsub -all {\n\+\s*} [read $in] " "]
+    close $in
+    if {![regexp -nocase {\n\.subckt\s+bitcell\s+([^\n]*)\n(.*?)\n\.ends} "\n$text" -> ports body]} {
+        error "dies: no bitcell in $netlist"
+    }
+    set lines {}
+    foreach name {XMAR XMRB XMAW} {
+        if {![regexp -nocase -line "^$name\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(.*)$" $body -> drain gate source bulk rest]} {
+            error "dies: no $name in the bitcell of $netlist"
+        }
+        set nets [lmap net [string toupper [list $drain $gate $source $bulk]] {
+            expr {$net eq "Q" ? "VDD" : $net eq "WWL" ? "VSS" : $net}
+        }]
+        lappend lines "$name [join $nets] $rest"
+    }
+    return ".subckt read_path BL WL VVSS VDD VSS\n[join $lines \n]\n.ends read_path\n"
+}
+
 proc ::dies::cell_path {suffix} {
     return [format "vbitline%1\$s bitline%1\$s 0 {vdd}
 xcell%1\$s bitline%1\$s wl vdd 0 vvss vdd vdd 0 0 bitcell
@@ -310,21 +334,38 @@ proc ::dies::replica_deck {header netlist count row} {
 }
 
 # The cell current is averaged over the nominal replica delay after WL rises, the window
-# in which the replica column times the read.
-proc ::dies::cell_deck {header netlist count row} {
+# in which the replica column times the read. Each die gets CELLS read paths, each on a
+# bit line held at VDD.
+proc ::dies::cell_deck {header netlist count cells row} {
     set text [die_header $header $netlist "sram64x4 trim: cell read current of $count dies with mismatch" $row]
-    for {set die 0} {$die < $count} {incr die} { append text [cell_path _$die] }
+    append text "[read_path $netlist]\n"
+    set paths [expr {$count * $cells}]
+    for {set path 0} {$path < $paths} {incr path} {
+        append text "vbitline_$path bitline_$path 0 {vdd}\nxpath_$path bitline_$path wl vvss vdd 0 read_path\n"
+    }
     set from [dict get $row wl_rise]
     set to [dict get $row det_rise]
     append text ".control\nsave"
-    for {set die 0} {$die < $count} {incr die} { append text " i(vbitline_$die)" }
+    for {set path 0} {$path < $paths} {incr path} { append text " i(vbitline_$path)" }
     append text "\ntran 0.1n [expr {$to + 10e-9}] 0 0.5n\n"
-    for {set die 0} {$die < $count} {incr die} {
-        append text "let cell_$die = 1\nmeas tran cell_$die avg i(vbitline_$die) from=$from to=$to\n"
-        append text "let cell_na_$die = -cell_$die*1e9\necho \"result cell_na_$die \$&cell_na_$die\"\n"
+    for {set path 0} {$path < $paths} {incr path} {
+        append text "let cell_$path = 1\nmeas tran cell_$path avg i(vbitline_$path) from=$from to=$to\n"
+        append text "let cell_na_$path = -cell_$path*1e9\necho \"result cell_na_$path \$&cell_na_$path\"\n"
     }
     append text "echo \"deck done\"\n.endc\n.end\n"
     return $text
+}
+
+# The weakest of each die's group of CELLS currents, in die order
+proc ::dies::weakest {currents cells} {
+    if {$cells < 1 || [llength $currents] % $cells} {
+        error "dies: [llength $currents] cell currents do not group by $cells"
+    }
+    set weakest {}
+    for {set first 0} {$first < [llength $currents]} {incr first $cells} {
+        lappend weakest [tcl::mathfunc::min {*}[lrange $currents $first [expr {$first + $cells - 1}]]]
+    }
+    return $weakest
 }
 
 # Each die keeps the ratio of its draw to the nominal row's figure, applied to the
@@ -335,12 +376,15 @@ proc ::dies::scale {draws nominal model} {
 }
 
 # die draws
-# Returns a dict with the nominal row's figures (replica_ns, cell_na) and the lists
-# replica_ns and cell_na of COUNT dies, die i taking copy i of each deck. Each die keeps
-# one cell: the model gives every cell of a die the same read current, and the weakest
-# of a column (16 cells a die) would make the cell deck 14,400 devices, whose load at
-# about the square of the count takes far longer than the corner's run.
+# Returns a dict with the nominal row's figures (nominal_replica_ns, nominal_cell_na) and
+# the lists replica_ns and cell_na of COUNT dies. Die i takes replica copy i and the
+# weakest of read paths 4i to 4i + 3. The model gives every cell of a die one read
+# current, and the die's weakest cell is the one that fails a read first, so a die takes
+# the weakest of four cells of its column. The whole column (16 cells) would put 4,800
+# devices in the deck, and such a deck took about 290 s to load against about 20 s for
+# 1,200, because the load grows near the square of the count.
 proc ::dies::draw {header netlist workdir count} {
+    variable cells_per_die
     file mkdir $workdir
     write_deck $workdir row [row_deck $header $netlist]
     set output [lindex [run_decks $workdir row] 0]
@@ -355,27 +399,28 @@ proc ::dies::draw {header netlist workdir count} {
 
     set mismatch [mismatch_header $header $workdir]
     write_deck $workdir replica [replica_deck $mismatch $netlist $count $row]
-    write_deck $workdir cell [cell_deck $mismatch $netlist $count $row]
+    write_deck $workdir cell [cell_deck $mismatch $netlist $count $cells_per_die $row]
     lassign [run_decks $workdir {replica cell}] replica_output cell_output
 
     set names {wl_rise}
     for {set die 0} {$die < $count} {incr die} { lappend names detect_$die }
     set replica [read_results $replica_output $names "replica dies"]
     set names {}
-    for {set die 0} {$die < $count} {incr die} { lappend names cell_na_$die }
+    for {set path 0} {$path < $count * $cells_per_die} {incr path} { lappend names cell_na_$path }
     set cell [read_results $cell_output $names "cell dies"]
+    set paths [lmap name $names { dict get $cell $name }]
+    foreach current $paths {
+        if {$current <= 0} { error "cell dies: a read path carries no current" }
+    }
+    set weakest [weakest $paths $cells_per_die]
 
     set replica_ns {}
-    set cell_na {}
     set wl_rise [dict get $replica wl_rise]
     for {set die 0} {$die < $count} {incr die} {
         set delay [expr {([dict get $replica detect_$die] - $wl_rise) * 1e9}]
-        set current [dict get $cell cell_na_$die]
         if {$delay <= 0} { error "replica dies: die $die detected before WL rose" }
-        if {$current <= 0} { error "cell dies: die $die carries no read current" }
         lappend replica_ns $delay
-        lappend cell_na $current
     }
     return [dict create nominal_replica_ns [dict get $row replica_ns] nominal_cell_na [dict get $row cell_na] \
-        replica_ns $replica_ns cell_na $cell_na]
+        replica_ns $replica_ns cell_na $weakest paths_na $paths]
 }

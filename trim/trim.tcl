@@ -118,3 +118,25 @@ proc ::trim::mean {values} {
     if {[llength $values] == 0} { error "trim: a mean of no values" }
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
+
+# Smallest cell current at which the BIST still passes at CODE, by bisection between no
+# current (which must fail) and the corner's own (which must pass).
+proc ::trim::current_floor {image parameters code {steps 10}} {
+    set high [dict get $parameters i_cell_na]
+    set low 0.0
+    if {[bist $image [model_plusargs [dict replace $parameters i_cell_na $high]] $code] ne "pass"} {
+        error "trim: the corner's own cell current fails at code $code"
+    }
+    if {[bist $image [model_plusargs [dict replace $parameters i_cell_na $low]] $code] ne "fail"} {
+        error "trim: the BIST passes at code $code with no cell current"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[bist $image [model_plusargs [dict replace $parameters i_cell_na $middle]] $code] eq "pass"} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
