@@ -97,3 +97,12 @@ flow:
 # picture of the routed BIST, from the last make flow
 flow-plot:
 	$(PYTHON_EXE) flow/plot.py build/flow/results/sky130hd/bist/base/6_final.gds doc/bist_layout.png
+
+# production trim on the model at the five corners, 0.55 V, and its histogram (about 8 minutes)
+.PHONY: trim trim-plot
+trim: all
+	signoff sim signoff/sram64x4.toml trim --corner tt,ss,ff,sf,fs --at vdd=0.55 -j 1 --out build/signoff/trim
+	tclsh trim/plot.tcl build/signoff/trim doc/trim_histogram.png
+
+trim-plot:
+	tclsh trim/plot.tcl build/signoff/trim doc/trim_histogram.png

@@ -16,14 +16,16 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# bins 0 to 7 are the trimmed dies by chosen code, 8 and 9 the two kinds counted apart
 proc histogram {path corner counts} {
     set out [open $path w]
-    puts $out "# trim bench at $corner, model with mismatch dies: chosen code and dies"
+    puts $out "# trim bench at $corner, 0.55 V: BIST on the model, dies from mismatch runs of the schematic blocks"
+    puts $out "# bin label dies"
     for {set code 0} {$code < 8} {incr code} {
-        puts $out "$code [dict get $counts dies_code_$code]"
+        puts $out "$code $code [dict get $counts dies_code_$code]"
     }
-    puts $out "# first pass at code 7 [dict get $counts dies_first_pass_7]"
-    puts $out "# no pass [dict get $counts dies_failed]"
+    puts $out "8 first_pass_7 [dict get $counts dies_first_pass_7]"
+    puts $out "9 no_pass [dict get $counts dies_failed]"
     close $out
 }
 
@@ -45,7 +47,11 @@ proc main {} {
     set cell_na [dies::scale [dict get $draws cell_na] [dict get $draws nominal_cell_na] [dict get $parameters i_cell_na]]
     set replica_sigma [trim::sigma $replica_ns]
     set cell_sigma [trim::sigma $cell_na]
-    if {$replica_sigma <= 0 || $cell_sigma <= 0} { error "trim bench: the die draws do not spread" }
+    # Copies without mismatch come out equal to every digit, so a spread under 0.1 % of
+    # the mean means the kit's mismatch never came on.
+    if {$replica_sigma < 1e-3 * [trim::mean $replica_ns] || $cell_sigma < 1e-3 * [trim::mean $cell_na]} {
+        error "trim bench: the die draws do not spread ($replica_sigma ns, $cell_sigma nA)"
+    }
 
     set image [trim::compile [file join $directory trim]]
     set choices [trim::run $image $parameters $replica_ns $cell_na]
@@ -72,8 +78,10 @@ proc main {} {
     figure i_cell_mean_na [trim::mean $cell_na]
     figure t_replica_model_ns [dict get $parameters t_replica_ns]
     figure i_cell_model_na [dict get $parameters i_cell_na]
-    figure t_replica_row_ns [dict get $draws nominal_replica_ns]
-    figure i_cell_row_na [dict get $draws nominal_cell_na]
+    figure t_replica_nominal_ns [dict get $draws nominal_replica_ns]
+    figure i_cell_nominal_na [dict get $draws nominal_cell_na]
+    figure t_replica_row_ns [dict get $draws row_replica_ns]
+    figure i_cell_row_na [dict get $draws row_cell_na]
 
     # read-current floor of the nominal die at its first passing code
     figure nominal_first_pass [dict get $nominal first]
