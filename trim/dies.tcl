@@ -262,6 +262,8 @@ proc ::dies::row_deck {header netlist} {
     }
     append text "\n* replica path\n[replica_path _0]\n"
 
+    # The charge is taken over the 20 ns ramp and 5 ns after it only, because the off mux
+    # pair leaks from VDD and over 200 ns read 3.2 fF at fs 0 C against 1.3 fF at tt.
     append text "* pin charge of the mux pair on RBL and of the nand3 input on DET, swept apart at 1 us\n"
     append text "vmux_pin mux_pin 0 pwl(0 {vdd} 1u {vdd} 1.02u 0)\n"
     append text "xmux_pin mux_pin muxr_pin 0 vdd vdd 0 tgate\nxmux_pin_stack muxr_pin vdd 0 vdd vdd 0 tgate\n"
@@ -280,8 +282,8 @@ if wl_rise gt 0 and det_rise gt 0
 end
 let cell_na = -cell*1e9
 let replica_ns = (det_rise - wl_rise)*1e9
-meas tran mux_charge integ i(vmux_pin) from=0.99u to=1.2u
-meas tran line_charge integ i(vline_pin) from=0.99u to=1.2u
+meas tran mux_charge integ i(vmux_pin) from=0.999u to=1.025u
+meas tran line_charge integ i(vline_pin) from=0.999u to=1.025u
 let mux_ff = mux_charge/supply*1e15
 let line_ff = -line_charge/supply*1e15
 wrdata wordline.txt v(wl)
@@ -368,7 +370,7 @@ proc ::dies::weakest {currents cells} {
     return $weakest
 }
 
-# Each die keeps the ratio of its draw to the nominal row's figure, applied to the
+# Each die keeps the ratio of its draw to the nominal of its deck, applied to the
 # corner's model parameter, so the dies centre on the model's own block runs.
 proc ::dies::scale {draws nominal model} {
     if {$nominal <= 0} { error "dies: nominal figure $nominal" }
@@ -376,8 +378,9 @@ proc ::dies::scale {draws nominal model} {
 }
 
 # die draws
-# Returns a dict with the nominal row's figures (nominal_replica_ns, nominal_cell_na) and
-# the lists replica_ns and cell_na of COUNT dies. Die i takes replica copy i and the
+# Returns a dict with the nominal figures of the die decks (nominal_replica_ns,
+# nominal_cell_na) and of the row (row_replica_ns, row_cell_na), and the lists
+# replica_ns and cell_na of COUNT dies. Die i takes replica copy i and the
 # weakest of read paths 4i to 4i + 3. The model gives every cell of a die one read
 # current, and the die's weakest cell is the one that fails a read first, so a die takes
 # the weakest of four cells of its column. The whole column (16 cells) would put 4,800
@@ -397,9 +400,18 @@ proc ::dies::draw {header netlist workdir count} {
     dict set row wordline [read_wave [file join $workdir wordline.txt]]
     dict set row footer [read_wave [file join $workdir footer.txt]]
 
+    # The same decks with one die and no mismatch give the nominal that each die is
+    # scaled by, so the stand-in loads of the die decks do not shift the dies.
     set mismatch [mismatch_header $header $workdir]
+    write_deck $workdir replica_nominal [replica_deck $header $netlist 1 $row]
+    write_deck $workdir cell_nominal [cell_deck $header $netlist 1 1 $row]
     write_deck $workdir replica [replica_deck $mismatch $netlist $count $row]
     write_deck $workdir cell [cell_deck $mismatch $netlist $count $cells_per_die $row]
+    lassign [run_decks $workdir {replica_nominal cell_nominal}] replica_output cell_output
+    set nominal_replica [read_results $replica_output {wl_rise detect_0} "nominal replica"]
+    set nominal_replica_ns [expr {([dict get $nominal_replica detect_0] - [dict get $nominal_replica wl_rise]) * 1e9}]
+    set nominal_cell_na [dict get [read_results $cell_output {cell_na_0} "nominal cell"] cell_na_0]
+    if {$nominal_replica_ns <= 0 || $nominal_cell_na <= 0} { error "dies: nominal figures $nominal_replica_ns ns and $nominal_cell_na nA" }
     lassign [run_decks $workdir {replica cell}] replica_output cell_output
 
     set names {wl_rise}
@@ -421,6 +433,7 @@ proc ::dies::draw {header netlist workdir count} {
         if {$delay <= 0} { error "replica dies: die $die detected before WL rose" }
         lappend replica_ns $delay
     }
-    return [dict create nominal_replica_ns [dict get $row replica_ns] nominal_cell_na [dict get $row cell_na] \
+    return [dict create nominal_replica_ns $nominal_replica_ns nominal_cell_na $nominal_cell_na \
+        row_replica_ns [dict get $row replica_ns] row_cell_na [dict get $row cell_na] \
         replica_ns $replica_ns cell_na $weakest paths_na $paths]
 }
