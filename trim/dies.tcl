@@ -384,7 +384,7 @@ proc ::dies::scale {draws nominal model} {
 # weakest of read paths 4i to 4i + 3. The model gives every cell of a die one read
 # current, and the die's weakest cell is the one that fails a read first, so a die takes
 # the weakest of four cells of its column. The whole column (16 cells) would put 4,800
-# devices in the deck, and such a deck took about 290 s to load against about 20 s for
+# devices in the deck, and such a deck took about 290 s to load against about 15 s for
 # 1,200, because the load grows near the square of the count.
 proc ::dies::draw {header netlist workdir count} {
     variable cells_per_die

@@ -33,7 +33,7 @@ proc main {folder image} {
     set out [open $data w]
     puts $out "# bin label $corners"
     for {set bin 0} {$bin < 10} {incr bin} {
-        set label [string map {first_pass_7 "7, no guard" no_pass "no pass"} [lindex $table 0 $bin 1]]
+        set label [string map {first_pass_7 "no guard" no_pass failed} [lindex $table 0 $bin 1]]
         set line "$bin \"$label\""
         foreach rows $table { append line " [lindex $rows $bin 2]" }
         puts $out $line
@@ -42,7 +42,7 @@ proc main {folder image} {
 
     set script "set terminal pngcairo size 720,360 font ',10'
 set output '$image'
-set title 'Production trim on the model at 0.55 V, 100 mismatch dies a corner'
+set title 'Trim on the model at 0.55 V, 100 dies a corner from mismatch runs of the schematic blocks'
 set xlabel 'chosen trim code'
 set ylabel 'dies'
 set yrange \[0:105\]
