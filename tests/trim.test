@@ -132,6 +132,26 @@ test run_lengths {unequal lists of die figures are an error} -body {
     trim::run image {t_replica_ns 60 i_cell_na 600} {55 56} {300}
 } -returnCodes error -match glob -result {*2 replica delays for 1*}
 
+# harness on the BIST and the model, compiled once
+set image [trim::compile [makeDirectory trim_harness]]
+
+test harness_default {the model at its own parameters passes at code 0} -body {
+    trim::bist $image {} 0
+} -result pass
+
+test harness_no_current {a die with no read current fails at codes 0 and 7} -body {
+    list [trim::bist $image {+i_cell_na=0} 0] [trim::bist $image {+i_cell_na=0} 7]
+} -result {fail fail}
+
+test harness_failed_die {a die with no read current is counted as failed} -body {
+    dict get [trim::trim_die $image {+i_cell_na=0}] class
+} -result failed
+
+test harness_no_code {the harness without a code gives no verdict} -body {
+    set status [catch {exec vvp -n $image +period_ns=4000 2>@1} output]
+    list $status [regexp {bist_result} $output]
+} -result {1 0}
+
 # BIST output
 test verdict_pass {a passing run} -body {
     trim::bist_verdict [read_file [file join $cases bist_pass.txt]]
@@ -266,4 +286,5 @@ test header_no_seed {a header without a fixed seed is an error} -setup {
     removeDirectory header_test
 } -returnCodes error -match glob -result {*no fixed seed*}
 
+removeDirectory trim_harness
 cleanupTests
