@@ -1,4 +1,4 @@
-# Mismatch draws of the replica delay and the cell read current, one die per copy
+# Mismatch draws of the replica delay and the cell read current of simulated dies
 
 namespace eval ::dies {
     variable root [file dirname [file dirname [file normalize [info script]]]]
