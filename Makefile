@@ -106,3 +106,21 @@ trim: all
 
 trim-plot:
 	tclsh trim/plot.tcl build/signoff/trim doc/trim_histogram.png
+
+# datasheet curves: marches at tt against supply and temperature and at ff, the model
+# bench against supply and at ss and ff (about 35 minutes on seven cores), then the plots.
+# signoff sim exits 1 when a row misses its limit (energy_pair does), so the exit codes are
+# not judged here; the plots fail on any run that printed no figure.
+CURVES ?= build/curves
+.PHONY: curves plots
+curves: all
+	signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.55,0.6,0.65 -j 3 --out $(CURVES)/march_supply & \
+	signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6 --at temp=0,70 -j 2 --out $(CURVES)/march_temp & \
+	signoff sim signoff/sram64x4.toml march --corner ff --at fclk=1e6 -j 1 --out $(CURVES)/march_fast & \
+	{ signoff sim signoff/sram64x4.toml model --corner tt --at vdd=0.55,0.6,0.65 -j 2 --out $(CURVES)/model_supply; \
+	  signoff sim signoff/sram64x4.toml model --corner ss,ff -j 2 --out $(CURVES)/model_corners; } & \
+	wait
+	$(MAKE) plots
+
+plots:
+	tclsh doc/plots.tcl doc $(wildcard $(CURVES)/*/)

@@ -416,6 +416,88 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        70 C, because a written 0 now sits lower (Design failures, Column and sense
        amplifier).
 
+Review of the model, BIST and trim
+----------------------------------
+
+The model, the BIST with its flow and the trim procedure were worked through the same way
+before they were relied on, on their benches and by hand runs on copies. The last column
+gives the runs of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - A model timed from typed-in delays agrees at the corner they came from and
+       drifts elsewhere: the read access runs from 107 ns at ff 70 C to 2117 ns at
+       ss 0 C.
+     - blocks model_access_time
+     - ``model_parameters`` runs the stage, path and trip decks at the bench's own
+       corner and passes every parameter by plusarg, so the defaults never reach a
+       figure.
+     - ``model`` at every corner, schematic: 0.60, 0.64, 2.82, 0.86 and 0.81 % at tt,
+       ss, ff, sf and fs.
+   * - A 10 ns step ceiling in the path deck moved the ff access by 5 % (115.7
+       against 110.0 ns at 2 ns).
+     - degrades model_access_time
+     - The path deck caps its step at 2 ns, and the macro read at a two-hundredth of
+       the model's access time over each timed read.
+     - Halving that window step at ff moved the figure by 0.04 %.
+   * - The macro read was first sampled 2 us after its edge, before the ss 0 C read
+       (2.12 us) had ended.
+     - blocks model_access_time at ss
+     - Each timed read runs to the end of its 4 us cycle.
+     - ``model`` at ss 0 C: 2117.1 ns at code 0, 2218.7 ns at code 4.
+   * - With a solid data background, a read that the macro cuts off at the next edge
+       leaves Q at the previous word's value, which is the expected value, so the
+       BIST passes a memory that never finished its read.
+     - blocks bist_bench
+     - A column-stripe background (element value XOR A[0]), so successive reads of an
+       element expect opposite data. The first reads of elements 2 and 4 still follow
+       a read of the same value.
+     - ``bist``: the two cut-off cases fail as they must, 0 wrong verdicts in 37 cases.
+   * - The macro's input flops take CLK through two inverters that A, D, CEN and WEN
+       do not pass, so pins launched on the rising edge can break their hold.
+     - blocks row 1 under the BIST
+     - The BIST launches the memory pins on the falling edge, half a cycle from the
+       capture edge, and the SDC holds them to a -50 ns output hold budget.
+     - ``flow``: hold slack 5.40 ns at the slow library and 0.12 ns at the fast one.
+   * - Outputs reset to 0 put CEN and WEN low, so the macro writes word 0 on every
+       clock edge during reset.
+     - blocks row 1 under the BIST
+     - mem_cen and mem_wen reset to 1; every other output resets to 0.
+     - ``bist`` reset test: 0 unknown outputs and 0 wrong reset values in 33726
+       samples.
+   * - The stock flow repairs one corner, so hold at the fast library is not repaired.
+     - blocks bist_hold_slack_fast
+     - CORNERS = slow fast with both libraries and a hold margin of 0.1 ns, and
+       OpenSTA times the routed design one corner at a time with the flow's SPEF.
+     - ``flow``: 0 route violations, every slack positive.
+   * - At a corner without a row's samples the header loads the kit without mismatch,
+       so every simulated die would be the nominal one.
+     - blocks trim_share
+     - The die decks take their own copy of the header with the kit's mismatch switch
+       on and the header's fixed seed, and fail when the spread is under 0.1 % of the
+       mean.
+     - ``trim``: replica delay sigma 1.4 to 25.1 ns and cell current sigma 16 to
+       102 nA over 100 dies at each corner.
+   * - The dies differ only in their read, which has a large margin at code 0, so
+       the trim chooses code 1 for every die and cannot see the writes of 1 that the
+       transistor march misses at tt and sf 70 C.
+     - degrades trim_share
+     - None in this revision. The write time and the delay line are not drawn per die.
+     - ``trim``: 100 % trimmed at every corner, the weakest die at 2.5 (fs 0 C) to 14
+       (sf 70 C) times the read-current floor.
+   * - A planted delay-line fault that the block decks do not see moves the macro's
+       read by only a part of the access, because the line is two stages of the path.
+     - degrades the fault's catch
+     - The fault turns off the base device of both line stages in the timing block.
+     - On a patched copy: 16.05 % at tt, 17.62 % at ss 0 C and 15.75 % at fs 0 C,
+       9.62 % at sf 70 C, so the row fails at three corners, each by under 3 %.
+
 Write-assist window
 -------------------
 

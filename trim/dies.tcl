@@ -6,6 +6,12 @@ namespace eval ::dies {
     variable cells_per_die 4
 }
 
+# deck readers and loads shared with the model's block decks
+source [file join $::dies::root model parameters.tcl]
+foreach name {read_results crossing array_wire_ff cell_pin_ff} {
+    interp alias {} ::dies::$name {} ::model::$name
+}
+
 # kit header with mismatch
 # At a corner without samples the header loads the kit with MC_MM_SWITCH at 0. The die
 # decks take their own copy with it at 1 and keep the header's fixed seed, so every run
@@ -25,29 +31,6 @@ proc ::dies::mismatch_header {header workdir} {
     puts -nonewline $out $text
     close $out
     return $path
-}
-
-# wire and pin loads
-proc ::dies::array_wire_ff {net} {
-    variable root
-    set in [open [file join $root spice array.sp]]
-    set text [read $in]
-    close $in
-    if {![regexp -line "^cwire_$net $net VSS (\[0-9.\]+)f\\s*$" $text -> value]} {
-        error "dies: no wire load of $net in spice/array.sp"
-    }
-    return $value
-}
-
-proc ::dies::cell_pin_ff {pin} {
-    variable root
-    set in [open [file join $root spice array.tcl]]
-    set text [read $in]
-    close $in
-    if {![regexp -line {^array set cell_pin_ff \{(.*)\}} $text -> pins] || ![dict exists $pins $pin]} {
-        error "dies: no pin charge of $pin in spice/array.tcl"
-    }
-    return [dict get $pins $pin]
 }
 
 # deck running
@@ -96,29 +79,6 @@ proc ::dies::run_decks {workdir names} {
         error "dies: [join $failures {; }] (logs in $workdir)"
     }
     return $outputs
-}
-
-# Values printed as "result NAME VALUE". Every name must be there once, as a number.
-# A measure that found no event keeps the -1 that the deck set before it.
-proc ::dies::read_results {output names context} {
-    set found [dict create]
-    foreach {-> name value} [regexp -all -inline -line {^result\s+(\S+)\s+(\S+)\s*$} $output] {
-        if {[dict exists $found $name]} { error "$context: $name printed twice" }
-        dict set found $name $value
-    }
-    set results [dict create]
-    foreach name $names {
-        if {![dict exists $found $name]} { error "$context: no value for $name" }
-        set value [dict get $found $name]
-        if {![string is double -strict $value]} { error "$context: $name is not a number ($value)" }
-        if {$value == -1} { error "$context: the measure of $name found no event" }
-        dict set results $name $value
-    }
-    return $results
-}
-
-proc ::dies::crossing {name node level edge after} {
-    return "let $name = -1\nmeas tran $name when v($node)=\$&$level $edge=1 from=$after\n"
 }
 
 # Waveform points from a wrdata file of one vector, as a PWL list. A point is kept once the

@@ -13,6 +13,14 @@ the benches in `benches/` are ngspice decks (`march.sp`, `retention.sp` and `wri
 typed out by `benches/decks.tcl`). The limits come from the specification and are locked in
 `signoff/sram64x4.limits.toml`.
 
+Beside the transistors there are three views. `model/sram64x4.sv` is a real-number
+SystemVerilog model of the macro whose delays and currents come from block simulations at
+each corner (`doc/model.md`). `rtl/bist.sv` is a March C- BIST, the only logic, which runs
+against the model and goes through the stock OpenROAD flow on sky130hd (`doc/bist.md`).
+`trim/trim.tcl` is the production trim procedure, which runs the BIST on the model for
+each simulated die (`doc/trim.md`). `doc/datasheet.md` gathers ports, timing, modes and
+every row's figure.
+
 ## Block diagram
 
 ```
@@ -71,6 +79,13 @@ extraction by hand. Rows not met are in `signoff/pending` with their reasons.
 | snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 95.8, 120.7, 61.6, 133.5, 47.4 mV | no | CI |
 | retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | CI |
 | march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 4 (trim code 0, separation 493.0 mV) | no | CI |
+| model_access_time, model against transistors (tt, ss, ff, sf, fs) | 15 % | 0.60, 0.64, 2.82, 0.86, 0.81 % | yes | CI; model against the schematic |
+| trim_share (stretch), 100 dies at 0.55 V (tt, ss, ff, sf, fs) | none | 100 % at each, every die at code 1 | printed | CI; model with dies from the schematic blocks |
+| bist_bench: wrong verdicts of 37 cases, BIST on the model | 0 | 0 | yes | CI |
+| bist_reset: unknown BIST outputs after reset, Icarus | 0 | 0 | yes | CI |
+| BIST setup slack, slow / fast library, 5 % derate | 0 ns | 279.63 / 298.10 ns | yes | CI; logic flow |
+| BIST hold slack, slow / fast library, 5 % derate | 0 ns | 5.40 / 0.12 ns | yes | CI; logic flow |
+| bist_route_violations | 0 | 0 | yes | CI; logic flow |
 
 The separation at the chosen code is now read in the pattern's first read of row 0
 position 0 after the last write, which follows a write, so it sits 7 to 17 mV below the
@@ -197,8 +212,12 @@ the drawn array (`make layout-plot`, KLayout with the kit's layer colours).
 
 ## Tools
 
-The project needs ngspice 45, xschem, the SKY130 PDK (sky130A under `$PDK_ROOT`), Tcl 8.6
-with tcllib, gnuplot, and `signoff`, the project's sign-off command. `signoff run` prints
+The project needs ngspice 45, xschem, Magic, the SKY130 PDK (sky130A under `$PDK_ROOT`),
+Icarus Verilog 13, Yosys, OpenROAD with the OpenROAD flow scripts (under `$FLOW_HOME`),
+KLayout, Tcl 8.6 with tcllib, gnuplot, and `signoff`, the project's sign-off command.
+Verilator lints the BIST (`make lint`). The stock sky130hd library has no corner near
+0.6 V, so the BIST's supply and any level shifting at the macro boundary belong to the
+chip. `signoff run` prints
 a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
@@ -229,6 +248,14 @@ configuration in `signoff/` (the macro in `sram64x4.toml`, the drawn array in
 | `make extracted` | the march at 0.55 V 250 kHz at the five corners on the drawn array's extraction (`benches/extracted.toml`) |
 | `make layout-plot` | redraws `doc/array_layout.png` |
 | `make vth` | redraws `doc/vth_length.png` |
+| `make model` | the model bench at tt: block simulations, the model and five reads of the macro (about 5 minutes) |
+| `make bist` | the BIST's self-checking bench and reset test in Icarus, against the model |
+| `make lint` | Verilator lint of the BIST |
+| `make flow` | the BIST through the stock OpenROAD flow, slow and fast corners (about 2 minutes on 2 cores) |
+| `make flow-plot` | redraws `doc/bist_layout.png` from the last `make flow` |
+| `make trim` | the production trim at the five corners, 0.55 V, and `doc/trim_histogram.png` (about 10 minutes) |
+| `make curves` | the datasheet's march and model runs, then `make plots` (about 35 minutes on seven cores) |
+| `make plots` | redraws the datasheet's `supply.png`, `standby.png` and `pulse_trim.png` from `build/curves` |
 
 The write-assist candidates are taken with the `window` bench, for example
 `signoff sim signoff/sram64x4.toml window --corner fs --at vdd=0.55 --at assist=1 --at depth=0.3 --samples 30`
@@ -251,6 +278,10 @@ from earlier single runs.
 | timing | timing block with the decoder and replica loads | not run in CI; about 4 min alone | under 0.5 GB |
 | column | column periphery with stand-in cells | not run in CI; 8 s alone | under 0.2 GB |
 | window | one written cell, its position's VSSA rail and a half-selected cell | not run in CI; 20 to 40 s a sample beside other runs | under 0.2 GB |
+| model | block decks (delay line, timing path with row 0 and the replica column, sense trip), the model in Icarus, five reads of the whole macro at 250 kHz | 4.4 to 5.2 min alone at each corner, three at once; CI figure below | 2.2 GB in the macro read |
+| trim | the model's block decks, 100 replica paths and 400 read paths with mismatch, the BIST on the model up to eight codes a die | 100 to 135 s a corner, two decks at once | 1.2 GB |
+| bist | the BIST's bench (37 cases) and reset test in Icarus | about 1 s | 0.1 GB |
+| flow | the BIST through the stock OpenROAD flow and OpenSTA at two corners | 104 s on 2 cores | 0.66 GB |
 | march on the drawn array | as march, with the array's extraction (`make extracted`) | not run in CI; 64 min at tt 1 MHz and 80 min at ss 0.55 V 250 kHz, the old probes, beside six to eight other runs | not measured |
 
 The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s; the rest
@@ -269,3 +300,7 @@ fewer cycles alone cannot reach the target. The write runs (150) and the late st
 - `doc/design_review.rst`: the review cases, their fixes and the runs that cover them.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/array_layout.png`: the drawn array, from `make layout-plot`.
+- `doc/model.md`: the real-number model, its equations, block decks and bench.
+- `doc/bist.md`: the March C- BIST, its benches and its flow; `doc/bist_layout.png` the routed BIST.
+- `doc/trim.md`: the production trim procedure and its die draws; `doc/trim_histogram.png` the chosen codes.
+- `doc/plots.tcl`: draws the datasheet's curves (`supply.png`, `standby.png`, `pulse_trim.png`) from `make curves`.

@@ -1,11 +1,29 @@
 # sram64x4 datasheet
 
 sram64x4 stores 64 words of 4 bits in a 16 by 16 array of 9T cells, with 4-to-1 bit
-interleaving. It runs from one supply of 0.55 to 0.65 V between 0 and 70 C. Every figure
-below comes from the schematic (leaf netlists from xschem, blocks in SPICE, estimated wire
-loads), with the SKY130 models, and names the run that made it. Nothing here is from an
-extracted layout yet: the array is drawn, but the macro's benches still simulate the
-schematic array.
+interleaving. It runs from one supply of 0.55 to 0.65 V between 0 and 70 C. A hard-wired
+replica column times the read, and a 3-bit trim, chosen per die in production, sets the
+read and write pulse widths. An integrator gets three views beside the transistors: the
+real-number SystemVerilog model `model/sram64x4.sv`, the March C- BIST `rtl/bist.sv`, and
+this datasheet.
+
+Each figure below names the run that made it and says whether it comes from the
+schematic (leaf netlists from xschem, blocks in SPICE, estimated wire loads, SKY130
+models), from the model, or from the logic flow. The array is drawn and judged on its own
+extraction (README, Layout), but no macro figure here is from the extracted array.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | A rising edge starts an access; inputs are captured at this edge |
+| CEN | input | Chip enable, active low; with CEN high the edge does nothing |
+| WEN | input | Write enable, active low |
+| A[5:0] | input | Word address; A[1:0] is the interleave position, A[5:2] the row |
+| D[3:0] | input | Write data; bit b of a word sits in column 4b + A[1:0] |
+| Q[3:0] | output | Read data, held by the sense-amplifier latches until the next read |
+| TRIM[2:0] | input | Pulse trim, static in use; code 0 is the shortest, code 4 is mid-code, code 7 the longest |
+| VDD, VSS | supply | 0.55 to 0.65 V; n-wells on VDD, substrate on VSS |
 
 ## Operation
 
@@ -36,34 +54,125 @@ which raises WWLB, closes the loop of the written cell and releases the drivers.
 | PCHB | precharge off from decode-done to the end of the access |
 | SAE | sense enable, rises at the end of the trimmed read delay |
 
+## Operating modes
+
+| Mode | CEN | WEN | CLK | What happens |
+|---|---|---|---|---|
+| read | 0 | 1 | rising edge | Q takes the addressed word within the access time below |
+| write | 0 | 0 | rising edge | D is written to the addressed word within the cycle |
+| deselect | 1 | x | running | no access; Q holds |
+| standby | x | x | stopped | every bit held; supply current as in Figures |
+| retention | x | x | stopped | every bit held with VDD lowered to 0.40 V, then restored (stretch row) |
+
+The clock runs at up to 250 kHz at 0.55 V and up to 1 MHz at 0.6 V. Inputs must be
+stable around the rising edge: the input flip-flops take CLK through two inverters that
+the data pins do not pass, so a hold time of the order of those two gate delays applies.
+It has not been characterised, and the BIST launches the pins on the falling edge to stay
+clear of it.
+
+## Timing
+
+The read access time runs from CLK at the pin rising through VDD/2 to the last Q bit
+crossing VDD/2. The figures are from `signoff sim signoff/sram64x4.toml model --corner C`
+(the `model` bench), which times five reads of the whole macro on the schematic and the
+same reads in the model built from that corner's block simulations.
+
+| Corner | Transistors, code 0 / 4 | Model, code 0 / 4 | Model error |
+|---|---|---|---|
+| tt 0.6 V 25 C | 309.7 / 325.2 ns | 311.5 / 325.9 ns | 0.60 % |
+| ss 0.55 V 0 C | 2117.1 / 2218.7 ns | 2130.6 / 2222.8 ns | 0.64 % |
+| ff 0.65 V 70 C | 106.8 / 108.6 ns | 109.8 / 111.5 ns | 2.82 % |
+| sf 0.55 V 70 C | 556.7 / 575.2 ns | 561.5 / 578.4 ns | 0.86 % |
+| fs 0.55 V 0 C | 748.2 / 785.5 ns | 754.3 / 789.4 ns | 0.81 % |
+
+The read pulse (word line to SAE) and the write pulse (WP) follow the trim code through
+the two stages of the delay line, and the write pulse has a floor that does not depend on
+the code. At tt 0.6 V the read pulse goes from 84.5 ns at code 0 to 123.8 ns at code 7 and
+the write pulse from 204.7 to 244.0 ns. The plot is drawn from the model's parameters of
+the `model` runs at tt, ss and ff (`make curves`).
+
+![Pulse width against trim code](pulse_trim.png)
+
 ## Trim
 
-TRIM sets the starving current of every delay stage. Code 0 gives the shortest pulses and
-code 7 the longest. The benches search the code on their own circuit, inside one transient: they probe the
-codes from 0 up, stop at the first passing code (the march bench stops its clock over the
-probe cycles left), and run their pattern or margin search at that code plus one step of
-guard.
+Production trim steps TRIM up from code 0 at 0.55 V, runs the March C- BIST at each code,
+takes the first passing code and adds one step of guard. A die whose first pass is code 7
+has no step left and is counted apart (doc/trim.md). We simulate it with the BIST on the
+model, each die taking its replica delay and cell read current from mismatch runs of the
+schematic blocks. In `make trim` (100 dies at each corner, 0.55 V) every die passed at code
+0 and was set to code 1 at all five corners, so 100 % were trimmed. The dies differ only in
+their read, so this says nothing of the writes of 1 that the transistor march misses at tt
+and sf 70 C (Figures).
 
-| Run | RP at code 0 / 4 / 7 | WP at code 0 / 4 / 7 |
-|---|---|---|
-| `timing`, tt 0.6 V 25 C, 1 MHz | 128 / 144 / 169 ns | 206 / 221 / 247 ns |
+![Chosen trim codes](trim_histogram.png)
 
 ## Figures
 
-| Figure | Condition | Value | Run |
-|---|---|---|---|
-| pattern errors | tt 0.6 V 25 C, 1 MHz | 0 of 132 bits and 33 SAE checks | `march`, tt |
-| bit-line separation at SAE | tt 0.6 V 25 C, 1 MHz | 584.4 mV (602.1 mV at mid-code) | `march`, tt |
-| energy per write-and-read pair | tt 0.6 V 25 C, 1 MHz | 2.25 pJ | `march`, tt; by block in `make energy` |
-| standby current | tt 0.6 V 25 C | 17.6 nA, 40 us after the clock stops | `march`, tt |
-| standby current | ff 0.65 V 70 C | 2.48 uA | `march`, ff |
-| retention | tt, hold at 0.40 V | 0 errors | `retention`, tt |
-| WL and WWL boost above VDD | tt 0.6 V / sf 0.55 V 0 C | 359 / 319 mV | `decoder` |
-| write margin (supply minus WWL peak), mean minus 3 sigma of 30 samples | 0.55 V, tt / fs 0 C / ss 0 C | -292 / -349 / -344 mV | `write` |
-| half-select SNM, mean minus 3 sigma of 50 samples | 0.55 V, tt / fs 0 C | 95.8 / 47.4 mV | `snm` |
+The rows of the specification, at each corner that the limits name. Unless a row says
+otherwise these are schematic figures from `signoff run signoff/sram64x4.toml` in the CI
+run of this revision, where every row runs at every corner with its mismatch samples.
+The model, trim, BIST and flow rows come from the model and the logic as named. Rows not
+met are listed in `signoff/pending` with their reasons.
 
-These are schematic figures from the CI run of this revision, except the boost levels, which are from an earlier `decoder` run. The rows that the specification sets, with mismatch at every
-corner, come from `signoff run`; the ones not met are listed in `signoff/pending`.
+| Row | Limit | tt | ss 0 C | ff 70 C | sf 70 C | fs 0 C | Source |
+|---|---|---|---|---|---|---|---|
+| march_055: pattern errors, 0.55 V 250 kHz | 0 | 4 | 0 | 0 | 10 | 0 | schematic, `march` |
+| bitline_separation, 0.55 V 250 kHz, trimmed | at least 150 mV | 542.1 | 541.4 | 511.7 | 552.3 | 500.3 mV | schematic, `march` |
+| bitline_separation_mid (stretch), mid-code | at least 150 mV | SEPMID | | | | | schematic, `march` |
+| function_tt: pattern errors, 0.6 V 1 MHz | 0 | 0 | | | | | schematic, `march` |
+| energy_pair, 0.6 V 1 MHz | at most 1 pJ | 2.25 pJ | | | | | schematic, `march` |
+| standby_tt, 0.6 V 25 C | at most 200 nA | 17.6 nA | | | | | schematic, `march` |
+| standby_ff, 0.65 V 70 C | at most 3000 nA | | | 2480 nA | | | schematic, `march` |
+| retention_040 (stretch), hold at 0.40 V | 0 errors | 0 | | | | | schematic, `retention` |
+| march_050 (stretch), 0.50 V 100 kHz | 0 errors | 4 | | | | | schematic, `march` |
+| write_margin, 0.55 V, mean minus 3 sigma of 30 | at least 50 mV | -292 | -344 | -267 | -387 (26 of 30 wrote) | -349 mV | schematic, `write` |
+| write_margin_mid (stretch) | at least 50 mV | not measured | | | | | `write` searches at the trimmed code only |
+| snm_write_half_select, 0.55 V, mean minus 3 sigma of 50 | at least 90 mV | 95.8 | 120.7 | 61.6 | 133.5 | 47.4 mV | schematic, `snm` |
+| model_access_time, model against transistors | at most 15 % | 0.60 | 0.64 | 2.82 | 0.86 | 0.81 % | model against the schematic, `model` |
+| trim_share (stretch), 0.55 V, 100 dies | no limit | 100 | 100 | 100 | 100 | 100 % | model with schematic dies, `trim` |
+| bist_bench: wrong verdicts in 37 cases | 0 | 0 | | | | | model and BIST, `bist` |
+| bist_reset: unknown outputs after reset | 0 | 0 | | | | | BIST in Icarus, `bist` |
+| BIST setup slack, slow / fast library | at least 0 | 279.63 / 298.10 ns | | | | | logic flow, `flow` |
+| BIST hold slack, slow / fast library | at least 0 | 5.40 / 0.12 ns | | | | | logic flow, `flow` |
+| BIST route violations | 0 | 0 | | | | | logic flow, `flow` |
+
+The pattern errors at tt and sf 70 C are words read with two bits wrong, which came with
+the shorter write floor and are not yet traced. The write margin is negative because the
+boosted word lines need WWL above the supply (README, Results). The BIST rows have one
+column because the logic is timed at the library's own slow and fast corners (ss -40 C
+1.28 V and ff -40 C 1.95 V), not at the macro's.
+
+## Curves
+
+Energy per write-and-read pair grows with the square of the supply, from 1.83 pJ at 0.55 V
+to 2.76 pJ at 0.65 V, and the access time falls from 525 ns to 204 ns (tt, trim code 0).
+Standby current grows about a hundredfold from 0 to 70 C at tt. The curves are from
+`make curves` on the schematic: the `march` bench at tt 1 MHz at three supplies and three
+temperatures and at ff 0.65 V 70 C, and the `model` bench at tt at three supplies.
+
+![Energy and access time against supply](supply.png)
+
+![Standby current against temperature](standby.png)
+
+| Condition | Energy per pair | Standby current | Access, code 0 |
+|---|---|---|---|
+| tt 0.55 V 25 C, 1 MHz | 1.83 pJ | 16.4 nA | 525.5 ns |
+| tt 0.60 V 25 C, 1 MHz | 2.25 pJ | 17.6 nA | 309.7 ns |
+| tt 0.65 V 25 C, 1 MHz | 2.76 pJ | 18.8 nA | 204.2 ns |
+| tt 0.60 V 0 C, 1 MHz | 2.16 pJ | 2.6 nA | not run |
+| tt 0.60 V 70 C, 1 MHz | 2.80 pJ | 283.7 nA | not run |
+
+## Views
+
+| View | File | Notes |
+|---|---|---|
+| real-number model | `model/sram64x4.sv` | Icarus `-g2012`; parameters by plusarg from block simulations at the corner (doc/model.md) |
+| March C- BIST | `rtl/bist.sv` | runs on the macro's clock; 642 cycles a run (doc/bist.md) |
+| production trim | `trim/trim.tcl` | BIST on the model per die (doc/trim.md) |
+
+The BIST goes through the stock OpenROAD flow on sky130hd. The library has no corner near
+0.6 V, so the BIST's supply and any level shifting at the macro boundary belong to the
+chip.
 
 ## Cell
 

@@ -151,3 +151,12 @@ window).
 - **Replica cell reads faster than a data cell at ss 0 C.** The replica's MRB gate is tied to VDD, while a data cell's Q holding 1 sits below VDD at ss 0 C and 0.55 V (0.540 V in hold, 0.537 V during the read), because MAW leaks Q towards X and only MNP and MNN restore it. When RBL has fallen by half the supply (0.275 V), the bit line reading 1 has fallen only 0.19 V, and the separation at the detect is 167 mV against the 150 mV limit, the least of the five corners (extracted array alone, no mismatch). Open: no mismatch run was made, and with mismatch the row may miss at ss 0 C. A replica whose MRB gate sees the same droop as a data cell's Q, or a later detect level, are the fixes to try.
 - **Device bypass moved the array read figure.** With the macro's solver options (KLU with device bypass), `separation_mv` at ss 0 C followed the step ceiling, 162, 159, 153 and 146 mV at 2, 1, 0.5 and 0.25 ns. Without bypass it read 167.30 and 167.28 mV at 0.5 and 0.25 ns. Fix: `signoff/array.toml` runs without bypass and the bench caps its step at 0.5 ns. The macro's configuration still uses bypass, which was checked only on the march deck.
 
+
+## Model, BIST and trim
+
+- **The model's path deck moved the ff access with its step ceiling.** With the step capped at 10 ns the access at ff 70 C came out 115.7 ns against 110.0 ns at 2 ns. Fix: the path deck caps its step at 2 ns, and the bench's macro read at a two-hundredth of the model's access time over each timed read.
+- **The model bench sampled the ss read before it ended.** The first version stopped each read 2 us after its edge, and the ss 0 C read takes 2.12 us. Fix: every timed read runs to the end of its 4 us cycle.
+- **The path deck lost the held cell's current at sf 70 C.** An early version averaged the held cell's current over the time bit line 0 took from 90 % to half the supply, and at sf 70 C that measure failed (`cell_slope` out of interval), so the bench exited 1 there as it must. Fix: the current is read at the middle of that window.
+- **A solid data background passed reads that never finished.** A read that the macro cuts off at the next edge leaves Q at the previous word, and with every word holding the same data the BIST compared equal. Fix: a column-stripe background (element value XOR A[0]). The first reads of elements 2 and 4 still follow a read of the same value, so a cut-off read there is not seen.
+- **The BIST's reset missed recovery at the falling-edge flops.** With a 500 ns input budget on rst_n the first flow run gave -0.30 ns of recovery slack. Fix: rst_n and start come from the chip's test control with a 200 ns budget.
+- **Verilog keeps `cell` as a keyword.** `logic cell[...]` did not compile in Icarus. Fix: the model declares the escaped identifier `\cell`, and testbenches write `dut.\cell [r][c]`.
