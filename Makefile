@@ -116,7 +116,7 @@ CURVES ?= build/curves
 curves: all
 	signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.55,0.6,0.65 -j 3 --out $(CURVES)/march_supply & \
 	signoff sim signoff/sram64x4.toml march --corner tt --at fclk=1e6 --at vdd=0.6 --at temp=0,70 -j 2 --out $(CURVES)/march_temp & \
-	signoff sim signoff/sram64x4.toml march --corner ff --at fclk=1e6 -j 1 --out $(CURVES)/march_fast & \
+	signoff sim signoff/sram64x4.toml march --corner ff --at fclk=1e6 --at vdd=0.65 -j 1 --out $(CURVES)/march_fast & \
 	{ signoff sim signoff/sram64x4.toml model --corner tt --at vdd=0.55,0.6,0.65 -j 2 --out $(CURVES)/model_supply; \
 	  signoff sim signoff/sram64x4.toml model --corner ss,ff -j 2 --out $(CURVES)/model_corners; } & \
 	wait

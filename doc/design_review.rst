@@ -445,7 +445,9 @@ gives the runs of this revision.
      - degrades model_access_time
      - The path deck caps its step at 2 ns, and the macro read at a two-hundredth of
        the model's access time over each timed read.
-     - Halving that window step at ff moved the figure by 0.04 %.
+     - Halving that window step at ff moved the figure by 0.04 %. Without device
+       bypass at ss 0 C the transistors' access moved by 0.05 % at code 0 and 0.12 %
+       at code 4, and the error went from 0.64 to 0.72 %.
    * - The macro read was first sampled 2 us after its edge, before the ss 0 C read
        (2.12 us) had ended.
      - blocks model_access_time at ss

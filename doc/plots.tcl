@@ -30,7 +30,8 @@ proc run_conditions {folder} {
         if {![regexp -line {^\* run at (\w+),} $text -> corner] && ![regexp -line {^\* (\w+)} $text -> corner]} {
             error "$path: no corner on its first line"
         }
-        return [dict create vdd $vdd temp $temp corner $corner]
+        if {![regexp -line {^\.param\s+fclk\s*=\s*(\S+)} $text -> fclk]} { set fclk "" }
+        return [dict create vdd $vdd temp $temp corner $corner fclk $fclk]
     }
     error "$folder: no header.spice or run.sp"
 }
@@ -96,7 +97,7 @@ proc sorted_by {runs key} { lsort -real -index 1 [lmap run $runs { list $run [di
 proc plot_supply {march_runs model_runs png work} {
     global terminal
     set energy {}
-    foreach pair [sorted_by [pick $march_runs corner tt temp 25] vdd] {
+    foreach pair [sorted_by [pick $march_runs corner tt temp 25 fclk 1e6] vdd] {
         lassign $pair run vdd
         lappend energy [list $vdd [figure $run energy_pair_pj]]
     }
@@ -112,6 +113,8 @@ proc plot_supply {march_runs model_runs png work} {
 set output '$png'
 set multiplot layout 1,2
 set xlabel 'VDD (V)'
+set xrange \[0.54:0.66\]
+set xtics 0.55,0.05,0.65
 set grid
 set key top left
 set ylabel 'energy per write-and-read pair (pJ)'
@@ -128,13 +131,13 @@ unset multiplot"
 proc plot_standby {march_runs png work} {
     global terminal
     set typical {}
-    foreach pair [sorted_by [pick $march_runs corner tt vdd 0.6] temp] {
+    foreach pair [sorted_by [pick $march_runs corner tt vdd 0.6 fclk 1e6] temp] {
         lassign $pair run temp
         lappend typical [list $temp [figure $run idd_na]]
     }
     if {[llength $typical] < 2} { error "standby plot needs two temperatures at tt 0.6 V" }
     write_data $work/standby_tt.dat $typical
-    set fast [pick $march_runs corner ff]
+    set fast [pick $march_runs corner ff vdd 0.65 fclk 1e6]
     set extra ""
     if {$fast ne {}} {
         set run [lindex $fast 0]
@@ -174,10 +177,11 @@ proc plot_pulse {model_runs png work} {
         for {set code 0} {$code < 8} {incr code} { lappend rows [list $code {*}[pulse_widths $run $code]] }
         write_data $work/pulse_$corner.dat $rows
         set label "$corner [dict get $run vdd] V [dict get $run temp] C"
-        lappend plots "'$work/pulse_$corner.dat' using 1:2 with linespoints pt 7 title 'read, $label'"
-        lappend plots "'$work/pulse_$corner.dat' using 1:3 with linespoints pt 6 dt 2 title 'write, $label'"
+        set colour [dict get {tt 1 ss 2 ff 3} $corner]
+        lappend plots "'$work/pulse_$corner.dat' using 1:2 with linespoints lc $colour pt 7 title 'read, $label'"
+        lappend plots "'$work/pulse_$corner.dat' using 1:3 with linespoints lc $colour pt 6 dt 2 title 'write, $label'"
     }
-    gnuplot "$terminal
+    gnuplot "[string map {640,400 760,400} $terminal]
 set output '$png'
 set logscale y
 set grid

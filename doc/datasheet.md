@@ -144,11 +144,13 @@ column because the logic is timed at the library's own slow and fast corners (ss
 
 ## Curves
 
-Energy per write-and-read pair grows with the square of the supply, from 1.83 pJ at 0.55 V
-to 2.76 pJ at 0.65 V, and the access time falls from 525 ns to 204 ns (tt, trim code 0).
+Energy per write-and-read pair grows a little faster than the square of the supply, from
+1.83 pJ at 0.55 V to 2.76 pJ at 0.65 V, and the access time falls from 525 ns to 204 ns (tt, trim code 0).
 Standby current grows about a hundredfold from 0 to 70 C at tt. The curves are from
 `make curves` on the schematic: the `march` bench at tt 1 MHz at three supplies and three
-temperatures and at ff 0.65 V 70 C, and the `model` bench at tt at three supplies.
+temperatures and at ff 0.65 V 70 C, and the `model` bench at tt at three supplies and at ff.
+The ff march read 8 bits wrong (four words with two bits each), which no row judges at
+that condition (README, Results).
 
 ![Energy and access time against supply](supply.png)
 
@@ -161,6 +163,7 @@ temperatures and at ff 0.65 V 70 C, and the `model` bench at tt at three supplie
 | tt 0.65 V 25 C, 1 MHz | 2.76 pJ | 18.8 nA | 204.2 ns |
 | tt 0.60 V 0 C, 1 MHz | 2.16 pJ | 2.6 nA | not run |
 | tt 0.60 V 70 C, 1 MHz | 2.80 pJ | 283.7 nA | not run |
+| ff 0.65 V 70 C, 1 MHz | 6.39 pJ | 2479.5 nA | 106.8 ns |
 
 ## Views
 
