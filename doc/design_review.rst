@@ -497,8 +497,9 @@ gives the runs of this revision.
        read by only a part of the access, because the line is two stages of the path.
      - degrades the fault's catch
      - The fault turns off the base device of both line stages in the timing block.
-     - On a patched copy: 16.05 % at tt, 17.62 % at ss 0 C and 15.75 % at fs 0 C,
-       9.62 % at sf 70 C, so the row fails at three corners, each by under 3 %.
+     - Faults check of the CI run: 16.05 % at tt, 17.62 % at ss 0 C, 15.75 % at fs
+       0 C, 9.62 % at sf 70 C and 4.36 % at ff 70 C, so the row fails at three
+       corners, each by under 3 %.
 
 Write-assist window
 -------------------

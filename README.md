@@ -269,7 +269,7 @@ from earlier single runs.
 
 | Bench | Circuit | Wall time of one run in CI | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 4,000 devices, 67 cycles after a pass at trim code 0 (81 when no code passes) and 45 us of standby from the clock stop | 25 to 41 min at 0.55 V 250 kHz and 21 min at tt 1 MHz, six at once with small runs beside; 23 min (ff 0.65 V 1 MHz) and 43 min (tt 0.50 V 100 kHz) | 2.2 GB (2.1 GB resident after loading) |
+| march | whole macro, about 4,000 devices, 67 cycles after a pass at trim code 0 (81 when no code passes) and 45 us of standby from the clock stop | 25 to 37 min at 0.55 V 250 kHz and 22 min at tt 1 MHz, six at once with small runs beside; 23 min (ff 0.65 V 1 MHz) and 41 min (tt 0.50 V 100 kHz) | 2.2 GB (2.1 GB resident after loading) |
 | retention | whole macro, 57 cycles at 250 kHz | 18 min | 2.2 GB |
 | energy | whole macro, split supplies, the march's own control | not run in CI; 25.5 min beside other runs | 2.1 GB resident |
 | write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 18 to 155 s (median 80 s) | 0.8 GB |
@@ -278,10 +278,10 @@ from earlier single runs.
 | timing | timing block with the decoder and replica loads | not run in CI; about 4 min alone | under 0.5 GB |
 | column | column periphery with stand-in cells | not run in CI; 8 s alone | under 0.2 GB |
 | window | one written cell, its position's VSSA rail and a half-selected cell | not run in CI; 20 to 40 s a sample beside other runs | under 0.2 GB |
-| model | block decks (delay line, timing path with row 0 and the replica column, sense trip), the model in Icarus, five reads of the whole macro at 250 kHz | 4.4 to 5.2 min alone at each corner, three at once; CI figure below | 2.2 GB in the macro read |
-| trim | the model's block decks, 100 replica paths and 400 read paths with mismatch, the BIST on the model up to eight codes a die | 100 to 135 s a corner, two decks at once | 1.2 GB |
+| model | block decks (delay line, timing path with row 0 and the replica column, sense trip), the model in Icarus, five reads of the whole macro at 250 kHz | 5.2 to 5.8 min (71 to 82 s of block decks, 234 to 266 s of macro read) | 2.2 GB in the macro read |
+| trim | the model's block decks, 100 replica paths and 400 read paths with mismatch, the BIST on the model up to eight codes a die | 142 to 160 s a corner, two decks at once | 1.2 GB |
 | bist | the BIST's bench (37 cases) and reset test in Icarus | about 1 s | 0.1 GB |
-| flow | the BIST through the stock OpenROAD flow and OpenSTA at two corners | 104 s on 2 cores | 0.66 GB |
+| flow | the BIST through the stock OpenROAD flow and OpenSTA at two corners | 117 s on 2 cores | 0.66 GB |
 | march on the drawn array | as march, with the array's extraction (`make extracted`) | not run in CI; 64 min at tt 1 MHz and 80 min at ss 0.55 V 250 kHz, the old probes, beside six to eight other runs | not measured |
 
 The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s; the rest
@@ -289,10 +289,11 @@ is the transient. Every macro deck caps its step at a two-hundredth of the cycle
 solver runs KLU with device bypass and gmin at 1e-15 S (Design review, Solver settings).
 The march stops after each trim probe pair and, at the first pass, moves the pattern up
 with `alter` on the pins' PWL points. CI runs up to eight benches at once. This run took
-98 minutes with every row measured at every corner and no run stopped by an allowance,
-against a target of 60. The pattern and the idle cycle are 65 of the march's cycles, so
-fewer cycles alone cannot reach the target. The write runs (150) and the late start of the
-100 kHz march, which the order of the rows puts after them, set the end.
+79 minutes with every row measured at every corner and no run stopped by an allowance,
+against a target of 60: 3 minutes for the drawn array's configuration, 62 for the macro's
+rows, which run longest first, and 14 for its planted faults, where the model fault runs
+the model bench again at the five corners on two cores. The pattern and the idle cycle
+are 65 of the march's cycles, so fewer cycles alone cannot reach the target.
 
 ## Documents
 

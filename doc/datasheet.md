@@ -73,9 +73,10 @@ clear of it.
 ## Timing
 
 The read access time runs from CLK at the pin rising through VDD/2 to the last Q bit
-crossing VDD/2. The figures are from `signoff sim signoff/sram64x4.toml model --corner C`
-(the `model` bench), which times five reads of the whole macro on the schematic and the
-same reads in the model built from that corner's block simulations.
+crossing VDD/2. The figures are from the `model` bench in the CI run of this revision
+(`signoff sim signoff/sram64x4.toml model --corner C` gives the same), which times five
+reads of the whole macro on the schematic and the same reads in the model built from
+that corner's block simulations.
 
 | Corner | Transistors, code 0 / 4 | Model, code 0 / 4 | Model error |
 |---|---|---|---|
@@ -118,7 +119,7 @@ met are listed in `signoff/pending` with their reasons.
 |---|---|---|---|---|---|---|---|
 | march_055: pattern errors, 0.55 V 250 kHz | 0 | 4 | 0 | 0 | 10 | 0 | schematic, `march` |
 | bitline_separation, 0.55 V 250 kHz, trimmed | at least 150 mV | 542.1 | 541.4 | 511.7 | 552.3 | 500.3 mV | schematic, `march` |
-| bitline_separation_mid (stretch), mid-code | at least 150 mV | SEPMID | | | | | schematic, `march` |
+| bitline_separation_mid (stretch), 0.55 V 250 kHz, mid-code | at least 150 mV | 555.1 | 561.7 | 512.7 | 552.0 | 512.3 mV | schematic, `march` |
 | function_tt: pattern errors, 0.6 V 1 MHz | 0 | 0 | | | | | schematic, `march` |
 | energy_pair, 0.6 V 1 MHz | at most 1 pJ | 2.25 pJ | | | | | schematic, `march` |
 | standby_tt, 0.6 V 25 C | at most 200 nA | 17.6 nA | | | | | schematic, `march` |
