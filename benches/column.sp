@@ -20,7 +20,8 @@ vwe we_s 0 pwl(0 0 0.6u 0 {0.6u+tr} {vdd} 1.9u {vdd} {1.9u+tr} 0)
 vwlw wlw_s 0 pwl(0 0 0.8u 0 {0.8u+tr} {vdd} 1.7u {vdd} {1.7u+tr} 0)
 vwlr wlr_s 0 pwl(0 0 2.6u 0 {2.6u+tr} {vdd} 3.6u {vdd} {3.6u+tr} 0 4.6u 0 {4.6u+tr} {vdd} 5.6u {vdd} {5.6u+tr} 0)
 vvvss vvss_s 0 pwl(0 {vdd} 2.6u {vdd} {2.6u+tr} 0 3.6u 0 {3.6u+tr} {vdd} 4.6u {vdd} {4.6u+tr} 0 5.6u 0 {5.6u+tr} {vdd})
-vsae sae_s 0 pwl(0 0 3u 0 {3u+tr} {vdd} 3.2u {vdd} {3.2u+tr} 0 5u 0 {5u+tr} {vdd} 5.2u {vdd} {5.2u+tr} 0)
+vset set_s 0 pwl(0 {vdd} 2.55u {vdd} {2.55u+tr} 0 2.6u 0 {2.6u+tr} {vdd} 4.55u {vdd} {4.55u+tr} 0 4.6u 0 {4.6u+tr} {vdd})
+vl2 l2_s 0 pwl(0 0 3u 0 {3u+tr} {vdd} 3.5u {vdd} {3.5u+tr} 0 5u 0 {5u+tr} {vdd} 5.5u {vdd} {5.5u+tr} 0)
 vd0 dq0_s 0 0
 vd1 dq1_s 0 {vdd}
 vd2 dq2_s 0 0
@@ -32,7 +33,8 @@ rwe we_s we 10k
 rwlw wlw_s wlw 10k
 rwlr wlr_s wlr 10k
 rvvss vvss_s vvss 10k
-rsae sae_s sae 10k
+rset set_s setb 10k
+rl2 l2_s l2 10k
 rd0 dq0_s dq0 10k
 rd1 dq1_s dq1 10k
 rd2 dq2_s dq2 10k
@@ -60,10 +62,38 @@ cbl13 bl13 0 {cbl}
 cbl14 bl14 0 {cbl}
 cbl15 bl15 0 {cbl}
 crbl rbl 0 {cbl}
+
+* each Q drives the next stage's input
 cq0 q0 0 5f
 cq1 q1 0 5f
 cq2 q2 0 5f
 cq3 q3 0 5f
+xqload0 q0 qn0 vdd 0 inv_x4
+xqload1 q1 qn1 vdd 0 inv_x4
+xqload2 q2 qn2 vdd 0 inv_x4
+xqload3 q3 qn3 vdd 0 inv_x4
+
+* sense enable and read end, the gates of spice/timing.sp (bench copy)
+* The delay line's output L2 starts SAE, and SAE ends itself through the read latch and the
+* access latch, so its width follows the corner as in the macro. The set pulse stands in for
+* the decode-done edge, and the idle write latch holds ENDW low.
+xsae l2 actp vdd saeb vdd 0 nand3
+xsaeo saeb sae vdd 0 inv_x4
+xsd0 sae sd1 vdd 0 inv
+xsd1 sd1 sd2 vdd 0 inv
+xsd2 sd2 rstrb vdd 0 inv
+xendr rstrb rpq endr vdd 0 nor2
+xrsta endr 0 rstab vdd 0 nor2
+xrp0 setb rpqb rpq vdd 0 nand2
+xrp1 rpq rstrb vdd rpqb vdd 0 nand3
+xact0 setb actb act vdd 0 nand2
+xact1 act rstab vdd actb vdd 0 nand3
+xactp actb actp vdd 0 inv
+* the other loads of RPQ, ACT and ACTP
+xrpn rpq rpn vdd 0 inv
+xactn act actn vdd 0 inv
+xacks actp vdd acksb vdd 0 nand2
+xlinr vdd actp vdd linrb vdd 0 nand3
 
 * written cells at position 1, storage node left floating as in a write with the loop cut
 xw1 bl1 wlw wlw qw1 vdd 0 cell_path
@@ -136,26 +166,44 @@ end
 let read_ns = (t_read - t_wlr) * 1e9
 let restore_ns = (t_restore - t_pchb) * 1e9
 
+* sense: Q judged as SAE starts to fall, then after it and before the next SAE
+let sae_high = supply*0.9
+meas tran t_saef1 when v(sae)=$&sae_high fall=1 from=3u
+meas tran t_saef2 when v(sae)=$&sae_high fall=1 from=5u
+meas tran t_saeh1 when v(sae)=$&supply*0.5 fall=1 from=3u
+meas tran t_saeh2 when v(sae)=$&supply*0.5 fall=1 from=5u
+if (t_saef1 < t_sae1) | (t_saef2 < t_sae2) | (t_saef1 > 3.45u) | (t_saef2 > 5.45u)
+  let missing = 1
+end
+let sae_ns = (t_saeh1 - t_sae1) * 1e9
+if (t_saeh2 - t_sae2) < (t_saeh1 - t_sae1)
+  let sae_ns = (t_saeh2 - t_sae2) * 1e9
+end
+
 let sense_errors = 0
 let k = 0
 while k < 4
   let expect_a = 1 - (k % 2)
   let expect_b = k % 2
+  meas tran qa_sae find v(q$&k) at=$&t_saef1
   meas tran qa_end find v(q$&k) at=3.5u
   meas tran qa_hold find v(q$&k) at=4.9u
+  meas tran qb_sae find v(q$&k) at=$&t_saef2
   meas tran qb_end find v(q$&k) at=5.5u
   meas tran qb_hold find v(q$&k) at=7.9u
-  if abs(qa_end - expect_a * supply) > 0.1 * supply
-    let sense_errors = sense_errors + 1
-  end
-  if abs(qa_hold - expect_a * supply) > 0.1 * supply
-    let sense_errors = sense_errors + 1
-  end
-  if abs(qb_end - expect_b * supply) > 0.1 * supply
-    let sense_errors = sense_errors + 1
-  end
-  if abs(qb_hold - expect_b * supply) > 0.1 * supply
-    let sense_errors = sense_errors + 1
+  let levels = vector(6)
+  let levels[0] = qa_sae - expect_a * supply
+  let levels[1] = qa_end - expect_a * supply
+  let levels[2] = qa_hold - expect_a * supply
+  let levels[3] = qb_sae - expect_b * supply
+  let levels[4] = qb_end - expect_b * supply
+  let levels[5] = qb_hold - expect_b * supply
+  let j = 0
+  while j < 6
+    if abs(levels[j]) > 0.1 * supply
+      let sense_errors = sense_errors + 1
+    end
+    let j = j + 1
   end
   let k = k + 1
 end
@@ -172,6 +220,7 @@ echo "separation_mv = $&separation_mv"
 echo "rbl_at_sae_mv = $&rbl_at_sae_mv"
 echo "read_ns = $&read_ns"
 echo "restore_ns = $&restore_ns"
+echo "sae_ns = $&sae_ns"
 echo "sense_errors = $&sense_errors"
 echo "idd_column_na = $&idd_column_na"
 echo "missing_measures = $&missing"
