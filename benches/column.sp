@@ -20,8 +20,8 @@ vwe we_s 0 pwl(0 0 0.6u 0 {0.6u+tr} {vdd} 1.9u {vdd} {1.9u+tr} 0)
 vwlw wlw_s 0 pwl(0 0 0.8u 0 {0.8u+tr} {vdd} 1.7u {vdd} {1.7u+tr} 0)
 vwlr wlr_s 0 pwl(0 0 2.6u 0 {2.6u+tr} {vdd} 3.6u {vdd} {3.6u+tr} 0 4.6u 0 {4.6u+tr} {vdd} 5.6u {vdd} {5.6u+tr} 0)
 vvvss vvss_s 0 pwl(0 {vdd} 2.6u {vdd} {2.6u+tr} 0 3.6u 0 {3.6u+tr} {vdd} 4.6u {vdd} {4.6u+tr} 0 5.6u 0 {5.6u+tr} {vdd})
-vset set_s 0 pwl(0 {vdd} 2.55u {vdd} {2.55u+tr} 0 2.6u 0 {2.6u+tr} {vdd} 4.55u {vdd} {4.55u+tr} 0 4.6u 0 {4.6u+tr} {vdd})
-vl2 l2_s 0 pwl(0 0 3u 0 {3u+tr} {vdd} 3.5u {vdd} {3.5u+tr} 0 5u 0 {5u+tr} {vdd} 5.5u {vdd} {5.5u+tr} 0)
+vset set_s 0 pwl(0 {vdd} 2.55u {vdd} {2.55u+tr} 0 2.8u 0 {2.8u+tr} {vdd} 4.55u {vdd} {4.55u+tr} 0 4.8u 0 {4.8u+tr} {vdd})
+vl2 l2_s 0 pwl(0 0 3u 0 {3u+tr} {vdd} 3.9u {vdd} {3.9u+tr} 0 5u 0 {5u+tr} {vdd} 5.9u {vdd} {5.9u+tr} 0)
 vd0 dq0_s 0 0
 vd1 dq1_s 0 {vdd}
 vd2 dq2_s 0 0
@@ -74,9 +74,10 @@ xqload2 q2 qn2 vdd 0 inv_x4
 xqload3 q3 qn3 vdd 0 inv_x4
 
 * sense enable and read end, the gates of spice/timing.sp (bench copy)
-* The delay line's output L2 starts SAE, and SAE ends itself through the read latch and the
-* access latch, so its width follows the corner as in the macro. The set pulse stands in for
-* the decode-done edge, and the idle write latch holds ENDW low.
+* The delay line's output L2 starts SAE and stays high past it, and SAE ends itself through
+* the read latch and the access latch, so its width follows the corner as in the macro. The
+* set pulse stands in for the decode-done edge and is held for 250 ns, since a 50 ns pulse
+* left both latches unset in one mismatch sample at ss 0 C. The idle write latch holds ENDW low.
 xsae l2 actp vdd saeb vdd 0 nand3
 xsaeo saeb sae vdd 0 inv_x4
 xsd0 sae sd1 vdd 0 inv
@@ -172,7 +173,7 @@ meas tran t_saef1 when v(sae)=$&sae_high fall=1 from=3u
 meas tran t_saef2 when v(sae)=$&sae_high fall=1 from=5u
 meas tran t_saeh1 when v(sae)=$&supply*0.5 fall=1 from=3u
 meas tran t_saeh2 when v(sae)=$&supply*0.5 fall=1 from=5u
-if (t_saef1 < t_sae1) | (t_saef2 < t_sae2) | (t_saef1 > 3.45u) | (t_saef2 > 5.45u)
+if (t_saef1 < t_sae1) | (t_saef2 < t_sae2) | (t_saef1 > 3.85u) | (t_saef2 > 5.85u)
   let missing = 1
 end
 let sae_ns = (t_saeh1 - t_sae1) * 1e9
@@ -186,10 +187,10 @@ while k < 4
   let expect_a = 1 - (k % 2)
   let expect_b = k % 2
   meas tran qa_sae find v(q$&k) at=$&t_saef1
-  meas tran qa_end find v(q$&k) at=3.5u
+  meas tran qa_end find v(q$&k) at=3.95u
   meas tran qa_hold find v(q$&k) at=4.9u
   meas tran qb_sae find v(q$&k) at=$&t_saef2
-  meas tran qb_end find v(q$&k) at=5.5u
+  meas tran qb_end find v(q$&k) at=5.95u
   meas tran qb_hold find v(q$&k) at=7.9u
   let levels = vector(6)
   let levels[0] = qa_sae - expect_a * supply

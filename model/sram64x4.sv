@@ -30,7 +30,7 @@ module sram64x4 (
   real t_stage_ns_6       = 30.02;
   real t_stage_ns_7       = 38.03;
   real t_enable_ns        = 11.64;
-  real t_sense_ns         = 53.71;
+  real t_sense_ns         = 17.80;
   real i_cell_na          = 1076.0;
   real c_bitline_ff       = 34.95;
   real i_leak_na          = 7.26;

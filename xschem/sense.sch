@@ -11,17 +11,17 @@ C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNI
 L=0.5
-W=1.68
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=OA}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SNF}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {input on the restored node SNF, 4:1 over MNR} 40 50 0 0 0.2 0.2 {}
+T {input on SNF, below the cross-coupled pair; full-swing gate, so minimum width} 40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MNR
 L=0.5
 W=0.42
@@ -30,11 +30,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=OB}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=SNB}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {reference at VDD, narrow side of the ratio} 340 50 0 0 0.2 0.2 {}
+T {input on SNB, so the side reading the other way has no path down} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MNT
 L=0.5
 W=2.52
@@ -58,9 +58,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=OA}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=OB}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {cross-coupled pull-down, small to keep the ratio} 940 50 0 0 0.2 0.2 {}
+T {cross-coupled pull-down; once OB falls it cuts OA off from the input} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MNB
 L=0.5
 W=0.42
@@ -71,9 +71,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 220 0 0 {name=l17 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l18 sig_type=std_logic lab=OA}
-C {devices/lab_pin.sym} 20 280 0 0 {name=l19 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l19 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {cross-coupled pull-down, small to keep the ratio} 40 300 0 0 0.2 0.2 {}
+T {cross-coupled pull-down; once OA falls it cuts OB off from the input} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MPA
 L=0.5
 W=0.42
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 20 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {reset, on in standby} 40 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=MNQ1
 L=0.5
-W=0.84
+W=1.68
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -138,10 +138,10 @@ C {devices/lab_pin.sym} 320 470 0 0 {name=l37 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l38 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 320 530 0 0 {name=l39 sig_type=std_logic lab=NQ}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {output latch, stack of two} 340 550 0 0 0.2 0.2 {}
+T {Q pull-down, wide for the fall into the next stage at fs 0 C} 340 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MNQ2
 L=0.5
-W=0.84
+W=1.68
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -151,10 +151,10 @@ C {devices/lab_pin.sym} 620 470 0 0 {name=l41 sig_type=std_logic lab=NQ}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l42 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {output latch, stack of two} 640 550 0 0 0.2 0.2 {}
+T {Q pull-down, wide for the fall into the next stage at fs 0 C} 640 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=MPQ1
 L=0.5
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 920 530 0 0 {name=l45 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l46 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 500 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {output latch, settles before SAE falls} 940 550 0 0 0.2 0.2 {}
+T {Q pull-up on OB, the read of 1 at ss 0 C} 940 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=MPQ2
 L=0.5
 W=0.42
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 320 750 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {output latch, stack of two} 340 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 750 0 0 {name=MNB2
 L=0.5
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 620 720 0 0 {name=l57 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l58 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {output latch, stack of two} 640 800 0 0 0.2 0.2 {}
+T {feedback from Q, narrow to keep the load on Q down} 640 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 750 0 0 {name=MPB1
 L=0.5
 W=0.42
