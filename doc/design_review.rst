@@ -415,6 +415,11 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        increase in the decoder (0.309 pJ), column (0.296) and array (0.050). Nominal ``snm`` falls by 8.5 mV at fs 0 C and 8.2 mV at ff
        70 C, because a written 0 now sits lower (Design failures, Column and sense
        amplifier).
+   * - 24. The sense amplifier's reference gate sat on VDD, so reads of 0 left both
+       latch outputs low during SAE.
+     - blocks row 1
+     - Inputs on SNF and SNB below the cross-coupled pair.
+     - sense_read, sense_read_mismatch, function_ff
 
 Review of the model, BIST and trim
 ----------------------------------

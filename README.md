@@ -276,7 +276,7 @@ from earlier single runs.
 | snm | one cell, one boost leaf, two bit lines with their column parts | 3 to 11 s | under 0.2 GB |
 | decoder | decoder with line loads | under 30 s | under 0.5 GB |
 | timing | timing block with the decoder and replica loads | not run in CI; about 4 min alone | under 0.5 GB |
-| column | column periphery with stand-in cells | not run in CI; 8 s alone | under 0.2 GB |
+| column | column periphery with stand-in cells and a copy of the timing block's SAE gates | 8 s alone; 15 supply and corner runs and 30 mismatch samples in CI | under 0.2 GB |
 | window | one written cell, its position's VSSA rail and a half-selected cell | not run in CI; 20 to 40 s a sample beside other runs | under 0.2 GB |
 | model | block decks (delay line, timing path with row 0 and the replica column, sense trip), the model in Icarus, five reads of the whole macro at 250 kHz | 5.2 to 5.8 min (71 to 82 s of block decks, 234 to 266 s of macro read) | 2.2 GB in the macro read |
 | trim | the model's block decks, 100 replica paths and 400 read paths with mismatch, the BIST on the model up to eight codes a die | 142 to 160 s a corner, two decks at once | 1.2 GB |

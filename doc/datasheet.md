@@ -35,8 +35,11 @@ the column mux and write drivers.
 In a read, the addressed row's WL rises and its footer pulls the row's VVSS low. A cell
 holding 1 discharges its bit line through MAR and MRB. The row's replica cell discharges
 RBL at the same time, an RBL detector starts the trimmed delay line, and the line's output
-raises SAE. The four sense amplifiers latch, RP ends, and the bit lines are precharged
-again. Q holds until the next read.
+raises SAE. Each sense amplifier restores its sense node to full swing (SNF and its
+complement SNB) and, while SAE is high, pulls down whichever of its two latch outputs
+these inputs select, which sets Q. SAE ends itself about ten gate delays later through
+the read and access latches, RP ends, and the bit lines are precharged again. Q holds
+until the next read.
 
 In a write, WWLB of the row falls first, then WL of the row and WWL of the addressed
 position rise. Both are bootstrapped about 0.37 V above VDD by a kick capacitor, so that Q
@@ -73,18 +76,19 @@ clear of it.
 ## Timing
 
 The read access time runs from CLK at the pin rising through VDD/2 to the last Q bit
-crossing VDD/2. The figures are from the `model` bench in the CI run of this revision
-(`signoff sim signoff/sram64x4.toml model --corner C` gives the same), which times five
-reads of the whole macro on the schematic and the same reads in the model built from
-that corner's block simulations.
+crossing VDD/2, with 5 fF on each Q. The figures are from the `model` bench
+(`signoff sim signoff/sram64x4.toml model --corner C` on this revision, run by hand one
+corner at a time beside other runs), which times five reads of the whole macro on the
+schematic and the same reads in the model built from that corner's block simulations.
+Q settles while SAE is high, about 18 ns after SAE rises at tt.
 
 | Corner | Transistors, code 0 / 4 | Model, code 0 / 4 | Model error |
 |---|---|---|---|
-| tt 0.6 V 25 C | 309.7 / 325.2 ns | 311.5 / 325.9 ns | 0.60 % |
-| ss 0.55 V 0 C | 2117.1 / 2218.7 ns | 2130.6 / 2222.8 ns | 0.64 % |
-| ff 0.65 V 70 C | 106.8 / 108.6 ns | 109.8 / 111.5 ns | 2.82 % |
-| sf 0.55 V 70 C | 556.7 / 575.2 ns | 561.5 / 578.4 ns | 0.86 % |
-| fs 0.55 V 0 C | 748.2 / 785.5 ns | 754.3 / 789.4 ns | 0.81 % |
+| tt 0.6 V 25 C | 273.1 / 288.5 ns | 275.6 / 290.0 ns | 0.91 % |
+| ss 0.55 V 0 C | 1843.7 / 1944.9 ns | 1858.9 / 1951.1 ns | 0.83 % |
+| ff 0.65 V 70 C | 93.2 / 95.0 ns | 95.3 / 97.0 ns | 2.28 % |
+| sf 0.55 V 70 C | 459.0 / 477.3 ns | 463.6 / 480.5 ns | 1.02 % |
+| fs 0.55 V 0 C | 752.3 / 790.1 ns | 759.2 / 794.3 ns | 0.92 % |
 
 The read pulse (word line to SAE) and the write pulse (WP) follow the trim code through
 the two stages of the delay line, and the write pulse has a floor that does not depend on
@@ -97,8 +101,9 @@ the `model` runs at tt, ss and ff (`make curves`).
 ## Trim
 
 Production trim steps TRIM up from code 0 at 0.55 V, runs the March C- BIST at each code,
-takes the first passing code and adds one step of guard. A die whose first pass is code 7
-has no step left and is counted apart (doc/trim.md). We simulate it with the BIST on the
+takes the first passing code and adds one code as guard. Codes 1 and 2, and 5 and 6, give
+the same pulse within 0.1 ns, so a die whose first pass is code 1 or 5 keeps no guard. A
+die whose first pass is code 7 has no code left and is counted apart (doc/trim.md). We simulate it with the BIST on the
 model, each die taking its replica delay and cell read current from mismatch runs of the
 schematic blocks. In `make trim` (100 dies at each corner, 0.55 V) every die passed at code
 0 and was set to code 1 at all five corners, so 100 % were trimmed. The dies differ only in

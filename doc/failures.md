@@ -77,6 +77,31 @@ window).
 - **Every read at fs 70 C came out 1 once that leakage was gone.** The sense node reading 0 sat at 0.44 V at SAE, below the 0.45 V trip of the restoring inverter at fast pMOS. Fix: that inverter's nfet is 0.84/0.5 and its pfet 0.42/1, so it trips at 0.40 V at fs 70 C and 0.19 V at sf 0 C. The column bench then gives 0 errors and 461 mV of separation at fs 70 C, and 0 errors at every locked corner and the other crossings, with separation between 511 mV (ff 70 C, 0.55 V) and 612 mV (ff 0.65 V).
 - **A written 0 now sits lower, and column half-select SNM pays for it.** Nominal snm_half_mv at 0.55 V fell from 96.3 to 88.1 mV at ff 70 C and from 83.5 to 75.0 mV at fs 0 C, with the written-0 bit line at 1.3 and 0.8 mV instead of 11.3 and 11.4 mV, and at fs 70 C from 82.8 to 47.4 mV (bit line at 9.5 mV instead of 109 mV). The old figures leaned on the leakage that held the bit line up. Open, with the write assist and row 2.
 
+- **Reads of 0 set Q only after SAE fell.** MNR, the reference device of the amplifier, had
+  its gate on VDD against the input MNI on the restored node SNF. On a read of 1 (SNF low)
+  MNR pulled OB down as intended. On a read of 0, MNI pulled OA down and the cross-coupled
+  MPB had to hold OB up against MNR, which stayed on for the whole of SAE, and it could
+  not: at the end of a 47 ns SAE at tt 0.6 V OA sat at 15 mV and OB at 199 mV. Both inputs
+  of the output NAND latch were low, so Q and QB were both high during SAE, and a Q
+  reading 0 fell only after SAE fell, by a race between OA and OB as the reset pfets
+  raised them. The column bench judged Q 300 ns after SAE and the march at the end of the
+  cycle, so both saw only the outcome of the race. It came out wrong in the 0.55 V marches
+  at tt and sf 70 C and in the ff 0.65 V, 1 MHz march, each time a 0 read as 1 while every
+  cell held its data, and these misses had been put down to marginal writes of 1. Fix: MNR
+  takes SNB, the complement of SNF, and both inputs sit in series below the cross-coupled
+  nMOS, so the side that reads the other way has no path down and a decided latch ignores
+  a later change of its inputs. With full-swing complementary inputs the input devices
+  stay at the minimum width, which keeps clear of the loading that failed the stacked
+  amplifier above. The output latch has a wider Q pull-down (MNQ1 and MNQ2 at 1.68 um), a
+  wider pull-up on OB (MPQ1 at 0.84 um) and a narrower feedback device on Q (MNB2 at
+  0.42 um), so that Q settles into inv_x4 and 5 fF within SAE at fs 0 C and ss 0 C. The
+  column bench now judges Q as SAE starts to fall, with SAE ended by a copy of the timing
+  block's own end-of-read gates and each Q loaded by inv_x4 and 5 fF. Before the fix it
+  read 3 to 8 of its 24 levels wrong at tt, ss 0 C, ff 70 C and sf 70 C at 0.55, 0.6 and
+  0.65 V, and 19 to 30 of 30 mismatch samples failed at every corner and supply. After
+  it, none of 775 runs read a level wrong (the 15 locked conditions and the 10 crossings
+  of `benches/crossings.toml`, each without mismatch and with 30 samples). MARCH_RESULTS
+
 ## Decoder
 
 - **Word lines fell in 372 ns (WL) and 746 ns (WWL) at sf 0 C** because one NOR2 or inverter pre-driver fed the paralleled line drivers. Fix: three NOR2 in parallel and inv_x4 pre-drivers, now 183 ns and 212 ns.
@@ -112,18 +137,6 @@ window).
 - **The write replica's word line bypassed the row mux.** The replicas took WL and WWL from their own boost leaf straight onto a 100 fF estimate, while a data cell's WWL comes from three boost leaves on the shared line LWWL through three pfet row muxes (boost_mux), which settle in 439 ns at sf 0 C, so WP could end before the data cell's write. Fix: the replicas' line is one third of a position, as each of its three leaves sees it: a boost leaf driven from WP by its own inv_x4, a line with one open and three idle boost_mux and 4.2 fF, and 58 fF behind the open mux (a third of 64 cells at 2.3 fF and 49.5 fF of wire, less the replicas' own pins). In a copy of the timing bench that saved the replicas' line, at ss 0 C and code 4, it rose within 1 ns of the data line WWL1 (1323 and 1324 ns after the clock edge) and fell 6 ns before it.
 - **The clock-edge clear was too short at sf 70 C.** At full current its delay stage gave a clear of 25 ns, in which the read latch's slow pMOS raised RPQB only to 0.35 V, so a read latch left set by the operating point never cleared. With the address hold below, RP stuck high also held the decode, and `timing` at sf 70 C, 0.55 V saw RP high at every clock edge. Fix: the clear's stage runs at the code-7 current, about twice as long, and the same run gave 0 errors.
 - **A spilled access could reach the new row.** The next-edge clear takes RP and WP down within a few gates, but the row word line follows about 205 ns later at ss 0 C, while the new address decodes in about nine gates, so a spilled access could leave the old pulse line up as the new row's mux opens. Fix: a latch behind each address flop shuts while RP, WP, WE or the replicas' word line is up, and opens again two full-current stages after RP and WP have fallen. START waits for it, and a latch (GO) set by decode-done and cleared by the clock-edge clear lets START fire once a cycle. After an access that ended in its cycle the latch is already open at the edge, so the decode gains only the latch's delay, which two more skew inverters cover. Decode-done moved from 730 to 779 ns at ss 0 C, mostly because the clear of GO now sets START at ss and fs. A copy of the timing bench at ss 0 C, 0.55 V and 400 kHz, with the write of row 9 followed by a read of row 6, shows it: the old write's WL9 and WWL1 fell 507 and 558 ns after the next edge, the new address reached the decoder at 748 ns, and WL6 rose only with its own read at 1776 ns. Without the hold the address changed at 125 ns and WL6 rose at 366 ns, before WWL1 fell at 381 ns. No project bench clocks the macro faster than its accesses.
-- **The shorter write floor costs pattern reads at tt and sf 70 C, 0.55 V.** In the CI run
-  of this revision the march at 0.55 V, 250 kHz gave 4 errors at tt (cycles 18 and 51)
-  and 10 at sf 70 C (cycles 26, 36, 50, 51 and 60), each a word with two bits wrong,
-  against 0 and 6 in the last landing, while ss 0 C, ff 70 C and fs 0 C stayed at 0. The
-  standby run at ff 0.65 V, 1 MHz, which no pattern row judges, read 4 words with two bits
-  wrong (cycles 36, 40, 51 and 53) where it read every word right before, and the
-  stretch march at tt 0.50 V, 100 kHz gave 4 errors (0 before). The
-  delay-stage rework above shortened the write floor (280 against 334 ns at tt), and at
-  sf 70 C WP now follows the trim where the old floor held it at 322 ns. The writes of 1
-  with the boosted word lines are marginal at both corners (row 3), so a shorter WP is the
-  suspected cause. Not traced, open with march_055. The two-stage floor that would restore
-  the old length held WP to 2.14 us at ss 0 C and left 12.8 % of the cycle there.
 
 ## Benches
 

@@ -20,7 +20,7 @@ t_enable`. Over that time a cell holding 1 discharges its bit line with `i_cell`
 from the array. A bit reads right when its bit line is on the correct side of the sense
 trip `v_trip`, and wrong otherwise. Q changes at `t_access` and holds until the next read.
 For example, at tt a read at code 0 takes 141.5 + 31.8 + 30.0 + 6.1 + 2 x 18.4 + 11.6 +
-53.7 = 311.5 ns. Its read pulse is 84.5 ns, so the bit line reading 1 would fall by
+17.8 = 275.6 ns. Its read pulse is 84.5 ns, so the bit line reading 1 would fall by
 1076 nA x 84.5 ns / 35 fF, about 2.6 V, and sits at 0 V at SAE.
 
 ## Write
@@ -95,7 +95,8 @@ preset with `.ic` and `uic`. Row 0 holds 0xA at position 0 and 0x5 at position 1
 read flips all four Q bits. The first read at code 0 settles the latches and is not
 compared, two more follow at code 0, and two at code 4 after `alter` on the TRIM sources.
 An access time runs from CLK at the pin rising through half the supply to the last Q bit
-crossing it. The bench prints each code's model and transistor access times, their error
+crossing it, with 5 fF on each Q and no gate behind it, in the macro deck and in the path
+deck alike. The bench prints each code's model and transistor access times, their error
 and `access_error_pct`, the worst error of the two codes. The step is capped at a
 two-hundredth of the cycle, and at a two-hundredth of the model's access time over each
 compared read.

@@ -2,9 +2,15 @@
 
 Every die is trimmed once in production at 0.55 V. The tester steps TRIM up from code 0,
 runs the March C- BIST at each code, and stops at the first code that passes. The die is
-then set one code higher, so that it keeps one step of guard against drift. A die whose
-first pass is code 7 has no step left and is counted apart, and a die that passes at no
-code fails trim.
+then set one code higher as a guard against drift. A die whose first pass is code 7 has no
+code left and is counted apart, and a die that passes at no code fails trim.
+
+The step of guard is not the same at every code, because TRIM0 and TRIM1 take about the
+same current from a stage. In the model's tt stage table (`t_stage_ns_0` to `_7`: 18.37,
+20.70, 20.64, 25.06, 25.56, 30.06, 30.02 and 38.03 ns) codes 1 and 2, and 5 and 6, give the
+same pulse within 0.1 ns, so a die whose first pass is code 1 or 5 keeps no guard. From
+code 3 the guard is about 1 ns of read pulse, and from codes 0, 2, 4 and 6 it is 4.7 to
+16 ns.
 
 We simulate this on the real-number model (`model/sram64x4.sv`) with the BIST
 (`rtl/bist.sv`) in Icarus, through `trim/trim_tb.sv`. The clock runs at 250 kHz. Each die
