@@ -338,8 +338,8 @@ gives the runs of this revision (schematic, 0.55 V unless named).
        (Design failures, Timing and Decoder): ``make energy`` gives 2.25 pJ, of
        which boost leaves 0.83, delay stages 0.10 (0.38 before), dummy decode
        0.12 (0.15), other timing 0.55 (0.55), other decoder 0.31, column 0.30,
-       array 0.04. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, energy_pair_pj 2.25.
-       Row 5 is pending.
+       array 0.04. ``march`` at tt, 0.6 V, 1 MHz: 0 errors, energy_pair_pj 2.25,
+       and 2.19 after the sense-amplifier repair of row 24. Row 5 is pending.
    * - 15. The access latch's set pulse came from delay stages whose delay
        depends on their history, under solver settings that changed answers.
      - blocks row 1 (function_tt)
@@ -492,8 +492,8 @@ gives the runs of this revision.
      - ``trim``: replica delay sigma 1.4 to 25.1 ns and cell current sigma 16 to
        102 nA over 100 dies at each corner.
    * - The dies differ only in their read, which has a large margin at code 0, so
-       the trim chooses code 1 for every die and cannot see the writes of 1 that the
-       transistor march misses at tt and sf 70 C.
+       the trim chooses code 1 for every die and cannot see a die's write time,
+       delay-line mismatch or sense amplifier.
      - degrades trim_share
      - None in this revision. The write time and the delay line are not drawn per die.
      - ``trim``: 100 % trimmed at every corner, the weakest die at 2.5 (fs 0 C) to 14
@@ -502,9 +502,9 @@ gives the runs of this revision.
        read by only a part of the access, because the line is two stages of the path.
      - degrades the fault's catch
      - The fault turns off the base device of both line stages in the timing block.
-     - Faults check of the CI run: 16.05 % at tt, 17.62 % at ss 0 C, 15.75 % at fs
-       0 C, 9.62 % at sf 70 C and 4.36 % at ff 70 C, so the row fails at three
-       corners, each by under 3 %.
+     - Faults check of the ``.ci/run`` of 29b4d0b: 17.59 % at tt, 19.44 % at ss 0 C,
+       15.61 % at fs 0 C, 11.30 % at sf 70 C and 6.22 % at ff 70 C, so the row fails
+       at three corners, by 0.6 to 4.4 %.
 
 Write-assist window
 -------------------

@@ -59,27 +59,31 @@ every row's figure.
 
 ## Results
 
-All figures are from the schematic, at the limits' conditions, from the CI run of this
-revision (`.ci/run` on a clean clone, whose log is the record of every row at every corner
-with mismatch) unless the last column names a hand run. CI runs the macro's benches on the
-schematic array, which is written out flat with the drawn array's net names. The drawn
-array is judged on its own (Layout, below), and `make extracted` runs the macro on its
-extraction by hand. Rows not met are in `signoff/pending` with their reasons.
+All figures are from the schematic, at the limits' conditions, from `.ci/run` on a clean
+clone of this revision's circuits and benches (commit 29b4d0b, whose log is the record of
+every row at every corner with mismatch) unless the last column names a hand run. CI runs
+the macro's benches on the schematic array, which is written out flat with the drawn
+array's net names. The drawn array is judged on its own (Layout, below), and `make
+extracted` runs the macro on its extraction by hand. Rows not met are in `signoff/pending`
+with their reasons.
 
 | Row | Limit | Figure | Met | Run |
 |---|---|---|---|---|
 | function_tt: pattern errors, tt 0.6 V 1 MHz | 0 | 0 (trim code 0) | yes | CI; `march --corner tt --at fclk=1e6 --at vdd=0.6` |
-| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 584.4 / 602.1 mV | yes | same run |
-| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.25 pJ | no | same run |
-| standby_tt, tt 0.6 V 25 C | 200 nA | 17.6 nA | yes | same run |
-| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 4, 0, 0, 10, 0 | no | CI |
-| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 542.1, 541.4, 511.7, 552.3, 500.3 mV | yes | same runs |
-| standby_ff, ff 0.65 V 70 C | 3000 nA | 2480 nA | yes | CI |
-| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -292, -344, -267, -387 (26 samples that wrote), -349 mV | no | CI |
+| bitline_separation, tt 0.6 V 1 MHz (trimmed / mid-code) | 150 mV | 584.5 / 602.1 mV | yes | same run |
+| energy_pair, tt 0.6 V 1 MHz | 1 pJ | 2.19 pJ | no | same run |
+| standby_tt, tt 0.6 V 25 C | 200 nA | 17.7 nA | yes | same run |
+| march_055: pattern errors at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 0 | 0, 0, 0, 0, 0 | yes | CI |
+| bitline_separation at 0.55 V 250 kHz (tt, ss, ff, sf, fs) | 150 mV | 540.2, 541.6, 513.9, 552.3, 501.5 mV | yes | same runs |
+| function_ff: pattern errors, ff 0.65 V 70 C 1 MHz | 0 | 0 (trim code 0) | yes | CI; the standby_ff run |
+| standby_ff, ff 0.65 V 70 C | 3000 nA | 2497 nA | yes | CI |
+| sense_read: wrong Q levels before SAE falls, column bench, five corners at 0.55, 0.6 and 0.65 V | 0 | 0 in each of the 15 runs | yes | CI |
+| sense_read_mismatch: the same at tt 0.6 V, 30 samples | 0 | 0 in every sample | yes | CI |
+| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -296.5, -342.3, -266.6, -321.8 (24 samples that wrote), -348.4 mV | no | CI |
 | snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 95.8, 120.7, 61.6, 133.5, 47.4 mV | no | CI |
 | retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | CI |
-| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 4 (trim code 0, separation 493.0 mV) | no | CI |
-| model_access_time, model against transistors (tt, ss, ff, sf, fs) | 15 % | 0.60, 0.64, 2.82, 0.86, 0.81 % | yes | CI; model against the schematic |
+| march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 0 (trim code 0, separation 491.0 mV) | yes | CI |
+| model_access_time, model against transistors (tt, ss, ff, sf, fs) | 15 % | 0.91, 0.83, 2.28, 1.02, 0.92 % | yes | CI; model against the schematic |
 | trim_share (stretch), 100 dies at 0.55 V (tt, ss, ff, sf, fs) | none | 100 % at each, every die at code 1 | printed | CI; model with dies from the schematic blocks |
 | bist_bench: wrong verdicts of 37 cases, BIST on the model | 0 | 0 | yes | CI |
 | bist_reset: unknown BIST outputs after reset, Icarus | 0 | 0 | yes | CI |
@@ -99,11 +103,12 @@ was built into the macro and run by hand. It followed the corner and wrote with 
 the supply, but its level spread with mismatch, it missed both rows at fs 0 C, and the
 march at ss 0 C then misread words right after their writes, so it is kept out of this
 revision (Design failures, Write assist). The write bench searches at the trimmed code
-only, so the stretch row write_margin_mid prints as not measured. The pattern errors at
-tt and sf 70 C came with the shorter write floor of the delay-stage rework and are not
-yet traced (Design failures, Timing). The standby run at ff 0.65 V, 1 MHz also read four
-words with two bits wrong, which no row judges, and the stretch march at 0.50 V, 100 kHz
-read four bits wrong where it read every word right before.
+only, so the stretch row write_margin_mid prints as not measured.
+
+The sense amplifier latches Q while SAE is high, and the `column` bench holds it to that
+in the rows sense_read (five corners at 0.55, 0.6 and 0.65 V) and sense_read_mismatch
+(30 samples at tt). Its SAE is ended by a copy of the timing block's own end-of-read
+gates, and each Q drives inv_x4 and 5 fF (Design failures, Column and sense amplifier).
 
 ## Energy by block
 
@@ -263,9 +268,11 @@ The write-assist candidates are taken with the `window` bench, for example
 
 ## Run time and memory
 
-Wall times are from the `.ci/run` on a clean clone of this revision, on this 8-core
-machine, each run timed from its deck's creation to its log's last write; peak memory is
-from earlier single runs.
+Wall times are from the `.ci/run` on a clean clone of the revision before the
+sense-amplifier repair, on this 8-core machine, each run timed from its deck's creation to
+its log's last write; peak memory is from earlier single runs. The `.ci/run` of 29b4d0b
+shared the machine with hand runs for part of its time, and its times are under `ci_time`
+in `signoff/pending`.
 
 | Bench | Circuit | Wall time of one run in CI | Peak memory |
 |---|---|---|---|
@@ -288,12 +295,13 @@ The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s;
 is the transient. Every macro deck caps its step at a two-hundredth of the cycle, and the
 solver runs KLU with device bypass and gmin at 1e-15 S (Design review, Solver settings).
 The march stops after each trim probe pair and, at the first pass, moves the pattern up
-with `alter` on the pins' PWL points. CI runs up to eight benches at once. This run took
-79 minutes with every row measured at every corner and no run stopped by an allowance,
-against a target of 60: 3 minutes for the drawn array's configuration, 62 for the macro's
-rows, which run longest first, and 14 for its planted faults, where the model fault runs
-the model bench again at the five corners on two cores. The pattern and the idle cycle
-are 65 of the march's cycles, so fewer cycles alone cannot reach the target.
+with `alter` on the pins' PWL points. CI runs up to eight benches at once. The run before
+the sense-amplifier repair took 79 minutes with every row measured at every corner and no
+run stopped by an allowance, against a target of 60: 3 minutes for the drawn array's
+configuration, 62 for the macro's rows, which run longest first, and 14 for its planted
+faults, where the model fault runs the model bench again at the five corners on two cores.
+The pattern and the idle cycle are 65 of the march's cycles, so fewer cycles alone cannot
+reach the target.
 
 ## Documents
 

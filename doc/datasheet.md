@@ -78,7 +78,7 @@ clear of it.
 The read access time runs from CLK at the pin rising through VDD/2 to the last Q bit
 crossing VDD/2, with 5 fF on each Q. The figures are from the `model` bench
 (`signoff sim signoff/sram64x4.toml model --corner C` on this revision, run by hand one
-corner at a time beside other runs), which times five reads of the whole macro on the
+corner at a time beside other runs, and the same in the `.ci/run` of commit 29b4d0b), which times five reads of the whole macro on the
 schematic and the same reads in the model built from that corner's block simulations.
 Q settles while SAE is high, about 18 ns after SAE rises at tt.
 
@@ -103,38 +103,42 @@ the `model` runs at tt, ss and ff (`make curves`).
 Production trim steps TRIM up from code 0 at 0.55 V, runs the March C- BIST at each code,
 takes the first passing code and adds one code as guard. Codes 1 and 2, and 5 and 6, give
 the same pulse within 0.1 ns, so a die whose first pass is code 1 or 5 keeps no guard. A
-die whose first pass is code 7 has no code left and is counted apart (doc/trim.md). We simulate it with the BIST on the
-model, each die taking its replica delay and cell read current from mismatch runs of the
-schematic blocks. In `make trim` (100 dies at each corner, 0.55 V) every die passed at code
-0 and was set to code 1 at all five corners, so 100 % were trimmed. The dies differ only in
-their read, so this says nothing of the writes of 1 that the transistor march misses at tt
-and sf 70 C (Figures).
+die whose first pass is code 7 has no code left and is counted apart (doc/trim.md). We
+simulate it with the BIST on the model, each die taking its replica delay and cell read
+current from mismatch runs of the schematic blocks. In `make trim` (100 dies at each
+corner, 0.55 V) every die passed at code 0 and was set to code 1 at all five corners, so
+100 % were trimmed. The dies differ only in their replica delay and cell read current, so
+this says nothing of a die's write time, delay-line mismatch or sense amplifier.
 
 ![Chosen trim codes](trim_histogram.png)
 
 ## Figures
 
 The rows of the specification, at each corner that the limits name. Unless a row says
-otherwise these are schematic figures from `signoff run signoff/sram64x4.toml` in the CI
-run of this revision, where every row runs at every corner with its mismatch samples.
-The model, trim, BIST and flow rows come from the model and the logic as named. Rows not
-met are listed in `signoff/pending` with their reasons.
+otherwise these are schematic figures from `signoff run signoff/sram64x4.toml` in the
+`.ci/run` of commit 29b4d0b, which has this revision's circuits and benches, where every
+row runs at every corner with its mismatch samples. The model, trim, BIST and flow rows
+come from the model and the logic as named. Rows not met are listed in `signoff/pending`
+with their reasons.
 
 | Row | Limit | tt | ss 0 C | ff 70 C | sf 70 C | fs 0 C | Source |
 |---|---|---|---|---|---|---|---|
-| march_055: pattern errors, 0.55 V 250 kHz | 0 | 4 | 0 | 0 | 10 | 0 | schematic, `march` |
-| bitline_separation, 0.55 V 250 kHz, trimmed | at least 150 mV | 542.1 | 541.4 | 511.7 | 552.3 | 500.3 mV | schematic, `march` |
-| bitline_separation_mid (stretch), 0.55 V 250 kHz, mid-code | at least 150 mV | 555.1 | 561.7 | 512.7 | 552.0 | 512.3 mV | schematic, `march` |
+| march_055: pattern errors, 0.55 V 250 kHz | 0 | 0 | 0 | 0 | 0 | 0 | schematic, `march` |
+| bitline_separation, 0.55 V 250 kHz, trimmed | at least 150 mV | 540.2 | 541.6 | 513.9 | 552.3 | 501.5 mV | schematic, `march` |
+| bitline_separation_mid (stretch), 0.55 V 250 kHz, mid-code | at least 150 mV | 555.4 | 561.5 | 511.1 | 551.4 | 512.8 mV | schematic, `march` |
 | function_tt: pattern errors, 0.6 V 1 MHz | 0 | 0 | | | | | schematic, `march` |
-| energy_pair, 0.6 V 1 MHz | at most 1 pJ | 2.25 pJ | | | | | schematic, `march` |
-| standby_tt, 0.6 V 25 C | at most 200 nA | 17.6 nA | | | | | schematic, `march` |
-| standby_ff, 0.65 V 70 C | at most 3000 nA | | | 2480 nA | | | schematic, `march` |
+| function_ff: pattern errors, 0.65 V 1 MHz | 0 | | | 0 | | | schematic, `march` |
+| energy_pair, 0.6 V 1 MHz | at most 1 pJ | 2.19 pJ | | | | | schematic, `march` |
+| standby_tt, 0.6 V 25 C | at most 200 nA | 17.7 nA | | | | | schematic, `march` |
+| standby_ff, 0.65 V 70 C | at most 3000 nA | | | 2497 nA | | | schematic, `march` |
 | retention_040 (stretch), hold at 0.40 V | 0 errors | 0 | | | | | schematic, `retention` |
-| march_050 (stretch), 0.50 V 100 kHz | 0 errors | 4 | | | | | schematic, `march` |
-| write_margin, 0.55 V, mean minus 3 sigma of 30 | at least 50 mV | -292 | -344 | -267 | -387 (26 of 30 wrote) | -349 mV | schematic, `write` |
+| march_050 (stretch), 0.50 V 100 kHz | 0 errors | 0 | | | | | schematic, `march` |
+| sense_read: wrong Q levels before SAE falls, at 0.55, 0.6 and 0.65 V | 0 | 0 | 0 | 0 | 0 | 0 | schematic, `column` |
+| sense_read_mismatch: the same, 30 samples at 0.6 V | 0 in every sample | 0 | | | | | schematic, `column` |
+| write_margin, 0.55 V, mean minus 3 sigma of 30 | at least 50 mV | -296.5 | -342.3 | -266.6 | -321.8 (24 of 30 wrote) | -348.4 mV | schematic, `write` |
 | write_margin_mid (stretch) | at least 50 mV | not measured | | | | | `write` searches at the trimmed code only |
 | snm_write_half_select, 0.55 V, mean minus 3 sigma of 50 | at least 90 mV | 95.8 | 120.7 | 61.6 | 133.5 | 47.4 mV | schematic, `snm` |
-| model_access_time, model against transistors | at most 15 % | 0.60 | 0.64 | 2.82 | 0.86 | 0.81 % | model against the schematic, `model` |
+| model_access_time, model against transistors | at most 15 % | 0.91 | 0.83 | 2.28 | 1.02 | 0.92 % | model against the schematic, `model` |
 | trim_share (stretch), 0.55 V, 100 dies | no limit | 100 | 100 | 100 | 100 | 100 % | model with schematic dies, `trim` |
 | bist_bench: wrong verdicts in 37 cases | 0 | 0 | | | | | model and BIST, `bist` |
 | bist_reset: unknown outputs after reset | 0 | 0 | | | | | BIST in Icarus, `bist` |
@@ -142,21 +146,20 @@ met are listed in `signoff/pending` with their reasons.
 | BIST hold slack, slow / fast library | at least 0 | 5.40 / 0.12 ns | | | | | logic flow, `flow` |
 | BIST route violations | 0 | 0 | | | | | logic flow, `flow` |
 
-The pattern errors at tt and sf 70 C are words read with two bits wrong, which came with
-the shorter write floor and are not yet traced. The write margin is negative because the
-boosted word lines need WWL above the supply (README, Results). The BIST rows have one
-column because the logic is timed at the library's own slow and fast corners (ss -40 C
-1.28 V and ff -40 C 1.95 V), not at the macro's.
+The write margin is negative because the boosted word lines need WWL above the supply
+(README, Results). The BIST rows have one column because the logic is timed at the
+library's own slow and fast corners (ss -40 C 1.28 V and ff -40 C 1.95 V), not at the
+macro's.
 
 ## Curves
 
 Energy per write-and-read pair grows a little faster than the square of the supply, from
-1.83 pJ at 0.55 V to 2.76 pJ at 0.65 V, and the access time falls from 525 ns to 204 ns (tt, trim code 0).
-Standby current grows about a hundredfold from 0 to 70 C at tt. The curves are from
-`make curves` on the schematic: the `march` bench at tt 1 MHz at three supplies and three
-temperatures and at ff 0.65 V 70 C, and the `model` bench at tt at three supplies and at ff.
-The ff march read 8 bits wrong (four words with two bits each), which no row judges at
-that condition (README, Results).
+1.79 pJ at 0.55 V to 2.66 pJ at 0.65 V, and the access time falls from 474 ns to 178 ns
+(tt, trim code 0). Standby current grows about a hundredfold from 0 to 70 C at tt. The
+curves are from the runs of `make curves` on the schematic of this revision, started by
+hand as separate `signoff sim` commands beside other runs: the `march` bench at tt 1 MHz at
+three supplies and three temperatures and at ff 0.65 V 70 C, and the `model` bench at tt
+at three supplies and at ss and ff. Every march read every word right.
 
 ![Energy and access time against supply](supply.png)
 
@@ -164,12 +167,12 @@ that condition (README, Results).
 
 | Condition | Energy per pair | Standby current | Access, code 0 |
 |---|---|---|---|
-| tt 0.55 V 25 C, 1 MHz | 1.83 pJ | 16.4 nA | 525.5 ns |
-| tt 0.60 V 25 C, 1 MHz | 2.25 pJ | 17.6 nA | 309.7 ns |
-| tt 0.65 V 25 C, 1 MHz | 2.76 pJ | 18.8 nA | 204.2 ns |
-| tt 0.60 V 0 C, 1 MHz | 2.16 pJ | 2.6 nA | not run |
-| tt 0.60 V 70 C, 1 MHz | 2.80 pJ | 283.7 nA | not run |
-| ff 0.65 V 70 C, 1 MHz | 6.39 pJ | 2479.5 nA | 106.8 ns |
+| tt 0.55 V 25 C, 1 MHz | 1.79 pJ | 16.3 nA | 473.8 ns |
+| tt 0.60 V 25 C, 1 MHz | 2.19 pJ | 17.7 nA | 273.1 ns |
+| tt 0.65 V 25 C, 1 MHz | 2.66 pJ | 19.1 nA | 178.3 ns |
+| tt 0.60 V 0 C, 1 MHz | 2.10 pJ | 2.6 nA | not run |
+| tt 0.60 V 70 C, 1 MHz | 2.74 pJ | 286.0 nA | not run |
+| ff 0.65 V 70 C, 1 MHz | 6.30 pJ | 2497.1 nA | 93.2 ns |
 
 ## Views
 

@@ -77,30 +77,36 @@ window).
 - **Every read at fs 70 C came out 1 once that leakage was gone.** The sense node reading 0 sat at 0.44 V at SAE, below the 0.45 V trip of the restoring inverter at fast pMOS. Fix: that inverter's nfet is 0.84/0.5 and its pfet 0.42/1, so it trips at 0.40 V at fs 70 C and 0.19 V at sf 0 C. The column bench then gives 0 errors and 461 mV of separation at fs 70 C, and 0 errors at every locked corner and the other crossings, with separation between 511 mV (ff 70 C, 0.55 V) and 612 mV (ff 0.65 V).
 - **A written 0 now sits lower, and column half-select SNM pays for it.** Nominal snm_half_mv at 0.55 V fell from 96.3 to 88.1 mV at ff 70 C and from 83.5 to 75.0 mV at fs 0 C, with the written-0 bit line at 1.3 and 0.8 mV instead of 11.3 and 11.4 mV, and at fs 70 C from 82.8 to 47.4 mV (bit line at 9.5 mV instead of 109 mV). The old figures leaned on the leakage that held the bit line up. Open, with the write assist and row 2.
 
-- **Reads of 0 set Q only after SAE fell.** MNR, the reference device of the amplifier, had
-  its gate on VDD against the input MNI on the restored node SNF. On a read of 1 (SNF low)
-  MNR pulled OB down as intended. On a read of 0, MNI pulled OA down and the cross-coupled
-  MPB had to hold OB up against MNR, which stayed on for the whole of SAE, and it could
-  not: at the end of a 47 ns SAE at tt 0.6 V OA sat at 15 mV and OB at 199 mV. Both inputs
-  of the output NAND latch were low, so Q and QB were both high during SAE, and a Q
-  reading 0 fell only after SAE fell, by a race between OA and OB as the reset pfets
-  raised them. The column bench judged Q 300 ns after SAE and the march at the end of the
-  cycle, so both saw only the outcome of the race. It came out wrong in the 0.55 V marches
-  at tt and sf 70 C and in the ff 0.65 V, 1 MHz march, each time a 0 read as 1 while every
-  cell held its data, and these misses had been put down to marginal writes of 1. Fix: MNR
-  takes SNB, the complement of SNF, and both inputs sit in series below the cross-coupled
-  nMOS, so the side that reads the other way has no path down and a decided latch ignores
-  a later change of its inputs. With full-swing complementary inputs the input devices
-  stay at the minimum width, which keeps clear of the loading that failed the stacked
-  amplifier above. The output latch has a wider Q pull-down (MNQ1 and MNQ2 at 1.68 um), a
-  wider pull-up on OB (MPQ1 at 0.84 um) and a narrower feedback device on Q (MNB2 at
-  0.42 um), so that Q settles into inv_x4 and 5 fF within SAE at fs 0 C and ss 0 C. The
-  column bench now judges Q as SAE starts to fall, with SAE ended by a copy of the timing
-  block's own end-of-read gates and each Q loaded by inv_x4 and 5 fF. Before the fix it
-  read 3 to 8 of its 24 levels wrong at tt, ss 0 C, ff 70 C and sf 70 C at 0.55, 0.6 and
-  0.65 V, and 19 to 30 of 30 mismatch samples failed at every corner and supply. After
-  it, none of 775 runs read a level wrong (the 15 locked conditions and the 10 crossings
-  of `benches/crossings.toml`, each without mismatch and with 30 samples). MARCH_RESULTS
+- **Reads of 0 set Q only after SAE fell.** MNR, the reference device of the amplifier,
+  had its gate on VDD against the input MNI on the restored node SNF. On a read of 1
+  (SNF low) MNR pulled OB down as intended. On a read of 0, MNI pulled OA down and the
+  cross-coupled MPB had to hold OB up against MNR, which stayed on for the whole of SAE,
+  and it could not. Both inputs of the output NAND latch went low, so Q and QB were both
+  high during SAE, and a Q reading 0 fell only after SAE fell, by a race between OA and
+  OB as the reset pfets raised them. In a copy of the model's path deck with inv_x4 and
+  5 fF on each Q, at tt 0.6 V, the bits reading 0 were still at 0.60 V when the 47.7 ns
+  SAE fell. The column bench judged Q 300 ns after SAE and the march at the end of the
+  cycle, so both saw only the outcome of the race. It came out wrong in the 0.55 V
+  marches at tt and sf 70 C, in the ff 0.65 V, 1 MHz march and in the tt 0.50 V march,
+  each time a 0 read as 1 while every cell held its data, and these misses had been put
+  down to marginal writes of 1. Fix: MNR takes SNB, the complement of SNF, and both
+  inputs sit in series below the cross-coupled nMOS, so the side that reads the other
+  way has no path down and a decided latch ignores a later change of its inputs. With
+  full-swing complementary inputs the input devices stay at the minimum width, which
+  keeps clear of the loading that failed the stacked amplifier above. The output latch
+  has a wider Q pull-down (MNQ1 and MNQ2 at 1.68 um), a wider pull-up on OB (MPQ1 at
+  0.84 um) and a narrower feedback device on Q (MNB2 at 0.42 um), so that Q settles into
+  inv_x4 and 5 fF within SAE at fs 0 C and ss 0 C. The column bench now judges Q as SAE
+  starts to fall, with SAE ended by a copy of the timing block's own end-of-read gates
+  and each Q loaded by inv_x4 and 5 fF. Before the fix it read 3 to 8 of its 24 levels
+  wrong at tt, ss 0 C, ff 70 C and sf 70 C at 0.55, 0.6 and 0.65 V, and 19 to 30 of 30
+  mismatch samples failed at every corner and supply. After it, none of 775 runs read a
+  level wrong (the 15 locked conditions and the 10 crossings of
+  `benches/crossings.toml`, each without mismatch and with 30 samples). The marches on
+  the schematic then read every word right at 0.55 V, 250 kHz at all five corners, at tt
+  0.6 V and ff 0.65 V, 1 MHz and at tt 0.50 V, 100 kHz. In that copy of the path deck
+  the last Q settled 118 ns after SAE rose at ss 0 C (SAE 331 ns wide) and 71 ns after
+  it at fs 0 C (149 ns).
 
 ## Decoder
 

@@ -102,21 +102,24 @@ two-hundredth of the cycle, and at a two-hundredth of the model's access time ov
 compared read.
 
 These figures are from `signoff sim signoff/sram64x4.toml model --corner C` on the
-schematic, three corners at a time on this machine.
+schematic, run by hand one corner at a time beside eight other macro runs, and the
+`.ci/run` of commit 29b4d0b gave the same. The wall times are that CI run's.
 
 | Corner | Model, code 0 / 4 (ns) | Transistors, code 0 / 4 (ns) | access_error_pct | Wall time |
 |---|---|---|---|---|
-| tt 0.6 V 25 C | 311.5 / 325.9 | 309.7 / 325.2 | 0.60 | 5.2 min |
-| ss 0.55 V 0 C | 2130.6 / 2222.8 | 2117.1 / 2218.7 | 0.64 | 4.4 min |
-| ff 0.65 V 70 C | 109.8 / 111.5 | 106.8 / 108.6 | 2.82 | 4.9 min |
-| sf 0.55 V 70 C | 561.5 / 578.4 | 556.7 / 575.2 | 0.86 | 5.1 min |
-| fs 0.55 V 0 C | 754.3 / 789.4 | 748.2 / 785.5 | 0.81 | 4.6 min |
+| tt 0.6 V 25 C | 275.6 / 290.0 | 273.1 / 288.5 | 0.91 | 8.6 min |
+| ss 0.55 V 0 C | 1858.9 / 1951.1 | 1843.7 / 1944.9 | 0.83 | 8.0 min |
+| ff 0.65 V 70 C | 95.3 / 97.0 | 93.2 / 95.0 | 2.28 | 9.0 min |
+| sf 0.55 V 70 C | 463.6 / 480.5 | 459.0 / 477.3 | 1.02 | 9.1 min |
+| fs 0.55 V 0 C | 759.2 / 794.3 | 752.3 / 790.1 | 0.92 | 8.3 min |
 
-The block decks take 65 to 80 s of each run and the macro 190 to 235 s. Alone, the tt run
-took 298 s of CPU and peaked at 2.2 GB, in the macro deck.
+In that CI run the five corners ran at once beside the trim and flow benches. Alone, the tt
+run of the revision before the sense-amplifier repair took 298 s of CPU and peaked at
+2.2 GB, in the macro deck.
 
 The planted fault `tests/faults/line_stage_base_off.patch` turns off the base device of
 both line stages in `spice/timing.sp`, which the stage deck does not include. On a patched
-copy it gave 16.05 % at tt, 17.62 % at ss and 15.75 % at fs, all at code 4, and 9.62 % at
-sf, so the row fails at three of the five corners. The CI run of this revision gave the
-same, and 4.36 % at ff.
+copy, in the `.ci/run` of commit 29b4d0b, it gave 17.59 % at tt, 19.44 % at ss and 15.61 %
+at fs, all at code 4, 11.30 % at sf and 6.22 % at ff, so the row fails at three of the five
+corners. With Q now set while SAE is high the reads are shorter, so the same slip is a
+larger share of each (16.05, 17.62 and 15.75 % at tt, ss and fs before the repair).

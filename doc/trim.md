@@ -59,11 +59,11 @@ still passes at its first code.
 | sf 70 C | 100 % | 100 | 36.6, 1.4 ns | 1287, 91 nA | 1100 nA | 78 nA |
 | fs 0 C | 100 % | 100 | 121.5, 25.0 ns | 88, 16 nA | 58 nA | 24 nA |
 
-Every die passes at code 0 at every corner, so every die is set to code 1. The weakest
-die still carries 2.5 times (fs 0 C) to 14 times (sf 70 C) the floor. Note that the dies
-differ only in their read, so the trim sees none of the writes of 1 that the transistor
-march misses at tt and sf 70 C. `doc/trim_histogram.png` is drawn from these runs by
-`make trim-plot` (`trim/plot.tcl`).
+Every die passes at code 0 at every corner, so every die is set to code 1. The weakest die
+still carries 2.5 times (fs 0 C) to 14 times (sf 70 C) the floor. Note that the dies
+differ only in their replica delay and cell read current, so the trim cannot see a die's
+write time, the mismatch of its delay line or its sense amplifier.
+`doc/trim_histogram.png` is drawn from these runs by `make trim-plot` (`trim/plot.tcl`).
 
 ![Chosen trim codes](trim_histogram.png)
 
