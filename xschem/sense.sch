@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=SNB}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input on SNB, so the side reading the other way has no path down} 340 50 0 0 0.2 0.2 {}
+T {input on SNB, so the side reading the other way has no path down; minimum width as MNI} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MNT
 L=0.5
 W=2.52
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=OA}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {cross-coupled pull-down; once OB falls it cuts OA off from the input} 940 50 0 0 0.2 0.2 {}
+T {cross-coupled pull-down; once OB falls it cuts OA off from the input; minimum width, since wider ones slowed OA and OB} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MNB
 L=0.5
 W=0.42
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l17 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l18 sig_type=std_logic lab=OA}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l19 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {cross-coupled pull-down; once OA falls it cuts OB off from the input} 40 300 0 0 0.2 0.2 {}
+T {cross-coupled pull-down; once OA falls it cuts OB off from the input; minimum width, since wider ones slowed OA and OB} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MPA
 L=0.5
 W=0.42
