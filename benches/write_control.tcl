@@ -15,9 +15,12 @@ bjudged judged_q 0 v = [join $terms "\n+ + "]
 
 # Cycle k writes a 1 into column 0 of row k, and every row starts at 0. The probes go
 # from code 0 up until a write takes. The search then writes at that code plus one step
-# of guard: first at the full VDDW, then at the floor, then bisecting VDDW until the WWL
-# peaks of the lowest pass and the highest fail lie within RESOLUTION volts, or STEPS
-# writes are spent.
+# of guard: first at the full VDDW, then bisecting VDDW between the full level and the
+# floor until the WWL peaks of the lowest pass and the highest fail lie within RESOLUTION
+# volts, or STEPS writes are spent. The floor is written only once a write below the full
+# level has taken, so a search that fails above it saves a cycle. The floor is counted
+# among the STEPS either way, so the search tries the same levels as one that writes the
+# floor first.
 #
 # Each write is judged 0.2 cycles into the next one, and VDDW and TRIM change there,
 # 50 ns before CLK rises. At fs 0 C WWL falls at 0.96 of the cycle, and a cell that
@@ -61,6 +64,8 @@ let pass_peak = -1
 let fail_supply = -1
 let fail_peak = -1
 let written_q_mv = -1
+let floor_waiting = 0
+let floor_now = 0
 
 let cycle = 0
 while done eq 0
@@ -137,15 +142,26 @@ while done eq 0
         let fail_supply = wordline_supply
         let fail_peak = wwl_peak
       end
-      let step = step + 1
+      if floor_now eq 0
+        let step = step + 1
+      end
+      let floor_now = 0
       if pass_supply lt 0
         let done = 1
       else
         if fail_supply lt 0
           if step eq 1
-            let wordline_supply = floor_supply
+            let step = 2
+            let floor_waiting = 1
+            let wordline_supply = (full_supply + floor_supply)/2
           else
-            let done = 1
+            if floor_waiting eq 1
+              let floor_waiting = 0
+              let floor_now = 1
+              let wordline_supply = floor_supply
+            else
+              let done = 1
+            end
           end
         else
           if pass_peak - fail_peak le $resolution

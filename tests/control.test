@@ -380,6 +380,23 @@ test write-capped {takes a 1 even at the floor: its peak, 388 mV, is printed as 
     list [write_figures $output] [regexp {margin_mv is a lower bound} $output]
 } -result {{388.00 - 212.00 0.00 600.00} 1}
 
+# the VDDW levels written by the search, in mV, in the order written
+proc written_levels {output} {
+    set levels {}
+    foreach {-> code level} [regexp -all -inline {cycle \d+, code (\d+), VDDW ([-0-9.]+) mV} $output] {
+        lappend levels [format %.0f $level]
+    }
+    return $levels
+}
+
+test write-floor-skipped {the first bisection fails, so the floor is never written and the search ends a cycle sooner} -body {
+    written_levels [write_deck_for w700_order [write_standin 0.700 0]]
+} -result {600 600 420 510 465 442 431 426}
+
+test write-floor-late {the first bisection takes, so the floor is written next, before the bracket is split again} -body {
+    written_levels [write_deck_for w300_order [write_standin 0.300 0]]
+} -result {600 600 420 240}
+
 test write-cliff {no WWL peak between 247 and 751 mV: the bracket stays wide and says so} -body {
     set output [write_deck_for cliff [write_standin 0.500 0 7 cliff]]
     list [write_figures $output] [regexp {ran out of steps with the lowest pass 504.9} $output]
