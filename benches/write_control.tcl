@@ -18,9 +18,7 @@ bjudged judged_q 0 v = [join $terms "\n+ + "]
 # of guard: first at the full VDDW, then bisecting VDDW between the full level and the
 # floor until the WWL peaks of the lowest pass and the highest fail lie within RESOLUTION
 # volts, or STEPS writes are spent. The floor is written only once a write below the full
-# level has taken, so a search that fails above it saves a cycle. The floor is counted
-# among the STEPS either way, so the search tries the same levels as one that writes the
-# floor first.
+# level has taken, and it counts as one of the STEPS whether it is written or not.
 #
 # Each write is judged 0.2 cycles into the next one, and VDDW and TRIM change there,
 # 50 ns before CLK rises. At fs 0 C WWL falls at 0.96 of the cycle, and a cell that
