@@ -244,7 +244,9 @@ The tests:
 netlists and decks, and draws the array into `build/layout/`. CI runs `.ci/run`, which
 installs what it needs, builds, runs the tests and then `signoff run` on every
 configuration in `signoff/` (the macro in `sram64x4.toml`, the drawn array in
-`array.toml`). Other targets run by hand:
+`array.toml`, and in `periphery.toml` the decoder, column and BIST rows that the short
+planted faults need). The last two start once the macro's planted fault does. Other
+targets run by hand:
 
 | Target | What it runs |
 |---|---|
