@@ -60,7 +60,7 @@ every row's figure.
 ## Results
 
 All figures are from the schematic, at the limits' conditions, from `.ci/run` on a clean
-clone of this revision's circuits and benches (commit 29b4d0b, whose log is the record of
+clone of this revision's circuits and benches (commit c230f27, whose log is the record of
 every row at every corner with mismatch) unless the last column names a hand run. CI runs
 the macro's benches on the schematic array, which is written out flat with the drawn
 array's net names. The drawn array is judged on its own (Layout, below), and `make
@@ -79,7 +79,7 @@ with their reasons.
 | standby_ff, ff 0.65 V 70 C | 3000 nA | 2497 nA | yes | CI |
 | sense_read: wrong Q levels before SAE falls, column bench, five corners at 0.55, 0.6 and 0.65 V | 0 | 0 in each of the 15 runs | yes | CI |
 | sense_read_mismatch: the same at tt 0.6 V, 30 samples | 0 | 0 in every sample | yes | CI |
-| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -296.5, -342.3, -266.6, -321.8 (24 samples that wrote), -348.4 mV | no | CI |
+| write_margin, mean minus 3 sigma of 30 samples at 0.55 V (tt, ss, ff, sf, fs) | 50 mV | -297.9, -353.7, -257.4, -354.5 (24 samples that wrote), -348.6 mV | no | CI |
 | snm_write_half_select at 0.55 V, mean minus 3 sigma of 50 samples (tt, ss, ff, sf, fs) | 90 mV | 95.8, 120.7, 61.6, 133.5, 47.4 mV | no | CI |
 | retention_040 (stretch), tt, hold at 0.40 V | 0 errors | 0 | yes | CI |
 | march_050 (stretch), tt 0.50 V 100 kHz | 0 errors | 0 (trim code 0, separation 491.0 mV) | yes | CI |
@@ -270,40 +270,44 @@ The write-assist candidates are taken with the `window` bench, for example
 
 ## Run time and memory
 
-Wall times are from the `.ci/run` on a clean clone of the revision before the
-sense-amplifier repair, on this 8-core machine, each run timed from its deck's creation to
-its log's last write; peak memory is from earlier single runs. The `.ci/run` of 29b4d0b
-shared the machine with hand runs for part of its time, and its times are under `ci_time`
-in `signoff/pending`.
+Wall times are from the `.ci/run` on a clean clone of commit c230f27, on this 8-core
+machine with nothing else running before its planted faults, each run timed from its
+deck's creation to its log's last write; peak memory is from single runs. That run took
+37 minutes for the march at tt, 0.6 V, 1 MHz, where the `.ci/run` of the revision before
+the sense-amplifier repair had taken 22, and the marches and model benches below took 1.6
+to 1.8 times as long as in that run.
 
 | Bench | Circuit | Wall time of one run in CI | Peak memory |
 |---|---|---|---|
-| march | whole macro, about 4,000 devices, 67 cycles after a pass at trim code 0 (81 when no code passes) and 45 us of standby from the clock stop | 25 to 37 min at 0.55 V 250 kHz and 22 min at tt 1 MHz, six at once with small runs beside; 23 min (ff 0.65 V 1 MHz) and 41 min (tt 0.50 V 100 kHz) | 2.2 GB (2.1 GB resident after loading) |
-| retention | whole macro, 57 cycles at 250 kHz | 18 min | 2.2 GB |
+| march | whole macro, about 4,000 devices, 67 cycles after a pass at trim code 0 (81 when no code passes) and 45 us of standby from the clock stop | 43 to 60 min at 0.55 V 250 kHz and 37 min at tt 1 MHz, eight at once; 40 min (ff 0.65 V 1 MHz) and 69 min (tt 0.50 V 100 kHz) | 2.2 GB (2.1 GB resident after loading) |
+| retention | whole macro, 57 cycles at 250 kHz | 24 min | 2.2 GB |
 | energy | whole macro, split supplies, the march's own control | not run in CI; 25.5 min beside other runs | 2.1 GB resident |
-| write | one data column with timing, decoder and column, 8 to 16 cycles at 250 kHz | 18 to 155 s (median 80 s) | 0.8 GB |
-| snm | one cell, one boost leaf, two bit lines with their column parts | 3 to 11 s | under 0.2 GB |
-| decoder | decoder with line loads | under 30 s | under 0.5 GB |
+| write | one data column with timing, decoder and column, 8 cycles at 250 kHz in 136 of the 150 runs (2 to 14 in the rest) | 38 to 244 s (median 118 s) | 0.8 GB |
+| snm | one cell, one boost leaf, two bit lines with their column parts | 4 to 14 s | under 0.2 GB |
+| decoder | decoder with line loads | 40 to 50 s | under 0.5 GB |
 | timing | timing block with the decoder and replica loads | not run in CI; about 4 min alone | under 0.5 GB |
-| column | column periphery with stand-in cells and a copy of the timing block's SAE gates | 8 s alone; 15 supply and corner runs and 30 mismatch samples in CI | under 0.2 GB |
+| column | column periphery with stand-in cells and a copy of the timing block's SAE gates | 6 to 14 s; 15 supply and corner runs and 30 mismatch samples in CI | under 0.2 GB |
 | window | one written cell, its position's VSSA rail and a half-selected cell | not run in CI; 20 to 40 s a sample beside other runs | under 0.2 GB |
-| model | block decks (delay line, timing path with row 0 and the replica column, sense trip), the model in Icarus, five reads of the whole macro at 250 kHz | 5.2 to 5.8 min (71 to 82 s of block decks, 234 to 266 s of macro read) | 2.2 GB in the macro read |
-| trim | the model's block decks, 100 replica paths and 400 read paths with mismatch, the BIST on the model up to eight codes a die | 142 to 160 s a corner, two decks at once | 1.2 GB |
+| model | block decks (delay line, timing path with row 0 and the replica column, sense trip), the model in Icarus, five reads of the whole macro at 250 kHz | 9.1 to 10.5 min (144 to 165 s of block decks, 404 to 469 s of macro read) | 2.2 GB in the macro read |
+| trim | the model's block decks, 100 replica paths and 400 read paths with mismatch, the BIST on the model up to eight codes a die | 270 to 307 s a corner, two decks at once | 1.2 GB |
 | bist | the BIST's bench (37 cases) and reset test in Icarus | about 1 s | 0.1 GB |
-| flow | the BIST through the stock OpenROAD flow and OpenSTA at two corners | 117 s on 2 cores | 0.66 GB |
+| flow | the BIST through the stock OpenROAD flow and OpenSTA at two corners | 160 s on 2 cores | 0.66 GB |
 | march on the drawn array | as march, with the array's extraction (`make extracted`) | not run in CI; 64 min at tt 1 MHz and 80 min at ss 0.55 V 250 kHz, the old probes, beside six to eight other runs | not measured |
 
 The decks start from `.ic` with `uic`, so a whole-macro run loads in about 15 s; the rest
 is the transient. Every macro deck caps its step at a two-hundredth of the cycle, and the
 solver runs KLU with device bypass and gmin at 1e-15 S (Design review, Solver settings).
 The march stops after each trim probe pair and, at the first pass, moves the pattern up
-with `alter` on the pins' PWL points. CI runs up to eight benches at once. The run before
-the sense-amplifier repair took 79 minutes with every row measured at every corner and no
-run stopped by an allowance, against a target of 60: 3 minutes for the drawn array's
-configuration, 62 for the macro's rows, which run longest first, and 14 for its planted
-faults, where the model fault runs the model bench again at the five corners on two cores.
-The pattern and the idle cycle are 65 of the march's cycles, so fewer cycles alone cannot
-reach the target.
+with `alter` on the pins' PWL points. CI runs up to eight benches at once, and the macro's
+rows keep all eight cores busy. The `.ci/run` of c230f27 took 133 minutes against a target
+of 60: 4 for the build, the tests and the drawn array's configuration, 103 for the macro's
+rows, which run longest first, and 26 for its planted faults, where the model fault ran
+the model bench at the five corners on two cores. The periphery's three short faults have
+since moved to `periphery.toml`, so the model fault has all eight cores, and the array's
+and periphery's configurations run once the macro's faults have started. Beside the
+faults of that run, `periphery.toml` ended in SIGNOFF PASS in 254 s and `array.toml` in
+266 s. The pattern and the idle cycle are 65 of the march's cycles, so fewer cycles alone
+cannot reach the target.
 
 ## Documents
 

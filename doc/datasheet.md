@@ -116,7 +116,7 @@ this says nothing of a die's write time, delay-line mismatch or sense amplifier.
 
 The rows of the specification, at each corner that the limits name. Unless a row says
 otherwise these are schematic figures from `signoff run signoff/sram64x4.toml` in the
-`.ci/run` of commit 29b4d0b, which has this revision's circuits and benches, where every
+`.ci/run` of commit c230f27, which has this revision's circuits and benches, where every
 row runs at every corner with its mismatch samples. The model, trim, BIST and flow rows
 come from the model and the logic as named. Rows not met are listed in `signoff/pending`
 with their reasons.
@@ -135,7 +135,7 @@ with their reasons.
 | march_050 (stretch), 0.50 V 100 kHz | 0 errors | 0 | | | | | schematic, `march` |
 | sense_read: wrong Q levels before SAE falls, at 0.55, 0.6 and 0.65 V | 0 | 0 | 0 | 0 | 0 | 0 | schematic, `column` |
 | sense_read_mismatch: the same, 30 samples at 0.6 V | 0 in every sample | 0 | | | | | schematic, `column` |
-| write_margin, 0.55 V, mean minus 3 sigma of 30 | at least 50 mV | -296.5 | -342.3 | -266.6 | -321.8 (24 of 30 wrote) | -348.4 mV | schematic, `write` |
+| write_margin, 0.55 V, mean minus 3 sigma of 30 | at least 50 mV | -297.9 | -353.7 | -257.4 | -354.5 (24 of 30 wrote) | -348.6 mV | schematic, `write` |
 | write_margin_mid (stretch) | at least 50 mV | not measured | | | | | `write` searches at the trimmed code only |
 | snm_write_half_select, 0.55 V, mean minus 3 sigma of 50 | at least 90 mV | 95.8 | 120.7 | 61.6 | 133.5 | 47.4 mV | schematic, `snm` |
 | model_access_time, model against transistors | at most 15 % | 0.91 | 0.83 | 2.28 | 1.02 | 0.92 % | model against the schematic, `model` |

@@ -158,7 +158,7 @@ window).
 - **The energy deck ran about 25 times slower than the march.** With each block's supply a zero-volt source hung from the shared 0.5 Ohm, the first 100 ns at tt took 8,706 iterations at 309 timepoints against 274 at 46, and a whole run had reached only the first probe pair after 30 minutes. The cause was not traced. Fix: each block takes the bench source through its own zero-volt source and 0.5 Ohm, which ran the first 100 ns in 387 iterations.
 - **The whole CI did not finish in two hours.** The march runs at ss, sf and fs (0.55 V, 250 kHz) take 56 to over 60 minutes each, the one at tt over 40 in CI, the march at 0.50 V and 100 kHz over 60, and the 150 write runs took about 2.5 minutes each. Fixes: the write bench stops after its last step (probes from code 0 up, then five bisection steps, one row a write: 54 s at tt), the march stops the clock over the probe cycles after the first passing code, and the march bench's allowance is 40 minutes, so the slow-corner runs stop there and their rows are listed. With gmin at 1e-15 S, the step capped at a two-hundredth of the cycle and the write bench's longer search (2.2 to 4 minutes a run), `.ci/run` took 127 minutes with a 55-minute march allowance, and the march runs at fs 0.55 V and tt 0.50 V stopped there. Alone, or beside one or two other runs, those two runs take 28 and 39 minutes, and a write run takes 73 s alone and 78 to 88 s beside seven others: the six whole-macro runs at the start of CI, each 2.1 GB resident, slow each other about twofold, while the smaller write runs barely slow. Fix: the march allowance is 110 minutes, so that it stops only a hung run. With it, `.ci/run` on a clean clone took 86 minutes with no run stopped: the six first marches took 19 to 33 minutes at once, the write runs 19 to 90 s each and ended at 42 minutes, and the march at tt 0.50 V 100 kHz, which the order of the rows starts after them, took 44 minutes and set the end. The march deck is the same as in the 127-minute run, where the fs run went past 55 minutes and the write runs took 2.2 to 4 minutes; why that run was slower was not traced, and the machine had been restarted between the two.
 - **CI still takes over an hour.** A rerun of the tt 0.55 V march that saved every node kept 22,372 time points over 347 us, against 17,350 that the step cap of a two-hundredth of the cycle forces on its own, so an idle cycle costs nearly as much as a busy one. About a sixth of a run at a corner that passes its first probe is idle probe cycles with the clock stopped. Attempt: the probes ran in a first transient that ended at the first passing code, and the pattern started afresh in a second one after `alterparam` and `reset`, with every pin driven by a probe source and a pattern source in series. The second transient ran at about half the speed per simulated microsecond of the single-transient deck (over 40 minutes for less than 66 us at tt, 0.6 V, 1 MHz, where the whole old run took 19 minutes in CI), and the energy bench's zero-volt supply sources off one shared node slowed a run in the same way. We did not trace the cause, and the deck went back to one transient. Open, with the 60-minute target. Attempt: the pattern's own read gives the separation at the chosen code (below), and the idle cycle after the mid-code read is now the start of the standby, so 65 cycles follow the probes instead of 67. The later standby window (below) costs more than that at 1 MHz. Side by side at tt, 0.6 V, 1 MHz, the old deck took 21.4 minutes for 84 us and the new one 25.2 minutes for 112 us. At 100 kHz the two changes about cancel, with 715 us simulated against 705, of which 670 us are clocked against 680. Still open.
-- **CI ran past two hours after the sense-amplifier repair.** The `.ci/run` of 60a7e7a was stopped at its 7,200 s limit during the planted faults, after 5,868 s of macro rows, where the run before the repair had taken 62 minutes for them. The repaired amplifier is not the cause. On one machine, with signoff's own ngspice start-up file, the march at tt, 0.6 V, 1 MHz took 1,794 s with it and 1,827 s with the old amplifier, the model bench's macro read 387 s against 400 s, and two write samples 166 and 193 s against 171 and 172 s, with the same march figures as in CI. The marches, the model bench and the write runs all ran 1.3 to 1.5 times longer in that CI and in the `.ci/run` of 29b4d0b than in the run before the repair, so the machine's speed sets most of the spread. Fix: the write search no longer writes the floor of VDDW second. It bisects between the floor and the full level at once and writes the floor only after a lower write has taken, so a search that fails at the first bisection, as every one does at the present corners, spends one cycle less, and the stand-in tests of the search give the same figures as before. Running the two configurations side by side from the start was tried and dropped, because the array's five reads at 1.6 GB each beside the macro's first eight runs left 160 MB of memory free. `.ci/run` now starts the drawn array's configuration once the macro's planted faults start, since the model fault then runs on two cores for about 20 minutes and the other six are idle.
+- **CI ran past two hours after the sense-amplifier repair.** The `.ci/run` of 60a7e7a was stopped at its 7,200 s limit during the planted faults, after 5,868 s of macro rows, where the run before the repair had taken 62 minutes for them. The repaired amplifier is not the cause. On one machine, with signoff's own ngspice start-up file, the march at tt, 0.6 V, 1 MHz took 1,794 s with it and 1,827 s with the old amplifier, the model bench's macro read 387 s against 400 s, and two write samples 166 and 193 s against 171 and 172 s, with the same march figures as in CI. The marches, the model bench and the write runs all ran 1.3 to 1.5 times longer in that CI and in the `.ci/run` of 29b4d0b than in the run before the repair, so the machine's speed sets most of the spread. Fix: the write search no longer writes the floor of VDDW second. It bisects between the floor and the full level at once and writes the floor only after a lower write has taken, so a search that fails at the first bisection, as every one does at the present corners, spends one cycle less, and the stand-in tests of the search give the same figures as before. Running the two configurations side by side from the start was tried and dropped, because the array's five reads at 1.6 GB each beside the macro's first eight runs left 160 MB of memory free. With the write search's saving, `.ci/run` on a clean clone of c230f27 passed in 133 minutes on a machine that ran the march at tt, 0.6 V, 1 MHz in 37 minutes (22 in the run before the repair): 103 minutes of macro rows and 26 of planted faults, where the model fault ran its five model benches on two cores in three rounds while at most two other cores were busy. signoff shares a configuration's cores among its faults, so the decoder, sense and BIST faults and their rows moved to `signoff/periphery.toml`, and the model fault now has all eight cores. `.ci/run` starts the drawn array's and the periphery's configurations once the macro's faults start. Beside the faults of the c230f27 run, `periphery.toml` ended in SIGNOFF PASS in 254 s with its three faults caught, and `array.toml` in 266 s. Open, with the 60-minute target.
 - **Standby is not settled 10 us after the clock stops.** Ending the march's probes at the first passing pair moved the pattern and the standby window 14 cycles earlier, and idd_na at tt, 0.6 V, 1 MHz rose from 16.6 to 18.6 nA while separation held within 0.1 mV and energy within 0.7 %. The old deck's figure sat near the settled value only through its history. At fs 0 C, 0.55 V the mid-code separation rose by 7.3 mV, which is not traced. A march with 80 us of standby, averaged over 5 us windows from the clock stop, shows the settling. At tt, 0.6 V, 1 MHz the current read 20.2 nA from 5 to 20 us, fell through 19.4, 18.4 and 17.9 nA, and read 17.7 nA from 40 to 55 us and 17.4 to 17.6 nA up to 80 us, while the read-port node X of the cells storing 1 rose from 0.38 V to 0.44 V at 40 us and 0.46 V at 80 us. At ff, 0.65 V, 70 C it read 2,516 nA within 0.1 % from 5 us on. Fix: the window starts 40 us after the clock stops. The march at tt, 0.6 V, 1 MHz then read 17.8 nA against 20.2 nA with the old window, and at ff, 0.65 V, 70 C 2,515 nA (2,516 nA before).
 - **The pattern's own read gives a lower separation.** To save a cycle, the separation at the chosen code is now taken in the pattern's first read of row 0 position 0 after its last write, which sees the same stored data as the old separation read after the pattern, and the mid-code read follows the pattern at once. At tt, 0.6 V, 1 MHz separation_mv fell from 603.6 to 586.8 mV, because the bit line reading 0 stood at 586.8 mV at SAE against 603.7 mV, and at ff, 0.65 V, 70 C from 626.4 to 619.3 mV. That read follows a write to row 15 position 3, where the old one followed a read. A read after a write is an ordinary access, so the lower figure stays. The mid-code separation moved from 605.4 to 602.9 mV. Not traced further.
 - **The macro decks lost their starting state on the drawn array.** On the array's extraction, whose cell nets are flat (xcell_0_0_q), the decks' `.ic` lines named the schematic's nets inside each cell (xcell_0_0.q). ngspice 45 warned of 512 of them, then stopped on an `.ic` syntax error. Fix: `spice/array.tcl` writes the schematic array out flat with the extraction's net names, and `benches/decks.tcl` names the cell nodes that way, so one deck runs on either netlist. The write deck's one-column array keeps its cells. The march at tt, 0.6 V, 1 MHz read the same on the flat schematic as before (0 errors, 601.5 mV, 2.501 pJ, 16.6 nA).
