@@ -383,7 +383,7 @@ test write-capped {takes a 1 even at the floor: its peak, 388 mV, is printed as 
 # the VDDW levels written by the search, in mV, in the order written
 proc written_levels {output} {
     set levels {}
-    foreach {-> code level} [regexp -all -inline {cycle \d+, code (\d+), VDDW ([-0-9.]+) mV} $output] {
+    foreach {-> level} [regexp -all -inline {cycle \d+, code \d+, VDDW ([-0-9.]+) mV} $output] {
         lappend levels [format %.0f $level]
     }
     return $levels
